@@ -1,0 +1,71 @@
+tresdac unit output impedance and array headroom at DC
+
+* bench supply and reference mirror
+vbench vbench 0 {vdda}
+vdda vdda 0 {vdda}
+iref_set pref 0 64u
+xmref pref pref vbench vbench sky130_fd_pr__pfet_01v8 w=64 l=1 nf=8 ad=9.28 as=11.6 pd=82.3 ps=102.9
+xmout iref_mirror pref vbench vbench sky130_fd_pr__pfet_01v8 w=64 l=1 nf=8 ad=9.28 as=11.6 pd=82.3 ps=102.9
+viref iref_mirror iref 0
+
+* array and bias, every cell on into OUTP at full scale
+xbias iref 0 vbp vdda 0 bias
+xarray vbp cs0 cs1 cs2 cs3 cs4 cs5 cs6 cs7 cs8 cs9 cs10 cs11 cs12 cs13 cs14 cs15 cs16 cs17 cs18 vdda 0 current_array
+xsw1 0 vdda cs1 sw_outp outn switch_pair units=2
+xsw2 0 vdda cs2 sw_outp outn switch_pair units=4
+xsw3 0 vdda cs3 sw_outp outn switch_pair units=8
+xsw4 0 vdda cs4 sw_outp outn switch_pair units=16
+xsw5 0 vdda cs5 sw_outp outn switch_pair units=16
+xsw6 0 vdda cs6 sw_outp outn switch_pair units=16
+xsw7 0 vdda cs7 sw_outp outn switch_pair units=16
+xsw8 0 vdda cs8 sw_outp outn switch_pair units=16
+xsw9 0 vdda cs9 sw_outp outn switch_pair units=16
+xsw10 0 vdda cs10 sw_outp outn switch_pair units=16
+xsw11 0 vdda cs11 sw_outp outn switch_pair units=16
+xsw12 0 vdda cs12 sw_outp outn switch_pair units=16
+xsw13 0 vdda cs13 sw_outp outn switch_pair units=16
+xsw14 0 vdda cs14 sw_outp outn switch_pair units=16
+xsw15 0 vdda cs15 sw_outp outn switch_pair units=16
+xsw16 0 vdda cs16 sw_outp outn switch_pair units=16
+xsw17 0 vdda cs17 sw_outp outn switch_pair units=16
+xsw18 0 vdda cs18 sw_outp outn switch_pair units=16
+vfs sw_outp outp 0
+xload outp outn 0 load
+
+* the one-unit cell held at the common-source voltage of the others
+vcs0 cs0 0 0.5
+
+.option num_threads=1
+.control
+op
+set vcs = "$&v(cs1)"
+let hi = $vcs + 0.05
+set vcs_hi = "$&hi"
+let lo = $vcs - 0.05
+set vcs_lo = "$&lo"
+dc vcs0 $vcs_lo $vcs_hi 0.1
+let di = i(vcs0)[0] - i(vcs0)[1]
+set di = "$&di"
+alter vcs0 dc = $vcs
+op
+
+let zunit_mohm = 0.1 / $di / 1e6
+let unit_ua = i(vcs0) * 1e6
+let full_scale_ma = (i(vfs) + i(vcs0)) * 1e3
+let mid_v = v(xarray.xu_r01_c06.mid)
+let margin_source_v = (v(vdda) - mid_v) - @m.xarray.xu_r01_c06.xmsrc.msky130_fd_pr__pfet_01v8[vdsat]
+let margin_cascode_v = (mid_v - v(cs1)) - @m.xarray.xu_r01_c06.xmcas.msky130_fd_pr__pfet_01v8[vdsat]
+let margin_switch_v = (v(cs1) - v(outp)) - @m.xsw1.xmp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+
+echo "zunit_mohm = $&zunit_mohm"
+echo "unit_ua = $&unit_ua"
+echo "full_scale_ma = $&full_scale_ma"
+echo "vbp_v = $&v(vbp)"
+echo "source_drain_v = $&mid_v"
+echo "cs_v = $&v(cs1)"
+echo "outp_v = $&v(outp)"
+echo "margin_source_v = $&margin_source_v"
+echo "margin_cascode_v = $&margin_cascode_v"
+echo "margin_switch_v = $&margin_switch_v"
+.endc
+.end

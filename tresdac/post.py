@@ -1,0 +1,131 @@
+"""Bench figures from the waveforms that each deck writes into its run folder."""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from tresdac import measure, stimulus
+from tresdac.stimulus import PERIOD, RESET_CYCLES, rise
+from tresdac.waves import read_wrdata
+
+CLOCK_EDGE_HALF = 50e-12
+SETTLED_BEFORE_EDGE = 1e-9
+UNIT_CURRENT = 4e-6
+
+
+def clock_edge(cycle: int) -> float:
+    """Mid-swing of the bench clock source on the rising edge of `cycle`."""
+    return rise(cycle) + CLOCK_EDGE_HALF
+
+
+def sample_end(waves, cycle: int, name: str) -> float:
+    """Settled value just before the rising edge that closes `cycle`."""
+    return float(measure.settled_values(waves["time"], waves[name], [rise(cycle + 1) - SETTLED_BEFORE_EDGE])[0])
+
+
+def differential(waves):
+    return waves["outp"] - waves["outn"]
+
+
+def function(waves) -> dict:
+    codes = stimulus.sine_codes()
+    first = RESET_CYCLES
+    times = [rise(first + k + 2) - SETTLED_BEFORE_EDGE for k in range(len(codes))]
+    values = measure.settled_values(waves["time"], differential(waves), times)
+    fit = measure.fit_line_error(codes, values)
+    start, stop = rise(first + 1), rise(first + 1 + len(codes))
+    inside = (waves["time"] >= start) & (waves["time"] <= stop)
+    power = measure.average_power(waves["time"][inside], waves["vsupply"][inside], waves["isupply"][inside])
+    return {"error_lsb": fit.worst, "power_mw": power * 1e3, "lsb_mv": fit.slope * 1e3}
+
+
+def inl(waves) -> dict:
+    codes = stimulus.SEGMENT_CODES
+    first = RESET_CYCLES
+    times = [rise(first + k + 2) - SETTLED_BEFORE_EDGE for k in range(len(codes))]
+    values = measure.settled_values(waves["time"], differential(waves), times)
+    result = measure.lsb_and_inl(codes, values)
+    full_scale = measure.settled_values(waves["time"], waves["iload"], [times[-1]])[0]
+    return {"inl_lsb": result.worst, "inl_code": result.worst_code, "lsb_mv": result.lsb * 1e3,
+            "full_scale_ma": full_scale * 1e3}
+
+
+def step(waves) -> dict:
+    time, out = waves["time"], differential(waves)
+    low = sample_end(waves, RESET_CYCLES + 2, "outp") - sample_end(waves, RESET_CYCLES + 2, "outn")
+    high = sample_end(waves, RESET_CYCLES + 5, "outp") - sample_end(waves, RESET_CYCLES + 5, "outn")
+    lsb = (high - low) / 255
+    settle = []
+    for cycle, final in ((RESET_CYCLES + 3, high), (RESET_CYCLES + 6, low)):
+        held = time < rise(cycle + 1)
+        settle.append(measure.settling_time(time[held], out[held], clock_edge(cycle), final, 0.5 * abs(lsb)))
+
+    # mid-code transition 127 to 128, launched two cycles after the down step
+    mid_cycle = RESET_CYCLES + 10
+    edge = clock_edge(mid_cycle)
+    final = float(measure.settled_values(time, out, [rise(mid_cycle + 1) - SETTLED_BEFORE_EDGE])[0])
+    window = PERIOD - 2 * SETTLED_BEFORE_EDGE
+    glitch = measure.glitch_area(time, out, edge, window, final)
+    before = float(measure.settled_values(time, waves["cs"], [edge - SETTLED_BEFORE_EDGE])[0])
+    swing = measure.excursion(time, waves["cs"], edge, edge + window, before)
+    crossings = []
+    for cycle in (RESET_CYCLES + 3, RESET_CYCLES + 6, mid_cycle):
+        inside = (time >= clock_edge(cycle)) & (time <= clock_edge(cycle) + window)
+        crossings += measure.crossing_level(time[inside], waves["gp"][inside], waves["gn"][inside])
+    return {"settle_ns": max(settle) * 1e9, "glitch_pvs": glitch * 1e12, "cs_excursion_mv": swing * 1e3,
+            "cross_v": max(crossings), "lsb_mv": lsb * 1e3}
+
+
+def wake(waves) -> dict:
+    time = waves["time"]
+    release = next(t for t, level in stimulus.schedule("wake").pd_times if level == 0) + CLOCK_EDGE_HALF
+    tail = time >= time[-1] - 10e-9
+    figures = {}
+    for output, current in (("outp", "iload_p"), ("outn", "iload_n")):
+        final = float(np.mean(waves[output][tail]))
+        load = final / float(np.mean(waves[current][tail]))
+        figures[f"wake_{output}_ns"] = measure.settling_time(time, waves[output], release, final, UNIT_CURRENT * load) * 1e9
+    figures["wake_ns"] = max(figures.values())
+    return figures
+
+
+def pd(waves) -> dict:
+    time = waves["time"]
+    tail = time >= time[-1] - 50e-9
+    current = measure.average_power(time[tail], np.ones(tail.sum()), waves["isupply"][tail])
+    return {"idd_ua": current * 1e6}
+
+
+def walk(waves) -> dict:
+    first = RESET_CYCLES
+    plan = stimulus.schedule("walk")
+    walk_current, step_current = {}, {}
+    for cell in range(stimulus.WALK_CELLS):
+        launch = first + 2 * cell
+        walk_current[cell] = sample_end(waves, launch + 4, "iload_p")
+    pairs_start = plan.walk.index(0, first + 2 * stimulus.WALK_CELLS) + 4
+    for cell, (low, high) in enumerate(stimulus.cell_pairs()):
+        launch = pairs_start + 2 * cell
+        assert plan.codes[launch] == low and plan.codes[launch + 1] == high
+        step_current[cell] = sample_end(waves, launch + 1, "iload_p") - sample_end(waves, launch, "iload_p")
+    lsb = sum(step_current.values()) / 255
+    errors = {f"cell{cell}": (walk_current[cell] - step_current[cell]) / lsb for cell in walk_current}
+    name, error = measure.worst(errors)
+    return {"error_lsb": abs(error), "worst_cell": int(name[4:]), "walk_lsb_ua": lsb * 1e6}
+
+
+BENCHES = {"function": function, "inl": inl, "step": step, "wake": wake, "pd": pd, "walk": walk}
+
+
+def main() -> None:
+    bench = sys.argv[1]
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    waves = read_wrdata(folder / f"{bench}.txt")
+    for name, value in BENCHES[bench](waves).items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()
