@@ -13,8 +13,9 @@ tresdac inl: the 21 segment codes, one clock each
 run
 let vsupply = v(vdda)
 let isupply = -i(vdda) - i(vddd) + i(viref)
-let iload_p = @r.xdut.xload.xrp.rbody[i]
-let iload_n = @r.xdut.xload.xrn.rbody[i]
+* the body current of the kit resistor flows from VSSA towards the output
+let iload_p = -@r.xdut.xload.xrp.rbody[i]
+let iload_n = -@r.xdut.xload.xrn.rbody[i]
 let iload = iload_p + iload_n
 
 set wr_singlescale
