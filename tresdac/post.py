@@ -70,11 +70,13 @@ def step(waves) -> dict:
     glitch = measure.glitch_area(time, out, edge, window, final)
     before = float(measure.settled_values(time, waves["cs"], [edge - SETTLED_BEFORE_EDGE])[0])
     swing = measure.excursion(time, waves["cs"], edge, edge + window, before)
+    inside = (time >= edge) & (time <= edge + window)
+    rise_above = float(np.max(waves["cs"][inside]) - before)
     crossings = []
     for cycle in (RESET_CYCLES + 3, RESET_CYCLES + 6, mid_cycle):
         inside = (time >= clock_edge(cycle)) & (time <= clock_edge(cycle) + window)
         crossings += measure.crossing_level(time[inside], waves["gp"][inside], waves["gn"][inside])
-    return {"settle_ns": max(settle) * 1e9, "glitch_pvs": glitch * 1e12, "cs_excursion_mv": swing * 1e3,
+    return {"settle_ns": max(settle) * 1e9, "glitch_pvs": glitch * 1e12, "cs_excursion_mv": swing * 1e3, "cs_rise_mv": rise_above * 1e3,
             "cross_v": max(crossings), "lsb_mv": lsb * 1e3}
 
 
@@ -109,7 +111,7 @@ def walk(waves) -> dict:
     for cell, (low, high) in enumerate(stimulus.cell_pairs()):
         launch = pairs_start + 2 * cell
         assert plan.codes[launch] == low and plan.codes[launch + 1] == high
-        step_current[cell] = sample_end(waves, launch + 1, "iload_p") - sample_end(waves, launch, "iload_p")
+        step_current[cell] = sample_end(waves, launch + 2, "iload_p") - sample_end(waves, launch + 1, "iload_p")
     lsb = sum(step_current.values()) / 255
     errors = {f"cell{cell}": (walk_current[cell] - step_current[cell]) / lsb for cell in walk_current}
     name, error = measure.worst(errors)

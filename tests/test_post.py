@@ -1,0 +1,116 @@
+import math
+
+import numpy as np
+import pytest
+
+from tresdac import post, stimulus
+from tresdac.stimulus import PERIOD, rise
+
+STEP = 20e-12
+
+
+def staircase(levels, stop, settle=None):
+    """A signal holding levels[c] from the rising edge of cycle c, with an optional settling shape."""
+    time = np.arange(0.0, stop, STEP)
+    signal = np.empty_like(time)
+    for index, now in enumerate(time):
+        cycle = min(max(int((now - stimulus.FIRST_RISE) // PERIOD), 0), len(levels) - 1)
+        signal[index] = levels[cycle]
+        if settle and cycle > 0:
+            signal[index] = settle(now - rise(cycle), levels[cycle - 1], levels[cycle])
+    return time, signal
+
+
+def output_levels(codes, transfer):
+    """Level in each cycle up to the end of the run: the code launched in the cycle before."""
+    return [transfer(codes[max(cycle - 1, 0)]) for cycle in range(len(codes) + 1)]
+
+
+def waves_from(codes, transfer, stop, current=lambda code: code * 4e-6):
+    time, outp = staircase(output_levels(codes, transfer), stop)
+    _, iload = staircase(output_levels(codes, current), stop)
+    return {"time": time, "outp": outp, "outn": np.zeros_like(time), "iload": iload, "iload_p": iload,
+            "vsupply": np.full_like(time, 1.8), "isupply": np.full_like(time, 1e-3)}
+
+
+def test_inl_finds_a_known_bow():
+    plan = stimulus.schedule("inl")
+    bow = lambda code: 2e-3 * (code + 0.5 * 4 * (code / 255) * (1 - code / 255))
+    figures = post.inl(waves_from(plan.codes, bow, plan.stop))
+    assert figures["inl_lsb"] == pytest.approx(0.5, abs=1e-3)
+    assert figures["inl_code"] == 128
+    assert figures["lsb_mv"] == pytest.approx(2.0, rel=1e-3)
+    assert figures["full_scale_ma"] == pytest.approx(1.020, rel=1e-6)
+
+
+def test_inl_sign_of_the_bow_does_not_matter():
+    plan = stimulus.schedule("inl")
+    sag = lambda code: 2e-3 * (code - 0.3 * 4 * (code / 255) * (1 - code / 255))
+    assert post.inl(waves_from(plan.codes, sag, plan.stop))["inl_lsb"] == pytest.approx(0.3, abs=1e-3)
+
+
+def test_function_error_and_power():
+    plan = stimulus.schedule("function")
+    kink = lambda code: 2e-3 * code + (1e-3 if code == max(stimulus.sine_codes()) else 0.0)
+    figures = post.function(waves_from(plan.codes, kink, plan.stop))
+    assert 0.3 < figures["error_lsb"] < 0.6
+    assert figures["power_mw"] == pytest.approx(1.8, rel=1e-6)
+
+
+def test_walk_compares_the_right_codes():
+    plan = stimulus.schedule("walk")
+    time = np.arange(0.0, plan.stop, STEP)
+    # a walk state reaches the output three clocks after its launch, a code one clock after
+    levels = []
+    for cycle in range(len(plan.codes) + 1):
+        launch = cycle - 3
+        if launch >= 0 and plan.walk[launch] and plan.index[launch] < 19:
+            low, high = stimulus.cell_pairs()[plan.index[launch]]
+            levels.append((high - low) * 4e-6 * (1.05 if plan.index[launch] == 7 else 1.0))
+        else:
+            levels.append(plan.codes[cycle - 1] * 4e-6)
+    _, current = staircase(levels, plan.stop)
+    figures = post.walk({"time": time, "iload_p": current})
+    assert figures["worst_cell"] == 7
+    assert figures["error_lsb"] == pytest.approx(16 * 0.05, rel=0.01)
+
+
+def test_step_settling_of_a_known_exponential():
+    plan = stimulus.schedule("step")
+    tau = 0.5e-9
+    delay = 0.3e-9
+
+    def settle(since, before, after):
+        if since < delay:
+            return before
+        return after + (before - after) * math.exp(-(since - delay) / tau)
+
+    levels = output_levels(plan.codes, lambda code: 2e-3 * code)
+    time, outp = staircase(levels, plan.stop, settle)
+    edge_time = lambda cycle: rise(cycle)
+    gp = np.full_like(time, 1.8)
+    gn = np.zeros_like(time)
+    for cycle in (stimulus.RESET_CYCLES + 3, stimulus.RESET_CYCLES + 6, stimulus.RESET_CYCLES + 10):
+        start = edge_time(cycle) + 0.4e-9
+        falling = np.clip(1.8 - (time - start) / 0.1e-9 * 1.8, 0, 1.8)
+        rising = np.clip((time - start - 0.05e-9) / 0.1e-9 * 1.8, 0, 1.8)
+        span = (time >= edge_time(cycle)) & (time < edge_time(cycle) + PERIOD)
+        gp[span], gn[span] = falling[span], rising[span]
+        gp, gn = np.where(time >= edge_time(cycle) + PERIOD, gn, gp), np.where(time >= edge_time(cycle) + PERIOD, gp, gn)
+    waves = {"time": time, "outp": outp, "outn": np.zeros_like(time), "cs": np.full_like(time, 0.5), "gp": gp, "gn": gn}
+    figures = post.step(waves)
+    expected = delay + tau * math.log(255 / 0.5) + post.CLOCK_EDGE_HALF * -1
+    assert figures["settle_ns"] == pytest.approx(expected * 1e9, rel=0.02)
+    # 1 LSB held for the delay, then the exponential tail of a 1 LSB step
+    glitch = 2e-3 * (delay - post.CLOCK_EDGE_HALF) + 2e-3 * tau
+    assert figures["glitch_pvs"] == pytest.approx(glitch * 1e12, rel=0.02)
+    assert figures["cross_v"] == pytest.approx(0.45, abs=0.01)
+    assert figures["cs_excursion_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_missing_column_fails():
+    plan = stimulus.schedule("inl")
+    waves = waves_from(plan.codes, lambda code: 2e-3 * code, plan.stop)
+    del waves["iload"]
+    with pytest.raises(KeyError):
+        post.inl(waves)

@@ -1,0 +1,53 @@
+# Design failures
+
+Each entry gives what was seen, its cause and the fix. Figures are from the schematic.
+
+## Unit current 35 % low at ss_cold
+
+The first zunit run at ss_cold gave 2.58 uA a unit against 3.97 uA at tt, so full scale fell to
+0.66 mA while every specification row still passed. The NMOS switch that opens the IREF path in
+power-down was 4 um wide at minimum length. At 1.62 V and -40 C, with its source on the mirror gate
+at 0.69 V, its body effect left too little gate drive for 64 uA, and the bench mirror was pushed into
+triode. The switch is now 32 um in four fingers, and the unit current at ss_cold is 3.75 uA. The
+remaining 6 % comes from the drain voltage of the sinks (0.33 V at VBP) against the diode's 0.70 V.
+The inl bench prints the full-scale current, and a goal holds it within 10 % of 1.020 mA.
+
+## Common-source node too high for the cascode
+
+With the switch wells on VDDA, a 1 um pfet_01v8_lvt switch put the common-source node at 0.85 V at
+ss_cold, because the body effect raised its threshold by about 0.25 V. A code change lifts the node
+further, towards the cascode's source at 1.24 V. The switch wells are tied to the common-source node
+of their cell, which brings the node to 0.73 V at ss_cold.
+
+## Bench reference mirror in triode
+
+The first bench mirror (16 um by 2 um) could not carry 64 uA at ss_cold, where its diode needed more
+than the 1.62 V supply. It is now 64 um by 1 um in eight fingers. This is a bench fault, not a macro
+fault, but it hid the switch fault above for one run.
+
+## Driver leakage in power-down
+
+The first switch driver, input latch and clock gate used pfet_01v8 at minimum length, which leaks
+about 200 nA per um at ff_hot. The macro would have drawn about 24 uA in power-down. Every PMOS of the
+three cells is now pfet_01v8_hvt, and one driver leaks 7.4 nA at ff_hot.
+
+## Lost decoder inputs in d_cosim
+
+With ngspice's stock Verilator shim, d_cosim dropped an input edge that came a fraction of a
+picosecond after another one (code 128 decoded as 0 when code7 rose 0.07 ps after code6 fell). The
+stock shim reports outputs in the middle of replaying queued inputs and then throws the rest of the
+queue away. The decoder is built with its own shim (rtl/decoder_shim.cpp), which reports outputs
+only once the model has caught up with the simulator's time. The decoder bench passes at every corner
+with delays from 1 ps to 1 ns.
+
+## Run time of the whole macro
+
+The first step bench took 9 minutes for 290 ns, because a 20 ps print step also capped the time step.
+The benches now print at 0.1 ns with a 0.5 ns cap on the step, which the edges still shorten, and use
+the KLU solver, which halved the time again. The same bench now takes about 1.5 minutes.
+
+## Walk figure read one cycle early
+
+The first walk run read the normal-mode step of each cell pair one cycle early, so it compared the
+walk current with the step of the previous code. The post-processing now reads each code one cycle
+after its launch, as in every other bench.
