@@ -11,6 +11,8 @@ xdecoder_gates 0 vddd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 gates_sel0 gates_sel1 gates_se
 .include build/decoder/decoder_gates.spice
 
 .save v(outp) v(outn) v(vdda) i(vdda) i(vddd) i(viref) @r.xdut.xload.xrp.rbody[i] @r.xdut.xload.xrn.rbody[i]
+* gear integration: trapezoidal ringing on the supply current swamps the microamps of leakage
+.option method=gear
 .tran 0.1n {tstop} 0 0.5n
 
 .control

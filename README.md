@@ -40,7 +40,42 @@ Cell k is 0 to 3 for the binary cells of 1, 2, 4 and 8 units and 4 to 18 for una
 In cell-walk mode the cell named by WIDX steers to OUTP and all others to OUTN. An index above 18
 sends every cell to OUTN.
 
-RESULTS_TABLE
+## Results
+
+Every figure below comes from the schematic (leaf cells netlisted from xschem, estimated wire loads,
+no extracted layout yet), simulated in ngspice 45 by `signoff sim signoff/tresdac.toml BENCH --corner
+CORNER` on this revision. INL is the worst of five fixed-seed mismatch samples (seeds 1 to 5). The
+model rows have no figure yet because the model is not built.
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| function (error_lsb, LSB) | at most 1.0 | 0.00003 | 0.00017 | 0.00003 | 0.0001 |
+| inl (inl_lsb, LSB, 5 samples) | at most 1.0 | 0.31 | 0.26 | 0.36 | 0.26 |
+| settle (settle_ns, ns) | at most 10 | 3.58 | 4.45 | 3.99 | 3.84 |
+| glitch (glitch_pvs, pV s) | at most 30 | 3.56 | 5.04 | 4.57 | 3.06 |
+| wake (wake_ns, ns) | at most 300 | 64.6 | 65.7 | 65.2 | 66.4 |
+| pd_current (idd_ua, uA) | at most 20 at ff_hot | | | | 2.40 |
+| power (power_mw, mW) | at most 5 at tt | 2.58 | | | |
+| walk (error_lsb, LSB) | at most 0.1 | 0.0003 | 0.0008 | 0.0004 | 0.0004 |
+| zunit (zunit_mohm, Mohm) | at least 16.4 at ss_hot | | 692 | | |
+
+| Goal | Bound | tt | ss_hot | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| full-scale current (inl.full_scale_ma, mA) | 0.918 to 1.122 | 0.999 to 1.052 | 0.994 to 1.037 | 0.940 to 0.997 | 1.049 to 1.095 |
+| driver crossing (step.cross_v, V) | at most 0.45 | 0.009 | 0.009 | 0.004 | 0.015 |
+| common-source excursion (step.cs_excursion_mv, mV) | at most 400 | 224 | 167 | 176 | 258 |
+| common-source rise (step.cs_rise_mv, mV) | at most 80 | 40 | 33 | 37 | 44 |
+| source drain-source margin (headroom.margin_source_v, V) | at least 0.05 | 0.44 | 0.38 | 0.22 | 0.71 |
+| cascode drain-source margin (headroom.margin_cascode_v, V) | at least 0.05 | 0.52 | 0.36 | 0.43 | 0.52 |
+
+The switch of a full cell runs in triode at full scale at ss_hot and ff_hot (headroom.margin_switch_v
+of -0.09 and -0.24 V), as planned, because the cascode sets the output impedance. The pd figure runs
+the external clock through power-down and includes the decoder as kit gates on VDDD. The decoder
+runs in XSPICE in every other bench and draws no current there, so the power figure leaves it out.
+
+CPU time of one run at tt on this machine, one thread each: function 332 s, inl about 190 s a sample,
+step 85 s, wake 142 s, walk 503 s, pd 124 s (at ff_hot), zunit and headroom 2 s. A whole sign-off
+run is about 130 CPU minutes, most of it the 20 inl samples and the four walk runs.
 
 ## Measurements
 
