@@ -48,8 +48,11 @@ column names the bench or run that covers each finding. Figures quoted come from
      - Wake read on the differential output cannot fail, because the settled mid-code output is only
        half an LSB.
      - serious
-     - Wake is read on each output alone, within 4 uA times that corner's load of its settled value.
-     - wake bench (wake_outp_ns, wake_outn_ns, wake_ns).
+     - Wake is read on each output alone, within 4 uA times that corner's load of its settled
+       mid-code value before power-down.
+     - wake bench (wake_outp_ns, wake_outn_ns, wake_ns). A check run at ss_hot with an extra VBP
+       pull-up held on after release (a copy of the bias, not committed) gave no figure, because the
+       outputs had not settled 355 ns after release, so the row fails.
    * - R6
      - A VBC line pulled to VDDA in power-down added 70 to 190 ns to the wake.
      - minor

@@ -114,3 +114,33 @@ def test_missing_column_fails():
     del waves["iload"]
     with pytest.raises(KeyError):
         post.inl(waves)
+
+
+def wake_record(recovery):
+    plan = stimulus.schedule("wake")
+    entry = next(t for t, level in plan.pd_times if level == 1)
+    release = next(t for t, level in plan.pd_times if level == 0)
+    time = np.arange(0.0, plan.stop, STEP)
+    level = np.where(time < entry, 1.0, 0.0)
+    after = time >= release
+    level[after] = recovery(time[after] - release)
+    waves = {"time": time}
+    for output, current, full in (("outp", "iload_p", 0.128), ("outn", "iload_n", 0.127)):
+        waves[output] = full * level
+        waves[current] = np.full_like(time, full / 250)
+    return waves
+
+
+def test_wake_of_a_known_recovery():
+    tau, delay = 10e-9, 40e-9
+    recovery = lambda since: np.where(since < delay, 0.0, 1 - np.exp(-np.clip(since - delay, 0, None) / tau))
+    figures = post.wake(wake_record(recovery))
+    # a band of 4 uA times 250 ohm, 1 mV, against 128 mV
+    expected = delay + tau * math.log(128) - post.CLOCK_EDGE_HALF
+    assert figures["wake_outp_ns"] == pytest.approx(expected * 1e9, rel=0.01)
+    assert figures["wake_ns"] == figures["wake_outp_ns"] > figures["wake_outn_ns"]
+
+
+def test_wake_that_never_returns_fails():
+    with pytest.raises(post.measure.NotSettledError):
+        post.wake(wake_record(lambda since: np.zeros_like(since)))

@@ -81,14 +81,20 @@ def step(waves) -> dict:
 
 
 def wake(waves) -> dict:
+    """Each output against its own settled mid-code value before power-down.
+
+    The value after release cannot serve: with VBP stuck high the outputs sit at zero from release
+    to the end of the record, which would read as an instant wake."""
     time = waves["time"]
-    release = next(t for t, level in stimulus.schedule("wake").pd_times if level == 0) + CLOCK_EDGE_HALF
-    tail = time >= time[-1] - 10e-9
+    plan = stimulus.schedule("wake")
+    entry = next(t for t, level in plan.pd_times if level == 1)
+    release = next(t for t, level in plan.pd_times if level == 0) + CLOCK_EDGE_HALF
+    before = entry - SETTLED_BEFORE_EDGE
     figures = {}
     for output, current in (("outp", "iload_p"), ("outn", "iload_n")):
-        final = float(np.mean(waves[output][tail]))
-        load = final / float(np.mean(waves[current][tail]))
-        figures[f"wake_{output}_ns"] = measure.settling_time(time, waves[output], release, final, UNIT_CURRENT * load) * 1e9
+        final, drawn = measure.settled_values(time, waves[output], [before])[0], measure.settled_values(time, waves[current], [before])[0]
+        band = UNIT_CURRENT * final / drawn
+        figures[f"wake_{output}_ns"] = measure.settling_time(time, waves[output], release, final, band) * 1e9
     figures["wake_ns"] = max(figures.values())
     return figures
 

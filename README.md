@@ -71,7 +71,8 @@ model rows have no figure yet because the model is not built.
 The switch of a full cell runs in triode at full scale at ss_hot and ff_hot (headroom.margin_switch_v
 of -0.09 and -0.24 V), as planned, because the cascode sets the output impedance. The pd figure runs
 the external clock through power-down and includes the decoder as kit gates on VDDD. The decoder
-runs in XSPICE in every other bench and draws no current there, so the power figure leaves it out.
+runs in XSPICE in every other bench and draws no current there, so the power figure leaves it out
+until the decoder's flow gives its power.
 
 CPU time of one run at tt on this machine, one thread each: function 332 s, inl about 190 s a sample,
 step 85 s, wake 142 s, walk 503 s, pd 124 s (at ff_hot), zunit and headroom 2 s. A whole sign-off
@@ -97,7 +98,7 @@ waveforms that each deck writes, with the functions of `tresdac/measure.py`.
 | step.glitch_pvs | integral of the absolute differential error against the settled value over 18 ns from the update edge of 127 to 128 (both lobes, and the 1 LSB step itself until the output moves) |
 | step.cs_excursion_mv | largest move of the common-source node of unary cell 8 (cell 11) in that window |
 | step.cross_v | highest voltage at which gp and gn of cell 11 cross, over the three edges that switch it |
-| wake.wake_ns | time from PD release until each output stays within 4 uA times its own load (0.5 LSB of the differential output) of its settled mid-code value, worse of the two |
+| wake.wake_ns | time from PD release until each output stays within 4 uA times its own load (0.5 LSB of the differential output) of its settled mid-code value before power-down, worse of the two |
 | pd.idd_ua | mean of the VDDA, VDDD and IREF currents over the last 50 ns of power-down, with the decoder present as kit gates on VDDD |
 | walk.error_lsb | worst difference between the OUTP current in cell-walk mode and the normal-mode step of the code pair that switches only that cell, in LSB of the mean unit step |
 | zunit.zunit_mohm | 100 mV over the change in the one-unit cell's current when its common-source node is moved 50 mV either side of the others', with every cell on into OUTP |

@@ -51,3 +51,10 @@ the KLU solver, which halved the time again. The same bench now takes about 1.5 
 The first walk run read the normal-mode step of each cell pair one cycle early, so it compared the
 walk current with the step of the previous code. The post-processing now reads each code one cycle
 after its launch, as in every other bench.
+
+## Wake measured against its own tail
+
+The first wake figure took each output's final value from the end of the same record. A check run
+with VBP held at VDDA from the start read 0 ns, because the outputs sat at zero both after release
+and at the end. The reference is now each output's settled mid-code value before power-down entry.
+A check run with an extra pull-up held on VBP after release then fails the row, as it must.
