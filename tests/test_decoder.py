@@ -1,16 +1,15 @@
-import os
 import re
 import subprocess
 from pathlib import Path
 
 import pytest
 
-from tresdac import decoder_gates
+from tresdac import decoder_gates, kit
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases"
 BUILD = ROOT / "build/decoder"
-KIT_VERILOG = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
+KIT_VERILOG = kit.sky130a() / "libs.ref/sky130_fd_sc_hd/verilog"
 
 
 def run(command, timeout=120, **options):

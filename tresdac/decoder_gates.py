@@ -2,12 +2,13 @@
 
 import argparse
 import json
-import os
 import re
 import sys
 from pathlib import Path
 
-KIT_HD = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd"
+from tresdac import kit
+
+KIT_HD = kit.sky130a() / "libs.ref/sky130_fd_sc_hd"
 LIBERTY = KIT_HD / "lib/sky130_fd_sc_hd__tt_025C_1v80.lib"
 KIT_SPICE = KIT_HD / "spice/sky130_fd_sc_hd.spice"
 

@@ -8,7 +8,9 @@ import sys
 import tempfile
 from pathlib import Path
 
-XSCHEMRC = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/xschem/xschemrc"
+from tresdac import kit
+
+XSCHEMRC = kit.sky130a() / "libs.tech/xschem/xschemrc"
 
 
 def run_xschem(schematic: Path, out_dir: Path, tcl: str) -> Path:
