@@ -1,9 +1,9 @@
 * tresdac bench surroundings: supplies, reference mirror, clock and inputs through kit cells, output loads
 
 * supplies
-vdda vdda 0 {vdda}
-vddd vddd 0 {vdda}
-vbench vbench 0 {vdda}
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdd}
+vbench vbench 0 {vdd}
 
 * reference current from a kit mirror on the bench supply
 iref_set pref 0 64u

@@ -22,8 +22,9 @@ column names the bench or run that covers each finding. Figures quoted come from
      - serious
      - Cascode gates at VSSA, pfet_01v8_lvt switches with their wells on the common-source node,
        uncascoded NMOS sink with a saturation voltage under 0.15 V, source W L of 5.6 um^2.
-     - zunit and headroom benches: source and cascode margins held at 50 mV or more by goals at every
-       corner; the common-source node and VBP are printed.
+     - step bench: source and cascode margins at full scale held at 50 mV or more by goals at every
+       corner. The zunit bench prints VBP, the source drain node, the common-source node and the
+       three margins.
    * - R2
      - A driver whose outputs cross near VDDD cannot fail the glitch row, because the unary and binary
        cells return equal and opposite charge at the mid-code transition.

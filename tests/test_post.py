@@ -97,8 +97,10 @@ def test_step_settling_of_a_known_exponential():
         span = (time >= edge_time(cycle)) & (time < edge_time(cycle) + PERIOD)
         gp[span], gn[span] = falling[span], rising[span]
         gp, gn = np.where(time >= edge_time(cycle) + PERIOD, gn, gp), np.where(time >= edge_time(cycle) + PERIOD, gp, gn)
-    waves = {"time": time, "outp": outp, "outn": np.zeros_like(time), "cs": np.full_like(time, 0.5), "gp": gp, "gn": gn}
+    waves = {"time": time, "outp": outp, "outn": np.zeros_like(time), "cs": np.full_like(time, 0.5), "gp": gp, "gn": gn,
+             "margin_source": np.full_like(time, 0.2), "margin_cascode": np.full_like(time, 0.3)}
     figures = post.step(waves)
+    assert (figures["margin_source_v"], figures["margin_cascode_v"]) == pytest.approx((0.2, 0.3))
     expected = delay + tau * math.log(255 / 0.5) + post.CLOCK_EDGE_HALF * -1
     assert figures["settle_ns"] == pytest.approx(expected * 1e9, rel=0.02)
     # 1 LSB held for the delay, then the exponential tail of a 1 LSB step

@@ -76,7 +76,9 @@ def step(waves) -> dict:
     for cycle in (RESET_CYCLES + 3, RESET_CYCLES + 6, mid_cycle):
         inside = (time >= clock_edge(cycle)) & (time <= clock_edge(cycle) + window)
         crossings += measure.crossing_level(time[inside], waves["gp"][inside], waves["gn"][inside])
-    return {"settle_ns": max(settle) * 1e9, "glitch_pvs": glitch * 1e12, "cs_excursion_mv": swing * 1e3, "cs_rise_mv": rise_above * 1e3,
+    full = RESET_CYCLES + 5
+    margins = {f"margin_{device}_v": sample_end(waves, full, f"margin_{device}") for device in ("source", "cascode")}
+    return {**margins, "settle_ns": max(settle) * 1e9, "glitch_pvs": glitch * 1e12, "cs_excursion_mv": swing * 1e3, "cs_rise_mv": rise_above * 1e3,
             "cross_v": max(crossings), "lsb_mv": lsb * 1e3}
 
 

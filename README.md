@@ -65,17 +65,20 @@ model rows have no figure yet because the model is not built.
 | driver crossing (step.cross_v, V) | at most 0.45 | 0.009 | 0.009 | 0.004 | 0.015 |
 | common-source excursion (step.cs_excursion_mv, mV) | at most 400 | 224 | 167 | 176 | 258 |
 | common-source rise (step.cs_rise_mv, mV) | at most 80 | 40 | 33 | 37 | 44 |
-| source drain-source margin (headroom.margin_source_v, V) | at least 0.05 | 0.44 | 0.38 | 0.22 | 0.71 |
-| cascode drain-source margin (headroom.margin_cascode_v, V) | at least 0.05 | 0.52 | 0.36 | 0.43 | 0.52 |
+| source drain-source margin (step.margin_source_v, V) | at least 0.05 | 0.44 | 0.38 | 0.22 | 0.71 |
+| cascode drain-source margin (step.margin_cascode_v, V) | at least 0.05 | 0.52 | 0.36 | 0.43 | 0.52 |
 
-The switch of a full cell runs in triode at full scale at ss_hot and ff_hot (headroom.margin_switch_v
-of -0.09 and -0.24 V), as planned, because the cascode sets the output impedance. The pd figure runs
+The two margins were read at full scale by the zunit deck run at each corner. The step bench reads
+the same margins from its transient at full scale (0.22 and 0.43 V at ss_cold in the one run that
+was compared), and the goals hold the step bench's figures. The switch of a full cell runs in triode
+at full scale at ss_hot and ff_hot (zunit deck, margin_switch_v of -0.09 and -0.24 V), as planned,
+because the cascode sets the output impedance. The pd figure runs
 the external clock through power-down and includes the decoder as kit gates on VDDD. The decoder
 runs in XSPICE in every other bench and draws no current there, so the power figure leaves it out
 until the decoder's flow gives its power.
 
 CPU time of one run at tt on this machine, one thread each: function 332 s, inl about 190 s a sample,
-step 85 s, wake 142 s, walk 503 s, pd 124 s (at ff_hot), zunit and headroom 2 s. A whole sign-off
+step 85 s, wake 142 s, walk 503 s, pd 124 s (at ff_hot), zunit 2 s. A whole sign-off
 run is about 130 CPU minutes, most of it the 20 inl samples and the four walk runs.
 
 ## Measurements
@@ -98,6 +101,7 @@ waveforms that each deck writes, with the functions of `tresdac/measure.py`.
 | step.glitch_pvs | integral of the absolute differential error against the settled value over 18 ns from the update edge of 127 to 128 (both lobes, and the 1 LSB step itself until the output moves) |
 | step.cs_excursion_mv | largest move of the common-source node of unary cell 8 (cell 11) in that window |
 | step.cross_v | highest voltage at which gp and gn of cell 11 cross, over the three edges that switch it |
+| step.margin_source_v, step.margin_cascode_v | drain-source voltage less the saturation voltage of the source and the cascode of one unit of cell 1, at the end of the full-scale hold |
 | wake.wake_ns | time from PD release until each output stays within 4 uA times its own load (0.5 LSB of the differential output) of its settled mid-code value before power-down, worse of the two |
 | pd.idd_ua | mean of the VDDA, VDDD and IREF currents over the last 50 ns of power-down, with the decoder present as kit gates on VDDD |
 | walk.error_lsb | worst difference between the OUTP current in cell-walk mode and the normal-mode step of the code pair that switches only that cell, in LSB of the mean unit step |
