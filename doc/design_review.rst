@@ -22,16 +22,16 @@ column names the bench or run that covers each finding. Figures quoted come from
      - serious
      - Cascode gates at VSSA, pfet_01v8_lvt switches with their wells on the common-source node,
        uncascoded NMOS sink with a saturation voltage under 0.15 V, source W L of 5.6 um^2.
-     - step bench: source and cascode margins at full scale held at 50 mV or more by goals at every
-       corner. The zunit bench prints VBP, the source drain node, the common-source node and the
+     - step bench: source and cascode margins at full scale held at 50 mV or more by rows of the
+       project's configuration at every corner. The zunit bench prints VBP, the source drain node, the common-source node and the
        three margins.
    * - R2
      - A driver whose outputs cross near VDDD cannot fail the glitch row, because the unary and binary
        cells return equal and opposite charge at the mid-code transition.
      - serious
      - The step bench prints the common-source excursion of the switching unary cell and the driver
-       crossing voltage, each bounded by a goal.
-     - step bench, goals on step.cross_v and step.cs_excursion_mv.
+       crossing voltage, each bounded by a row of the project's configuration.
+     - step bench, rows driver_crossing, cs_excursion and cs_rise.
    * - R3
      - The model bench had no transistor INL of its own to compare with, and a slip between two unary
        select lines would move nothing.
@@ -81,9 +81,9 @@ column names the bench or run that covers each finding. Figures quoted come from
        full scale, and every row would still pass.
      - serious
      - The inl bench prints the full-scale load current at every corner and sample, held to 1.020 mA
-       within 10 % by a goal. The first cut read 2.5 uA a unit at ss_cold until the reference switch
+       within 10 % by the row full_scale. The first cut read 2.5 uA a unit at ss_cold until the reference switch
        and the bench mirror were widened.
-     - inl bench, goal on inl.full_scale_ma.
+     - inl bench, row full_scale (every corner, five samples).
    * - S2
      - The power-down row left out the decoder, which stays powered but draws no current in ngspice.
      - serious

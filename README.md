@@ -59,18 +59,21 @@ model rows have no figure yet because the model is not built.
 | walk (error_lsb, LSB) | at most 0.1 | 0.0003 | 0.0008 | 0.0004 | 0.0004 |
 | zunit (zunit_mohm, Mohm) | at least 16.4 at ss_hot | | 692 | | |
 
-| Goal | Bound | tt | ss_hot | ss_cold | ff_hot |
+Rows of the project's own configuration (signoff/tresdac.toml). They are rows rather than goals because
+signoff's goals see only the figures of rows.
+
+| Row (figure) | Bound | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| full-scale current (inl.full_scale_ma, mA) | 0.918 to 1.122 | 0.999 to 1.052 | 0.994 to 1.037 | 0.940 to 0.997 | 1.049 to 1.095 |
-| driver crossing (step.cross_v, V) | at most 0.45 | 0.009 | 0.009 | 0.004 | 0.015 |
-| common-source excursion (step.cs_excursion_mv, mV) | at most 400 | 224 | 167 | 176 | 258 |
-| common-source rise (step.cs_rise_mv, mV) | at most 80 | 40 | 33 | 37 | 44 |
-| source drain-source margin (step.margin_source_v, V) | at least 0.05 | 0.44 | 0.38 | 0.22 | 0.71 |
-| cascode drain-source margin (step.margin_cascode_v, V) | at least 0.05 | 0.52 | 0.36 | 0.43 | 0.52 |
+| full_scale (inl.full_scale_ma, mA, 5 samples) | 0.918 to 1.122 | 0.999 to 1.052 | 0.994 to 1.037 | 0.940 to 0.997 | 1.049 to 1.095 |
+| driver_crossing (step.cross_v, V) | at most 0.45 | 0.009 | 0.009 | 0.004 | 0.015 |
+| cs_excursion (step.cs_excursion_mv, mV) | at most 400 | 224 | 167 | 176 | 258 |
+| cs_rise (step.cs_rise_mv, mV) | at most 80 | 40 | 33 | 37 | 44 |
+| margin_source (step.margin_source_v, V) | at least 0.05 | 0.44 | 0.38 | 0.22 | 0.71 |
+| margin_cascode (step.margin_cascode_v, V) | at least 0.05 | 0.52 | 0.36 | 0.43 | 0.52 |
 
 The two margins were read at full scale by the zunit deck run at each corner. The step bench reads
 the same margins from its transient at full scale (0.22 and 0.43 V at ss_cold in the one run that
-was compared), and the goals hold the step bench's figures. The switch of a full cell runs in triode
+was compared), and the rows hold the step bench's figures. The switch of a full cell runs in triode
 at full scale at ss_hot and ff_hot (zunit deck, margin_switch_v of -0.09 and -0.24 V), as planned,
 because the cascode sets the output impedance. The pd figure runs
 the external clock through power-down and includes the decoder as kit gates on VDDD. The decoder

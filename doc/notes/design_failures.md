@@ -10,7 +10,7 @@ power-down was 4 um wide at minimum length. At 1.62 V and -40 C, with its source
 at 0.69 V, its body effect left too little gate drive for 64 uA, and the bench mirror was pushed into
 triode. The switch is now 32 um in four fingers, and the unit current at ss_cold is 3.75 uA. The
 remaining 6 % comes from the drain voltage of the sinks (0.33 V at VBP) against the diode's 0.70 V.
-The inl bench prints the full-scale current, and a goal holds it within 10 % of 1.020 mA.
+The inl bench prints the full-scale current, and the row full_scale holds it within 10 % of 1.020 mA.
 
 ## Common-source node too high for the cascode
 
