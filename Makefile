@@ -8,7 +8,7 @@ STIMULI := $(BENCHES:%=build/stimulus/%.sp)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build cells stimuli run check test signoff clean
+.PHONY: all build cells stimuli run check test signoff clean crossings crossing-runs
 all: run
 
 build: cells stimuli decoder decoder-gates
@@ -41,6 +41,37 @@ signoff: build
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 check: test signoff
+
+# block benches at the crossings of the ranges, outside CI
+
+CROSSINGS_CONFIG := benches/blocks/crossings.toml
+CROSSINGS := ss_cold_1v98 ff_hot_1v62 ss_cold_rclow ss_hot_rclow ff_hot_rchigh
+CROSSING_BENCHES := driver latch decoder zunit
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(CROSSINGS:%=build/crossings/$(bench)/%.csv))
+CROSSING_RUN = signoff sim $(CROSSINGS_CONFIG) $(notdir $(@D)) --corner $* -j 1 --out $(@D)/$* && \
+	$(PYTHON) -m tresdac.crossings $(CROSSINGS_CONFIG) collect $(notdir $(@D)) $* $(@D)/$* -o $@
+
+# Each run keeps its own figures, so a rerun simulates only the benches whose cells or decks changed.
+# The sub-make holds it to two simulations at once, whatever -j this make was given.
+crossings:
+	@status=0; \
+	$(MAKE) --no-print-directory -k -j2 --output-sync=target crossing-runs || status=1; \
+	$(PYTHON) -m tresdac.crossings $(CROSSINGS_CONFIG) table build/crossings -o build/crossings/table.md || status=1; \
+	exit $$status
+
+crossing-runs: $(CROSSING_RUNS)
+
+build/crossings/driver/%.csv: benches/blocks/driver.sp $(addprefix build/cells/,switch_driver.spice input_latch.spice clock_gate.spice) $(CROSSINGS_CONFIG)
+	$(CROSSING_RUN)
+
+build/crossings/latch/%.csv: benches/blocks/latch.sp $(addprefix build/cells/,input_latch.spice clock_gate.spice) $(CROSSINGS_CONFIG)
+	$(CROSSING_RUN)
+
+build/crossings/decoder/%.csv: benches/blocks/decoder.sp spice/decoder.spice $(DECODER_DIR)/decoder_cosim.so $(CROSSINGS_CONFIG)
+	$(CROSSING_RUN)
+
+build/crossings/zunit/%.csv: benches/zunit.sp $(addprefix build/cells/,current_array.spice switch_pair.spice bias.spice load.spice) $(CROSSINGS_CONFIG)
+	$(CROSSING_RUN)
 
 clean:
 	rm -rf build
