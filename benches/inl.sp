@@ -17,9 +17,10 @@ let isupply = -i(vdda) - i(vddd) + i(viref)
 let iload_p = -@r.xdut.xload.xrp.rbody[i]
 let iload_n = -@r.xdut.xload.xrn.rbody[i]
 let iload = iload_p + iload_n
+let iref = i(viref)
 
 set wr_singlescale
 set wr_vecnames
-wrdata inl.txt outp outn vsupply isupply iload_p iload_n iload
+wrdata inl.txt outp outn vsupply isupply iload_p iload_n iload iref
 .endc
 .end

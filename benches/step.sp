@@ -7,7 +7,6 @@ tresdac step: full-scale step and mid-code transition
 .include build/stimulus/step.sp
 
 .save v(outp) v(outn) v(vdda) i(vdda) i(vddd) i(viref) @r.xdut.xload.xrp.rbody[i] @r.xdut.xload.xrn.rbody[i] v(xdut.xcore.cs11) v(xdut.xcore.gp11) v(xdut.xcore.gn11)
-+ v(xdut.xcore.cs1) v(xdut.xcore.xarray.xu_r01_c06.mid) @m.xdut.xcore.xarray.xu_r01_c06.xmsrc.msky130_fd_pr__pfet_01v8[vdsat] @m.xdut.xcore.xarray.xu_r01_c06.xmcas.msky130_fd_pr__pfet_01v8[vdsat]
 .tran 0.1n {tstop} 0 0.5n
 
 .control
@@ -21,11 +20,8 @@ let iload = iload_p + iload_n
 let cs = v(xdut.xcore.cs11)
 let gp = v(xdut.xcore.gp11)
 let gn = v(xdut.xcore.gn11)
-* headroom of a unit of cell 1, read at full scale by the post-processing
-let margin_source = v(vdda) - v(xdut.xcore.xarray.xu_r01_c06.mid) - @m.xdut.xcore.xarray.xu_r01_c06.xmsrc.msky130_fd_pr__pfet_01v8[vdsat]
-let margin_cascode = v(xdut.xcore.xarray.xu_r01_c06.mid) - v(xdut.xcore.cs1) - @m.xdut.xcore.xarray.xu_r01_c06.xmcas.msky130_fd_pr__pfet_01v8[vdsat]
 set wr_singlescale
 set wr_vecnames
-wrdata step.txt outp outn vsupply isupply iload_p iload_n iload cs gp gn margin_source margin_cascode
+wrdata step.txt outp outn vsupply isupply iload_p iload_n iload cs gp gn
 .endc
 .end

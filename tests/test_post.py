@@ -26,11 +26,11 @@ def output_levels(codes, transfer):
     return [transfer(codes[max(cycle - 1, 0)]) for cycle in range(len(codes) + 1)]
 
 
-def waves_from(codes, transfer, stop, current=lambda code: code * 4e-6):
+def waves_from(codes, transfer, stop, current=lambda code: code * 4e-6, reference=64e-6):
     time, outp = staircase(output_levels(codes, transfer), stop)
     _, iload = staircase(output_levels(codes, current), stop)
     return {"time": time, "outp": outp, "outn": np.zeros_like(time), "iload": iload, "iload_p": iload,
-            "vsupply": np.full_like(time, 1.8), "isupply": np.full_like(time, 1e-3)}
+            "vsupply": np.full_like(time, 1.8), "isupply": np.full_like(time, 1e-3), "iref": np.full_like(time, reference)}
 
 
 def test_inl_finds_a_known_bow():
@@ -41,6 +41,22 @@ def test_inl_finds_a_known_bow():
     assert figures["inl_code"] == 128
     assert figures["lsb_mv"] == pytest.approx(2.0, rel=1e-3)
     assert figures["full_scale_ma"] == pytest.approx(1.020, rel=1e-6)
+    assert figures["gain_error_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("unit, reference, expected", [(4.2e-6, 64e-6, 5.0), (4e-6, 80e-6, -20.0), (2e-6, 64e-6, -50.0)])
+def test_gain_error_against_the_reference(unit, reference, expected):
+    plan = stimulus.schedule("inl")
+    waves = waves_from(plan.codes, lambda code: 2e-3 * code, plan.stop, current=lambda code: code * unit, reference=reference)
+    assert post.inl(waves)["gain_error_pct"] == pytest.approx(expected, rel=1e-6)
+
+
+def test_gain_error_needs_the_reference():
+    plan = stimulus.schedule("inl")
+    waves = waves_from(plan.codes, lambda code: 2e-3 * code, plan.stop)
+    del waves["iref"]
+    with pytest.raises(KeyError):
+        post.inl(waves)
 
 
 def test_inl_sign_of_the_bow_does_not_matter():
@@ -97,10 +113,8 @@ def test_step_settling_of_a_known_exponential():
         span = (time >= edge_time(cycle)) & (time < edge_time(cycle) + PERIOD)
         gp[span], gn[span] = falling[span], rising[span]
         gp, gn = np.where(time >= edge_time(cycle) + PERIOD, gn, gp), np.where(time >= edge_time(cycle) + PERIOD, gp, gn)
-    waves = {"time": time, "outp": outp, "outn": np.zeros_like(time), "cs": np.full_like(time, 0.5), "gp": gp, "gn": gn,
-             "margin_source": np.full_like(time, 0.2), "margin_cascode": np.full_like(time, 0.3)}
+    waves = {"time": time, "outp": outp, "outn": np.zeros_like(time), "cs": np.full_like(time, 0.5), "gp": gp, "gn": gn}
     figures = post.step(waves)
-    assert (figures["margin_source_v"], figures["margin_cascode_v"]) == pytest.approx((0.2, 0.3))
     expected = delay + tau * math.log(255 / 0.5) + post.CLOCK_EDGE_HALF * -1
     assert figures["settle_ns"] == pytest.approx(expected * 1e9, rel=0.02)
     # 1 LSB held for the delay, then the exponential tail of a 1 LSB step

@@ -13,6 +13,9 @@ from tresdac.waves import read_wrdata
 CLOCK_EDGE_HALF = 50e-12
 SETTLED_BEFORE_EDGE = 1e-9
 UNIT_CURRENT = 4e-6
+FULL_SCALE_UNITS = 255
+# the 64 uA reference stands for 16 units
+REFERENCE_UNITS = 16
 
 
 def clock_edge(cycle: int) -> float:
@@ -47,9 +50,10 @@ def inl(waves) -> dict:
     times = [rise(first + k + 2) - SETTLED_BEFORE_EDGE for k in range(len(codes))]
     values = measure.settled_values(waves["time"], differential(waves), times)
     result = measure.lsb_and_inl(codes, values)
-    full_scale = measure.settled_values(waves["time"], waves["iload"], [times[-1]])[0]
+    full_scale, reference = measure.settled_values(waves["time"], waves["iload"], [times[-1]])[0], measure.settled_values(waves["time"], waves["iref"], [times[-1]])[0]
+    gain_error = full_scale / (FULL_SCALE_UNITS / REFERENCE_UNITS * reference) - 1
     return {"inl_lsb": result.worst, "inl_code": result.worst_code, "lsb_mv": result.lsb * 1e3,
-            "full_scale_ma": full_scale * 1e3}
+            "full_scale_ma": full_scale * 1e3, "gain_error_pct": gain_error * 100}
 
 
 def step(waves) -> dict:
@@ -76,9 +80,7 @@ def step(waves) -> dict:
     for cycle in (RESET_CYCLES + 3, RESET_CYCLES + 6, mid_cycle):
         inside = (time >= clock_edge(cycle)) & (time <= clock_edge(cycle) + window)
         crossings += measure.crossing_level(time[inside], waves["gp"][inside], waves["gn"][inside])
-    full = RESET_CYCLES + 5
-    margins = {f"margin_{device}_v": sample_end(waves, full, f"margin_{device}") for device in ("source", "cascode")}
-    return {**margins, "settle_ns": max(settle) * 1e9, "glitch_pvs": glitch * 1e12, "cs_excursion_mv": swing * 1e3, "cs_rise_mv": rise_above * 1e3,
+    return {"settle_ns": max(settle) * 1e9, "glitch_pvs": glitch * 1e12, "cs_excursion_mv": swing * 1e3, "cs_rise_mv": rise_above * 1e3,
             "cross_v": max(crossings), "lsb_mv": lsb * 1e3}
 
 
