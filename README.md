@@ -122,6 +122,7 @@ in `signoff/pending`.
 | `make` | netlists the leaf cells, builds the decoder and the stimuli, and runs the function bench at tt |
 | `make check` | the test command: pytest, then `signoff run` on every configuration in signoff/ |
 | `signoff sim signoff/tresdac.toml BENCH --corner CORNER` | one bench at one corner, while designing |
+| `make crossings` | the block benches at the crossings of the supply and temperature ranges, outside CI |
 
 `.ci/run` installs what it needs, runs `make check` and prints `signoff/pending`.
 
