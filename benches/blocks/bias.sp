@@ -1,0 +1,121 @@
+tresdac bias: mirror gain, stack drains and VBP wake with the array at full scale
+
+* bench supplies and reference mirror
+vbench vbench 0 {vdd}
+vdda vdda 0 {vdd}
+vdda_bias vdda_bias 0 {vdd}
+iref_set pref 0 64u
+xmref pref pref vbench vbench sky130_fd_pr__pfet_01v8 w=64 l=1 nf=8 ad=9.28 as=11.6 pd=82.3 ps=102.9
+xmout iref_mirror pref vbench vbench sky130_fd_pr__pfet_01v8 w=64 l=1 nf=8 ad=9.28 as=11.6 pd=82.3 ps=102.9
+viref iref_mirror iref 0
+
+* power-down from 20 ns to 500 ns
+vpd pd 0 dc 0 pulse(0 {vdd} 20n 1n 1n 479n 10u)
+
+* bias on its own supply pin, so its current is the diode's
+xbias iref pd vbp vdda_bias 0 bias
+cw_vbp vbp 0 1p
+
+* array with every cell on into OUTP
+xarray vbp cs0 cs1 cs2 cs3 cs4 cs5 cs6 cs7 cs8 cs9 cs10 cs11 cs12 cs13 cs14 cs15 cs16 cs17 cs18 vdda 0 current_array
+xsw0 0 vdda cs0 sw_outp outn switch_pair units=1
+xsw1 0 vdda cs1 sw_outp outn switch_pair units=2
+xsw2 0 vdda cs2 sw_outp outn switch_pair units=4
+xsw3 0 vdda cs3 sw_outp outn switch_pair units=8
+xsw4 0 vdda cs4 sw_outp outn switch_pair units=16
+xsw5 0 vdda cs5 sw_outp outn switch_pair units=16
+xsw6 0 vdda cs6 sw_outp outn switch_pair units=16
+xsw7 0 vdda cs7 sw_outp outn switch_pair units=16
+xsw8 0 vdda cs8 sw_outp outn switch_pair units=16
+xsw9 0 vdda cs9 sw_outp outn switch_pair units=16
+xsw10 0 vdda cs10 sw_outp outn switch_pair units=16
+xsw11 0 vdda cs11 sw_outp outn switch_pair units=16
+xsw12 0 vdda cs12 sw_outp outn switch_pair units=16
+xsw13 0 vdda cs13 sw_outp outn switch_pair units=16
+xsw14 0 vdda cs14 sw_outp outn switch_pair units=16
+xsw15 0 vdda cs15 sw_outp outn switch_pair units=16
+xsw16 0 vdda cs16 sw_outp outn switch_pair units=16
+xsw17 0 vdda cs17 sw_outp outn switch_pair units=16
+xsw18 0 vdda cs18 sw_outp outn switch_pair units=16
+vfs sw_outp outp 0
+xload outp outn 0 load
+cnext_p outp 0 0.2p
+cnext_n outn 0 0.2p
+
+.option num_threads=1
+.option klu
+* gear integration: trapezoidal ringing on the load current hides the last microamps of the wake
+.option method=gear
+.save v(vbp) v(pd) v(iref) v(outp) v(xbias.ng) v(xbias.ref_mid) v(xbias.sink1_mid) v(xbias.sink2_mid)
++ v(xbias.sink3_mid) v(xbias.sink4_mid) i(vfs) i(vdda) i(vdda_bias) i(viref)
+
+.control
+op
+
+* gain from the reference pin to the loads, split at the bias supply pin
+let iref_ua = i(viref) * 1e6
+let bias_supply_ua = -i(vdda_bias) * 1e6
+let full_scale_ma = i(vfs) * 1e3
+let gain_error_pct = 100 * (i(vfs) / (255 / 16 * i(viref)) - 1)
+let mirror_error_pct = 100 * (-i(vdda_bias) / (4 * i(viref)) - 1)
+let array_error_pct = 100 * (i(vfs) / (255 / 64 * -i(vdda_bias)) - 1)
+echo "iref_ua = $&iref_ua"
+echo "bias_supply_ua = $&bias_supply_ua"
+echo "full_scale_ma = $&full_scale_ma"
+echo "gain_error_pct = $&gain_error_pct"
+echo "mirror_error_pct = $&mirror_error_pct"
+echo "array_error_pct = $&array_error_pct"
+echo "vbp_v = $&v(vbp)"
+echo "iref_pin_v = $&v(iref)"
+
+* reference stack: top drain NG, bottom drain ref_mid
+let ng_v = v(xbias.ng)
+let ref_mid_v = v(xbias.ref_mid)
+let margin_ref_v = ref_mid_v - @m.xbias.xmref.msky130_fd_pr__nfet_01v8[vdsat]
+let margin_ref_cas_v = (ng_v - ref_mid_v) - @m.xbias.xmref_cas.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+echo "ng_v = $&ng_v"
+echo "ref_mid_v = $&ref_mid_v"
+echo "margin_ref_v = $&margin_ref_v"
+echo "margin_ref_cas_v = $&margin_ref_cas_v"
+
+* sink stacks: top drain VBP, bottom drains sink1_mid to sink4_mid
+foreach k 1 2 3 4
+  let mid = v(xbias.sink{$k}_mid)
+  let margin_bottom = mid - @m.xbias.xmsink{$k}.msky130_fd_pr__nfet_01v8[vdsat]
+  let margin_top = (v(vbp) - mid) - @m.xbias.xmsink_cas{$k}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+  echo "sink{$k}_mid_v = $&mid"
+  echo "margin_sink{$k}_v = $&margin_bottom"
+  echo "margin_sink{$k}_cas_v = $&margin_top"
+end
+
+* operating point kept as variables, because the transient is a new plot
+set vbp_final = "$&v(vbp)"
+set fs_final = "$&i(vfs)"
+
+tran 0.5n 1000n 0 2n
+
+* power-down current over its last 50 ns, bench mirror included through the pin
+let isupply = -i(vdda) - i(vdda_bias) + i(viref)
+meas tran pd_mean avg isupply from=450n to=500n
+let pd_ua = pd_mean * 1e6
+echo "pd_ua = $&pd_ua"
+
+* wake from the middle of the PD falling edge, at 500.5 ns
+* wake_ns takes 8 uA, the wake bench's 4 uA on one output at mid-code scaled to full scale
+let vbp_dev = abs(v(vbp) - $vbp_final)
+let fs_dev = abs(i(vfs) - $fs_final)
+meas tran vbp_last when vbp_dev=1m cross=last
+meas tran fs_last when fs_dev=8u cross=last
+meas tran fs_fine_last when fs_dev=2u cross=last
+let vbp_wake_ns = (vbp_last - 500.5n) * 1e9
+let wake_ns = (fs_last - 500.5n) * 1e9
+let wake_fine_ns = (fs_fine_last - 500.5n) * 1e9
+echo "vbp_wake_ns = $&vbp_wake_ns"
+echo "wake_ns = $&wake_ns"
+echo "wake_fine_ns = $&wake_fine_ns"
+
+set wr_singlescale
+set wr_vecnames
+wrdata bias_wake.txt v(pd) v(vbp) v(xbias.ng) i(vfs) isupply
+.endc
+.end
