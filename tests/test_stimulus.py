@@ -34,8 +34,8 @@ def test_pwl_edges_follow_the_launch():
 
 def test_walk_schedule_length():
     plan = stimulus.schedule("walk")
-    assert len(plan.codes) == len(plan.walk) == len(plan.index) == 84
-    assert plan.stop == pytest.approx(1.71e-6)
+    assert len(plan.codes) == len(plan.walk) == len(plan.index) == 50
+    assert plan.stop == pytest.approx(1.03e-6)
 
 
 def test_unknown_bench_fails():

@@ -14,6 +14,8 @@ CLOCK_EDGE_HALF = 50e-12
 SETTLED_BEFORE_EDGE = 1e-9
 UNIT_CURRENT = 4e-6
 FULL_SCALE_UNITS = 255
+# two synchroniser flops and the driver's own register
+WALK_LATENCY = 3
 # the 64 uA reference stands for 16 units
 REFERENCE_UNITS = 16
 
@@ -115,13 +117,15 @@ def walk(waves) -> dict:
     plan = stimulus.schedule("walk")
     walk_current, step_current = {}, {}
     for cell in range(stimulus.WALK_CELLS):
-        launch = first + 2 * cell
-        walk_current[cell] = sample_end(waves, launch + 4, "iload_p")
-    pairs_start = plan.walk.index(0, first + 2 * stimulus.WALK_CELLS) + 4
+        launch = first + cell
+        assert plan.walk[launch] and plan.index[launch] == cell
+        walk_current[cell] = sample_end(waves, launch + WALK_LATENCY, "iload_p")
+    pairs_start = len(plan.codes) - len(stimulus.pair_codes())
+    launches = {code: pairs_start + offset for offset, code in enumerate(stimulus.pair_codes()) if code}
     for cell, (low, high) in enumerate(stimulus.cell_pairs()):
-        launch = pairs_start + 2 * cell
-        assert plan.codes[launch] == low and plan.codes[launch + 1] == high
-        step_current[cell] = sample_end(waves, launch + 2, "iload_p") - sample_end(waves, launch + 1, "iload_p")
+        launch = launches[high]
+        assert plan.codes[launch - 1] == low and plan.codes[launch] == high and not plan.walk[launch - 1]
+        step_current[cell] = sample_end(waves, launch + 1, "iload_p") - sample_end(waves, launch, "iload_p")
     lsb = sum(step_current.values()) / 255
     errors = {f"cell{cell}": (walk_current[cell] - step_current[cell]) / lsb for cell in walk_current}
     name, error = measure.worst(errors)

@@ -70,18 +70,17 @@ def schedule(bench: str) -> Schedule:
         return Schedule(codes, pd_times=times, stop=rise(len(codes)) if bench == "wake" else rise(20))
     if bench == "walk":
         codes, walk, index = list(known), [0] * RESET_CYCLES, [31] * RESET_CYCLES
-        for cell in range(WALK_CELLS):
-            codes += [0, 0]
-            walk += [1, 1]
-            index += [cell, cell]
+        codes += [0] * WALK_CELLS
+        walk += [1] * WALK_CELLS
+        index += list(range(WALK_CELLS))
         # a spare walk state, then four normal cycles while the synchroniser lets go
-        codes += [0, 0, 0, 0, 0, 0]
-        walk += [1, 1, 0, 0, 0, 0]
-        index += [31, 31, 31, 31, 31, 31]
-        for low, high in cell_pairs():
-            codes += [low, high]
-            walk += [0, 0]
-            index += [31, 31]
+        codes += [0, 0, 0, 0, 0]
+        walk += [1, 0, 0, 0, 0]
+        index += [31, 31, 31, 31, 31]
+        pairs = pair_codes()
+        codes += pairs
+        walk += [0] * len(pairs)
+        index += [31] * len(pairs)
         return Schedule(codes, walk=walk, index=index)
     raise ValueError(f"no schedule for bench {bench}")
 
@@ -91,6 +90,16 @@ def cell_pairs() -> list[tuple[int, int]]:
     pairs = [(0, 1 << k) for k in range(4)]
     pairs += [(16 * (j - 1), 16 * j) for j in range(1, 16)]
     return pairs
+
+
+def pair_codes() -> list[int]:
+    """Codes that hold every cell pair in turn: each binary weight after a 0, then the unary
+    multiples of 16 in a row, so each code and the one before it switch exactly one cell."""
+    codes = []
+    for low, high in cell_pairs()[:4]:
+        codes += [low, high]
+    codes += [16 * j for j in range(16)]
+    return codes
 
 
 def pwl_points(levels: list[int], launch: float) -> list[tuple[float, int]]:
