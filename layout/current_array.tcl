@@ -1,5 +1,4 @@
-# current_array in common-centroid order, drawn from build/layout/sites.txt
-# run from build/layout: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc ../../layout/current_array.tcl
+# run by make layout in build/layout, where it reads the array plan's sites.txt
 
 proc um {value} {
     return [expr {int(round($value * 200))}]
@@ -36,7 +35,7 @@ proc device {name width length top bottom x y} {
     identify $name
 }
 
-# tap strip or ring side: diffusion, contacts every pitch, li and met1
+# tap strip or ring side: diffusion, contacts every 1 um, li and met1
 proc tap {diffusion contact x1 y1 x2 y2} {
     rect $diffusion $x1 $y1 $x2 $y2
     rect locali $x1 $y1 $x2 $y2
@@ -283,6 +282,11 @@ proc draw {} {
     ring nsubdiff nsc -3.0 -3.0 [expr {$array_width + 3.0}] [expr {$array_height + 3.0}] 0.5
     foreach x [list -5.2 [expr {$array_width + 2.2}]] {
         rect metal3 $x -3.1 [expr {$x + 3.0}] [expr {$array_height + 5.2}]
+        rect metal4 $x -3.1 [expr {$x + 3.0}] [expr {$array_height + 5.2}]
+        for {set y -2.5} {$y < $array_height + 5.0} {set y [expr {$y + 1.2}]} {
+            via3 [expr {$x + 0.75}] $y
+            via3 [expr {$x + 2.25}] $y
+        }
     }
     rect metal3 -5.2 [expr {$array_height + 2.2}] [expr {$array_width + 5.2}] [expr {$array_height + 5.2}]
     rect metal2 -3.05 [expr {$array_height + 2.45}] [expr {$array_width + 3.05}] [expr {$array_height + 3.05}]
@@ -297,6 +301,7 @@ proc draw {} {
     label_on metal1 VSSA 1.0 -6.0 3.0 -5.3
 
     select top cell
+    cellname delete (UNNAMED)
     writeall force
     gds write current_array
 }

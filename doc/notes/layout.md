@@ -1,0 +1,177 @@
+# Current array layout
+
+The current array is drawn in Magic by layout/current_array.tcl, which places one unit cell on every site
+of the 18 by 18 grid in the order of the array plan and routes the 19 cell lines, VBP, VDDA and VSSA.
+`make layout` writes build/layout/current_array.gds and its .mag views, and `make build` runs it. The
+configuration signoff/current_array.toml checks the drawing (DRC, LVS, extraction) and runs the zunit bench
+on the extracted array at the four corners.
+
+![current_array as drawn](../plots/current_array_layout.png)
+
+The picture is made by `make layout-plot` (layout/plot_array.py) from the GDS, with the kit's layer colours
+for the wells, diffusion, poly, li and met1 to met4. The cell pins are at the bottom edge.
+
+## Unit cell
+
+The unit cell, unit_source, is 4.0 um wide and 9.6 um tall and is drawn once. Both devices come from the
+kit's pfet_01v8 generator with `guard 0` and one gate contact each. They stand side by side with their
+gates vertical, and both channels start 0.65 um above the cell's lower edge.
+
+| Device | W / L (um) | Channel centre (x, y in um) | Gate contact |
+|---|---|---|---|
+| source | 4 / 1.4 | 1.30, 2.65 | top, to the gate stub |
+| cascode | 8 / 0.5 | 3.20, 4.65 | bottom, by via to the VSSA track |
+
+Three met1 stubs run up the cell: the VDDA stub from the source's outer diffusion to the rail, the gate
+stub from the source's gate contact up across the VDDA and VBP tracks, and the drain stub over the whole
+cascode drain. A met1 bridge joins the source drain to the cascode source (node mid). The cell's met2
+tracks run across its full width, so the units of a row join into continuous tracks.
+
+| Track | Layer | Height in the cell (um) | Width (um) |
+|---|---|---|---|
+| VSSA, cascode gates | met2 | 0.33 | 0.32 |
+| cell lines, one a cell present in the row | met2 | 1.10 to 6.70 | 0.32 |
+| VDDA | met2 | 7.50 | 0.50 |
+| VBP | met2 | 8.30 | 0.32 |
+| VDDA rail over the n-tap strip | met1 | 8.92 to 9.54 | 0.62 |
+
+Every unit has the same orientation and the same stubs. A site differs only in two via1: the gate via
+drops on the VBP track (or on VDDA for a dummy), and the drain via drops on its cell's track (or on VDDA
+for a dummy). The VDDA and VSSA tracks and their vias belong to the cell itself. The VBP track and the cell
+tracks are drawn per row in the top cell.
+
+## Site order
+
+The array plan is the one source of the order. `python3 -m tresdac.array_plan --sites
+build/layout/sites.txt` writes the plan as one line a site (row, column, owner), and the script reads that
+file. Row 0 is at the top, as in the site map of spice/current_array.spice, so the site in row r and
+column c has its lower left corner at x = 4.0 c, y = 9.6 (17 - r) um. Each instance carries the name of its
+netlist instance (xu_r01_c06 and so on). The outer ring of sites and the core site in row 16, column 6 are
+dummies, with gate and drain on VDDA.
+
+## Wells and taps
+
+All units share one n-well, which reaches 0.3 um beyond an n-tap ring round the array. Each unit also has
+an n-tap strip under its VDDA rail, so no point of the well lies more than about 5 um from a tap. A
+p-substrate tap ring on VSSA surrounds the well. The VSSA tracks of every row end on it at both sides, and
+the VSSA pin is on its lower side.
+
+## VBP
+
+The VBP track of each active row (rows 1 to 16) runs the full width of the array and ends at both sides
+on a met3 spine, 1 um wide, just inside the n-tap ring. The two spines rise to a met4 bar along the top
+edge, which carries the VBP pin, so every gate line is fed from both ends. The dummy rows carry no VBP
+track.
+
+## VDDA grid and its drop
+
+Each row has its met1 rail and its met2 VDDA track in parallel, joined at every unit by the VDDA stub and
+its via. At each end of a row both reach a via stack on the n-tap ring and a VDDA spine of met3 and met4,
+3 um wide, over the ring. The spines meet a met3 bar, 3 um wide, along the top, which carries the VDDA pin.
+
+The array draws its full 1.02 mA at every code, because the switches only steer it, so the drop is static.
+Magic's resistance extraction of this drawing was solved at DC with 4 uA drawn from the source of each of
+the 255 active units and the VDDA pin held. The drop from the pin is 0.72 to 0.94 mV. This was a single
+run of signoff's pex with `parasitics = "rc"` in a scratch configuration. The configuration itself keeps
+capacitance only. The parts are about 0.32 mV along the top bar (0.51 mA each way through 40 um of 3 um
+met3 at 0.047 ohm/sq), 0.35 mV down a spine to its far end (met3 and met4 in parallel, 176 um, with the
+current leaving evenly along it) and 0.07 mV along a row (64 uA fed from both ends).
+
+The source's gm at 4 uA is 36.8 uS at tt (VBP 0.600 V). One LSB is one unit current, 4 uA, or 0.4 % of
+full scale. The worst drop therefore lowers a unit's current by 35 nA, which is 0.87 % of an LSB. Most of
+that is common to every unit and only scales full scale. The spread between units is 0.23 mV, which is
+8.4 nA or 0.21 % of an LSB. Summed per cell, it gives at most 0.16 % of an LSB on a unary cell and
+0.26 % of an LSB of INL at the segment codes.
+
+## Cell lines
+
+Each cell line is a met2 segment on the cell's track in every row that holds its units, with a met3 trunk
+down to a pin at the bottom edge of the array. The segment spans the drain stubs of the cell in that row
+and the trunk. The trunk starts at the cell's topmost segment and takes one via2 on each segment.
+
+- Trunks lie at a pitch of 2.4 um about the array's axis. The lines with the most wire take the middle
+  places, where they need no extra segment, and the shortest lines take the outer places.
+- The cells present in a row (six to eight) spread evenly over the track range of 1.10 to 6.70 um. Short
+  and long segments alternate, so that long segments do not lie side by side.
+
+A tighter first version, with trunks at a 0.8 um pitch and tracks packed at 0.8 um, gave 107 to 138 fF
+on a unary line.
+
+## Area and extracted figures
+
+Figures from `signoff run signoff/current_array.toml` on this revision, which ended in SIGNOFF PASS (DRC
+in the kit's KLayout deck and in Magic's full rules, LVS with 648 devices and 22 ports, extraction, the
+zunit row at four corners and the fault layout_strap). Extraction is capacitance only.
+
+| Figure | Value |
+|---|---|
+| area_um2 (84.05 by 186.8 um; the grid of sites is 72.0 by 172.8 um) | 15,701 |
+| wiring_fF, all nets | 4,532 |
+
+| zunit bench, extracted array | tt | ss_hot | ss_cold | ff_hot |
+|---|---|---|---|---|
+| zunit_mohm (at least 16.4) | 1101 | 689 | 563 | 1753 |
+| unit_ua | 3.988 | 3.956 | 3.761 | 4.175 |
+| full_scale_ma | 1.017 | 1.009 | 0.959 | 1.065 |
+| margin_source_v | 0.27 | 0.24 | 0.12 | 0.41 |
+| margin_cascode_v | 0.82 | 0.65 | 0.60 | 0.97 |
+
+At tt the schematic gives 1107 Mohm and 3.977 uA a unit (`signoff sim signoff/current_array.toml zunit
+--corner tt --schematic`).
+
+The wiring capacitance of each line was summed from the extracted netlist of that run
+(build/signoff/current_array/netlists/current_array.spice). It includes the coupling to every other net.
+The column "cell lines" is the part to the other cell lines, and "mid" is the part to the units' own
+mid nodes.
+
+| Net | Total (fF) | cell lines | VDDA | VSSA | VBP | mid |
+|---|---|---|---|---|---|---|
+| VBP | 820 | 127 | 516 | 62 | | 116 |
+| CELL0 | 30.5 | 10.2 | 7.4 | 6.4 | 3.5 | 2.9 |
+| CELL1 | 40.5 | 16.2 | 10.6 | 5.6 | 4.6 | 3.5 |
+| CELL2 | 51.6 | 20.0 | 17.7 | 3.4 | 4.0 | 6.4 |
+| CELL3 | 67.7 | 27.0 | 22.2 | 4.3 | 4.6 | 9.6 |
+| CELL4 | 113.4 | 41.3 | 29.9 | 14.2 | 6.5 | 21.5 |
+| CELL5 | 122.4 | 45.4 | 37.3 | 10.7 | 7.4 | 21.6 |
+| CELL6 | 124.3 | 53.9 | 32.3 | 8.1 | 8.1 | 21.9 |
+| CELL7 | 104.8 | 39.5 | 29.5 | 9.5 | 5.8 | 20.5 |
+| CELL8 | 109.7 | 43.6 | 30.0 | 9.4 | 7.4 | 19.3 |
+| CELL9 | 108.0 | 44.1 | 30.5 | 7.2 | 7.5 | 18.7 |
+| CELL10 | 103.7 | 37.0 | 29.4 | 9.9 | 6.2 | 21.3 |
+| CELL11 | 108.7 | 42.6 | 33.3 | 7.5 | 7.8 | 17.4 |
+| CELL12 | 123.3 | 53.5 | 32.3 | 8.4 | 9.5 | 19.6 |
+| CELL13 | 104.9 | 36.5 | 34.6 | 9.6 | 6.3 | 17.9 |
+| CELL14 | 110.2 | 38.1 | 34.7 | 10.1 | 7.3 | 20.0 |
+| CELL15 | 103.2 | 43.5 | 27.4 | 7.2 | 7.2 | 18.1 |
+| CELL16 | 131.6 | 46.0 | 40.4 | 13.0 | 8.0 | 24.1 |
+| CELL17 | 116.3 | 49.3 | 30.4 | 8.4 | 7.2 | 21.0 |
+| CELL18 | 120.6 | 47.5 | 30.4 | 12.5 | 8.4 | 21.8 |
+
+The unary lines hold 103 to 132 fF (mean 114 fF), about 2.8 times the 40 fF that dac_core.spice assumes for
+each of them. VBP holds 0.82 pF against the assumed 1 pF, besides the gates. The spread between unary lines
+follows from the plan. Summed over rows, the reach of a unary cell's drain stubs runs from 120 um (cell 15)
+to 352 um (cell 16), because the quads that a cell is dealt lie on rows of different width. Making the lines
+equal by adding wire to the short ones would raise every line to the longest. Each drain stub must span
+every track height, and by the kit's met1 coefficients it adds about 1 fF a unit to its line.
+
+## Design failures
+
+**Drawing at twice its size.** The first GDS was 168 um wide, and LVS found 1642 nets against 346. Magic
+reads `box values` in lambda (0.01 um) unless told otherwise, while the script converts um to internal units
+(0.005 um). The generated devices came out at their true size and all hand-drawn shapes at twice theirs.
+The script now sets `snap internal` first.
+
+**Channels off their places.** DRC found difftap.3 and met1.2 at every unit. With one gate contact, the
+generator centres its whole drawing on the origin, not the channel, so each channel sat 0.18 um off the
+intended place. The cascode diffusion came within 0.19 um of the n-tap strip. The placements now allow for
+the offset.
+
+**Tap metal against the gate stub.** met1.2 remained at every unit. The tap strip's met1 reaches 0.1 um past
+its diffusion, which brought it within 0.09 um of the gate stub. The tap's met1 is now the rail itself, and
+the gate stub stops 0.17 um below it.
+
+**Cell lines three times the estimate.** The first extraction gave 107 to 138 fF on a unary line. Half of it
+was coupling to other cell lines, from trunks at a 0.8 um pitch and row tracks packed at 0.8 um. Spreading
+the trunks to 2.4 um, placing them by line length and spreading each row's tracks brought the range to 103 to
+132 fF. A wider trunk pitch gained nothing more (3.6 um gave 102 to 129 fF). What remains is set by the
+reach of the plan's rows and by the drain stubs.
