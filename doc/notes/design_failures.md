@@ -58,3 +58,21 @@ The first wake figure took each output's final value from the end of the same re
 with VBP held at VDDA from the start read 0 ns, because the outputs sat at zero both after release
 and at the end. The reference is now each output's settled mid-code value before power-down entry.
 A check run with an extra pull-up held on VBP after release then fails the row, as it must.
+
+## Full-scale gain that followed the corner
+
+The first bias mirrored IREF into four plain NMOS sinks whose drains sat at VBP, 0.33 V at ss_cold
+and 0.92 V at ff_hot, while the reference diode's drain sat at its gate near 0.70 V and 0.5 V. The
+sinks stayed in saturation, so channel-length modulation alone set the gain: full scale came out
+5.3 % under 255/16 times IREF at ss_cold and 3.1 % over at ff_hot. The sinks are now self-cascode
+pairs with lvt cascodes, so every bottom drain sits near 0.2 V whatever VBP does, and the gain error
+is under 0.4 % at the four corners. The first repair drew the PMOS diode as one device of 64
+fingers, and it still missed by 0.6 % at ss_cold, because the kit shifts a device's corner
+threshold by its total width; the diode is now 64 copies of the unit's own devices.
+
+## Headroom probes that an extracted array would lose
+
+The step and zunit decks read the saturation margins of one unit through device probes into
+current_array. An extracted netlist renames its devices, so once the array carried its layout every
+such probe would have voided its run. The zunit deck now reads the margins from terminal behaviour:
+how far the cell line or the cascode gate can rise before the unit loses 1 % of its current.
