@@ -1,4 +1,5 @@
 PYTHON ?= python3
+PLOT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 export PYTHONPATH := $(CURDIR)
 
 LEAVES := switch_pair switch_driver input_latch clock_gate bias load
@@ -8,10 +9,10 @@ STIMULI := $(BENCHES:%=build/stimulus/%.sp)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build cells stimuli run check test signoff clean crossings crossing-runs
+.PHONY: all build cells stimuli layout layout-plot run check test signoff clean crossings crossing-runs
 all: run
 
-build: cells stimuli decoder decoder-gates
+build: cells stimuli decoder decoder-gates layout
 
 cells: $(CELL_NETLISTS)
 
@@ -28,6 +29,21 @@ build/cells/current_array.spice: xschem/unit_source.sch spice/current_array.spic
 
 build/stimulus/%.sp: tresdac/stimulus.py
 	$(PYTHON) -m tresdac.stimulus $* -o $@
+
+layout: build/layout/current_array.gds
+
+build/layout/sites.txt: tresdac/array_plan.py
+	$(PYTHON) -m tresdac.array_plan --sites $@
+
+# magic exits 0 when a script stops on an error, so the old drawing is removed first and the new one checked
+build/layout/current_array.gds: layout/current_array.tcl build/layout/sites.txt
+	rm -f build/layout/*.gds build/layout/*.mag
+	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+		../../layout/current_array.tcl > magic.log 2>&1 || { cat magic.log; exit 1; }
+	test -s $@
+
+layout-plot: build/layout/current_array.gds
+	$(PLOT_PYTHON) layout/plot_array.py $< -o doc/plots/current_array_layout.png
 
 include rtl/rules.mk
 
@@ -46,7 +62,7 @@ check: test signoff
 
 CROSSINGS_CONFIG := benches/blocks/crossings.toml
 CROSSINGS := ss_cold_1v98 ff_hot_1v62 ss_cold_rclow ss_hot_rclow ff_hot_rchigh
-CROSSING_BENCHES := driver latch decoder zunit
+CROSSING_BENCHES := driver latch decoder zunit bias
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(CROSSINGS:%=build/crossings/$(bench)/%.csv))
 CROSSING_RUN = signoff sim $(CROSSINGS_CONFIG) $(notdir $(@D)) --corner $* -j 1 --out $(@D)/$* && \
 	$(PYTHON) -m tresdac.crossings $(CROSSINGS_CONFIG) collect $(notdir $(@D)) $* $(@D)/$* -o $@
@@ -71,6 +87,9 @@ build/crossings/decoder/%.csv: benches/blocks/decoder.sp spice/decoder.spice $(D
 	$(CROSSING_RUN)
 
 build/crossings/zunit/%.csv: benches/zunit.sp $(addprefix build/cells/,current_array.spice switch_pair.spice bias.spice load.spice) $(CROSSINGS_CONFIG)
+	$(CROSSING_RUN)
+
+build/crossings/bias/%.csv: benches/blocks/bias.sp $(addprefix build/cells/,current_array.spice switch_pair.spice bias.spice load.spice) $(CROSSINGS_CONFIG)
 	$(CROSSING_RUN)
 
 clean:
