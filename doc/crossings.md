@@ -23,7 +23,8 @@ every other run still goes ahead.
 | clock_gate | driver and latch | gate_ok and hold_ok are 1, and no clock pulse of the PD sweep is a runt |
 | input_latch | driver and latch | hold_ok is 1, and no latch output of the D sweep is a runt |
 | decoder | decoder | no failure over the 29 vectors |
-| current_array, bias, switch_pair, load | zunit | unit output impedance of at least the specification's 16.4 Mohm, source and cascode margins of at least 50 mV, full scale within 5 % of 255/16 times the measured IREF |
+| current_array, bias, switch_pair, load | zunit | unit output impedance of at least the specification's 16.4 Mohm, source and cascode margins of at least 50 mV, full scale within 2 % of 255/16 times the measured IREF (the bound of the gain_error row) |
+| bias | bias | gain within 2 %, both devices of the reference and sink stacks at least 50 mV in saturation, power-down current, and the full-scale current back within 8 uA of its final value within 300 ns of PD release |
 
 ## Running
 
@@ -32,67 +33,74 @@ make build
 make crossings
 ```
 
-`make crossings` runs the four testbenches at the five crossings with `signoff sim`, one thread a
+`make crossings` runs the five testbenches at the five crossings with `signoff sim`, one thread a
 run and two runs at a time, and writes build/crossings/table.md with every row. It fails if a run
 fails or leaves a row without a figure. Each run keeps its figures in build/crossings/BENCH/CROSSING.csv
 and depends on its deck, its cells' netlists and the configuration, so a rerun after a change to one
-cell simulates only the testbenches that contain it. The whole set took 21.5 CPU minutes (11 minutes
-on two cores). The five zunit runs alone take 4.7 CPU minutes.
+cell simulates only the testbenches that contain it. The whole set of 25 runs took 8 minutes on two
+cores, beside a sign-off run on six others.
 
 ## Results
 
 Every figure comes from the schematic (leaf cells netlisted from xschem, no extracted layout) without
 mismatch, from `make crossings` on this revision, in which each run is `signoff sim
-benches/blocks/crossings.toml BENCH --corner CROSSING`. Every block does its job at every crossing
-except the bias, whose full-scale gain misses at ss_cold_rclow.
+benches/blocks/crossings.toml BENCH --corner CROSSING`. The table is the build/crossings/table.md
+that the run writes. Every block does its job and meets every bound at every crossing.
 
-| Block | Figure | ss_cold_1v98 | ff_hot_1v62 | ss_cold_rclow | ss_hot_rclow | ff_hot_rchigh |
+| Row (figure) | Bound | ss_cold_1v98 | ff_hot_1v62 | ss_cold_rclow | ss_hot_rclow | ff_hot_rchigh |
 |---|---|---|---|---|---|---|
-| switch_driver | crossing, worse of cross_rise_v and cross_fall_v (V) | 0.006 | 0.010 | 0.003 | 0.008 | 0.017 |
-| switch_driver | delay_ns | 0.25 | 0.30 | 0.43 | 0.37 | 0.21 |
-| switch_driver | skew_ps | 2.7 | 8.1 | 4.5 | 7.6 | 6.5 |
-| switch_driver | cs_rise_mv | 3.4 | 6.1 | 1.5 | 4.5 | 7.2 |
-| clock_gate | gate_ok | 1 | 1 | 1 | 1 | 1 |
-| clock_gate | gate_runts of 104 gate_tests | 0 | 0 | 0 | 0 | 0 |
-| clock_gate | gate_delay_ns | 0.51 | 0.57 | 0.80 | 0.76 | 0.44 |
-| clock_gate | gate_late_ps | 211 | 70 | 222 | 181 | 86 |
-| input_latch | hold_ok | 1 | 1 | 1 | 1 | 1 |
-| input_latch | latch_runts | 0 | 0 | 0 | 0 | 0 |
-| input_latch | latch_clk_q_ns | 0.36 | 0.36 | 0.56 | 0.52 | 0.28 |
-| gate, driver and latch | idd_pd_na | 2.5 | 14.5 | 2.5 | 3.9 | 19.3 |
-| decoder | failures of 29 vectors | 0 | 0 | 0 | 0 | 0 |
-| current_array | zunit_mohm | 1145 | 1005 | 568 | 709 | 1670 |
-| current_array | margin_source_v | 0.30 | 0.25 | 0.12 | 0.24 | 0.41 |
-| current_array | margin_cascode_v | 0.81 | 0.78 | 0.60 | 0.67 | 0.92 |
-| switch_pair | margin_switch_v | 0.26 | -0.24 | 0.34 | -0.02 | -0.31 |
-| bias | iref_ua | 64.00 | 64.02 | 63.32 | 63.90 | 64.62 |
-| bias | full_scale_ma | 1.011 | 1.022 | 0.956 | 1.006 | 1.062 |
-| bias | gain_error_pct | -0.89 | +0.21 | **-5.26** | -1.19 | +3.13 |
-| bias | vbp_v | 0.68 | 0.56 | 0.33 | 0.54 | 0.92 |
+| driver_cross_rise (driver.cross_rise_v, V) | at most 0.45 | 0.006369 | 0.01024 | 0.003014 | 0.008369 | 0.01678 |
+| driver_cross_fall (driver.cross_fall_v, V) | at most 0.45 | 0.006339 | 0.01021 | 0.003023 | 0.008357 | 0.01674 |
+| driver_delay (driver.delay_ns, ns) |  | 0.2496 | 0.2961 | 0.4304 | 0.3737 | 0.2112 |
+| driver_skew (driver.skew_ps, ps) |  | 2.67 | 8.1 | 4.5 | 7.6 | 6.5 |
+| driver_cs_rise (driver.cs_rise_mv, mV) |  | 3.353 | 6.122 | 1.537 | 4.457 | 7.164 |
+| gate_ok (driver.gate_ok) | at least 1 | 1 | 1 | 1 | 1 | 1 |
+| hold_ok (driver.hold_ok) | at least 1 | 1 | 1 | 1 | 1 | 1 |
+| gate_delay (driver.gate_delay_ns, ns) |  | 0.5076 | 0.5653 | 0.7979 | 0.7627 | 0.4385 |
+| latch_clk_q (driver.latch_clk_q_ns, ns) |  | 0.3567 | 0.361 | 0.5643 | 0.5202 | 0.2845 |
+| idd_pd (driver.idd_pd_na, nA) |  | 2.481 | 14.53 | 2.53 | 3.868 | 19.28 |
+| gate_tests (latch.gate_tests) | at least 104 | 104 | 104 | 104 | 104 | 104 |
+| gate_runts (latch.gate_runts) | at most 0 | 0 | 0 | 0 | 0 | 0 |
+| gate_late (latch.gate_late_ps, ps) |  | 210.7 | 69.7 | 222 | 181.2 | 86.4 |
+| latch_runts (latch.latch_runts) | at most 0 | 0 | 0 | 0 | 0 | 0 |
+| decoder_failures (decoder.failures) | at most 0 | 0 | 0 | 0 | 0 | 0 |
+| decoder_vectors (decoder.vectors) | at least 29 | 29 | 29 | 29 | 29 | 29 |
+| zunit (zunit.zunit_mohm, Mohm) | at least 16.4 | 1133 | 1012 | 522.5 | 697.8 | 1753 |
+| margin_source (zunit.margin_source_v, V) | at least 0.05 | 0.3012 | 0.2526 | 0.1215 | 0.2352 | 0.4148 |
+| margin_cascode (zunit.margin_cascode_v, V) | at least 0.05 | 0.8094 | 0.778 | 0.5968 | 0.6688 | 0.934 |
+| margin_switch (zunit.margin_switch_v, V) |  | 0.2618 | -0.2349 | 0.3318 | -0.02413 | -0.301 |
+| gain_error (zunit.gain_error_pct, %) | at least -2, at most 2 | -0.0323 | -0.07732 | -0.3315 | -0.1014 | 0.1241 |
+| full_scale (zunit.full_scale_ma, mA) |  | 1.019 | 1.018 | 1.003 | 1.016 | 1.03 |
+| iref (zunit.iref_ua, uA) |  | 63.95 | 63.94 | 63.16 | 63.82 | 64.55 |
+| vbp (zunit.vbp_v, V) |  | 0.6806 | 0.5648 | 0.3208 | 0.5369 | 0.9244 |
+| bias_gain_error (bias.gain_error_pct, %) | at least -2, at most 2 | -0.03231 | -0.07733 | -0.3315 | -0.1014 | 0.1241 |
+| bias_margin_sink (bias.margin_sink1_v, V) | at least 0.05 | 0.06876 | 0.07218 | 0.06238 | 0.0523 | 0.07801 |
+| bias_margin_sink_cas (bias.margin_sink1_cas_v, V) | at least 0.05 | 0.4665 | 0.2543 | 0.113 | 0.2443 | 0.6079 |
+| bias_margin_ref (bias.margin_ref_v, V) | at least 0.05 | 0.06954 | 0.07347 | 0.06976 | 0.05463 | 0.07312 |
+| bias_pd (bias.pd_ua, uA) |  | 0.2858 | 0.4635 | 0.2855 | 0.3918 | 0.553 |
+| bias_wake (bias.wake_ns, ns) | at most 300 | 154.1 | 158.8 | 156.1 | 161.8 | 158.6 |
 
 The driver, latch and decoder testbenches contain no kit resistor or capacitor, so their figures at
-the three passive crossings match those at ss_cold, ss_hot and ff_hot. In the
-zunit deck the passive corner moves only the load resistance. OUTP falls from 0.26 V at ss_cold to
-0.20 V at ss_cold_rclow, while VBP, IREF and the full-scale current stay where they are at ss_cold.
+the three passive crossings match those at ss_cold, ss_hot and ff_hot. In the zunit and bias decks
+the passive corner moves only the load resistance: OUTP falls from 0.26 V at ss_cold to 0.20 V at
+ss_cold_rclow, while VBP, IREF and the full-scale current stay where they are at ss_cold.
 
-At ff_hot_1v62 and ss_hot_rclow the switch of a full cell runs in triode at full scale (negative
-margin_switch_v), as at ss_hot and ff_hot, which is harmless because the cascode sets the output
-impedance.
+At ff_hot_1v62, ss_hot_rclow and ff_hot_rchigh the switch of a full cell runs in triode at full scale
+(negative margin_switch_v), as at ss_hot and ff_hot, which is harmless because the cascode sets the
+output impedance. The bottom sink and reference devices of the bias keep the least margin, 52 and
+55 mV at ss_hot_rclow, the same as at ss_hot.
 
 ## Failures
 
-### Full-scale gain 5.26 % low at ss_cold_rclow
+### Full-scale gain 5.26 % low at ss_cold_rclow (mended)
 
-The zunit deck gave 0.956 mA of full scale from 63.32 uA of IREF, 5.26 % under 255/16 times the
-reference and outside the 5 % bound. The same figure comes out at the sign-off corner ss_cold,
-because the passives take no part in it. The cause is the first-cut bias. Its four NMOS sinks have
-no cascode, so their drains sit at VBP (0.33 V) while the reference diode's drain sits at its gate
-(0.71 V). Each sink then carries 60.4 uA against the reference's 63.3 uA. A diagnostic operating
-point of the same run showed the sinks still in saturation (VDSAT 75 mV), so the loss is
-channel-length modulation alone.
-
-Not mended. The bias is being redesigned with a cascoded sink, as the Tresdac architecture (Blocks)
-describes, and `make crossings` will then rerun the five zunit runs alone. At ff_hot_rchigh the same
-cause gives +3.13 %, inside the bound.
+The first run of `make crossings`, on the first-cut bias, gave 0.956 mA of full scale from
+63.32 uA of IREF in the zunit deck at ss_cold_rclow, 5.26 % under 255/16 times the reference (and
++3.13 % at ff_hot_rchigh). The same figure came out at the sign-off corner ss_cold, because the
+passives take no part in it. The four NMOS sinks had no cascode, so their drains sat at VBP (0.33 V)
+while the reference's drain sat at its gate (0.71 V), and channel-length modulation alone cost
+4.6 % of the sink current. The bias now has self-cascode sinks (see the design note Bias), and the
+rerun above gives -0.33 % there. The case stays as the gain_error rows of this table and of the
+macro's configuration, which hold the gain within 2 %.
 
 No other block stopped working or missed a bound at a crossing, and no digital cell was changed.
