@@ -22,9 +22,9 @@ column names the bench or run that covers each finding. Figures quoted come from
      - serious
      - Cascode gates at VSSA, pfet_01v8_lvt switches with their wells on the common-source node,
        uncascoded NMOS sink with a saturation voltage under 0.15 V, source W L of 5.6 um^2.
-     - step bench: source and cascode margins at full scale held at 50 mV or more by rows of the
-       project's configuration at every corner. The zunit bench prints VBP, the source drain node, the common-source node and the
-       three margins.
+     - zunit bench on the extracted array: source and cascode margins read from terminal behaviour at
+       full scale (see L4), held at 50 mV or more by the rows margin_source and margin_cascode at
+       every corner.
    * - R2
      - A driver whose outputs cross near VDDD cannot fail the glitch row, because the unary and binary
        cells return equal and opposite charge at the mid-code transition.
@@ -44,7 +44,8 @@ column names the bench or run that covers each finding. Figures quoted come from
        run in.
      - serious
      - The drawn current_array gets its own analog configuration with a locked limits file.
-     - not built yet (listed as pending).
+     - signoff/current_array.toml (DRC, LVS, extraction and the zunit row on the drawn array) and
+       its fault layout_strap, caught by LVS.
    * - R5
      - Wake read on the differential output cannot fail, because the settled mid-code output is only
        half an LSB.
@@ -81,7 +82,7 @@ column names the bench or run that covers each finding. Figures quoted come from
        full scale, and every row would still pass.
      - serious
      - The inl bench prints the full-scale load current at every corner and sample, held to 1.020 mA
-       within 10 % by the row full_scale. The first cut read 2.5 uA a unit at ss_cold until the reference switch
+       within 10 % by the row full_scale, since tightened to 5 % (see L1). The first cut read 2.5 uA a unit at ss_cold until the reference switch
        and the bench mirror were widened.
      - inl bench, row full_scale (every corner, five samples).
    * - S2
@@ -90,3 +91,73 @@ column names the bench or run that covers each finding. Figures quoted come from
      - The pd bench adds the synthesised decoder as kit gates on VDDD with static inputs, so its
        leakage is in pd.idd_ua.
      - pd bench.
+
+Review of the first landing
+---------------------------
+
+The first landing (the whole macro on transistors at the four corners, schematic only) was reviewed
+against the specification and the plan. Each finding was shown on that revision with a failing
+case. The covering runs are named with their figures; "extracted" means the current array's
+extracted layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The full-scale gain followed the corner. The zunit deck, with the reference current printed,
+       gave full scale against 255/16 times the measured IREF of -0.5 % at tt, -1.2 % at ss_hot,
+       -5.3 % at ss_cold and +3.1 % at ff_hot, and more mismatch samples at ss_cold reached
+       0.924 mA. The NMOS sinks were not cascoded, so their drains followed VBP (0.33 V at ss_cold,
+       0.92 V at ff_hot) while the reference diode sat near 0.70 and 0.5 V.
+     - serious
+     - Each NMOS sink and the reference are self-cascode pairs with lvt cascodes, which hold every
+       bottom drain near 0.2 V; the PMOS diode is 64 copies of the unit's own devices. The bias
+       block bench gives -0.05, -0.10, -0.33 and +0.12 % at tt, ss_hot, ss_cold and ff_hot without
+       mismatch. The wake grows from 65 to 156 ns at ss_cold, inside 300 ns.
+     - inl bench, rows gain_error (within 2 %) and full_scale (1.020 mA within 5 %, tightened from
+       10 %), every corner and five samples. On the extracted array the 20 runs give -0.59 to
+       +0.95 % and 0.993 to 1.055 mA (`signoff run signoff/tresdac.toml`). Bias block bench and
+       `make crossings`.
+   * - L2
+     - A clean clone's CI took 19 minutes (117 CPU minutes) before the extracted array, the faults,
+       the model, the logic and the flow were added; the inl bench's 20 runs and the four walk runs
+       were most of it.
+     - serious
+     - The walk bench holds each walk state for one clock and reads the normal-mode steps from a
+       chain of code pairs, 1.03 us instead of 1.7 us. A cap of 2 or 5 ns on the time step during
+       the inl holds saved nothing (299, 280 and 288 s at 0.5, 2 and 5 ns at tt), because the clock
+       and data edges, not the cap, set the step; the cap stays at 0.5 ns. The README records each
+       bench's CPU time at tt on the extracted array.
+     - The CPU table of the README. The sign-off run of the macro took 200 CPU minutes with the
+       extracted array and its fault, about 20 % more than the schematic run. At that cost a whole CI run
+       needs about 26 minutes on eight cores before any tail, so the 30-minute aim is held only
+       narrowly. The benches are listed longest first so that the walk runs do not trail.
+   * - L3
+     - The full-scale step at ss_cold overshot by about 30 % for about 1 ns, and the common-source
+       node dipped by 180 mV as the switch gate fell. Both were inside their rows.
+     - minor
+     - Cause named in the design note Switching transient of the full-scale step. The falling gate
+       of the switch that turns on pulls charge out of the common-source node, which the unit
+       sources refill instead of feeding the output. The slowly rising gate of the switch that turns
+       off pushes the same charge back, and it leaves through the switch that is on (0.215 pC each
+       way, extracted). The drawn array's cell-line capacitance shrinks the overshoot from +33 % to
+       +25 % at ss_cold. No change to the circuit.
+     - step bench rows settle, glitch, cs_excursion and cs_rise at every corner on the extracted
+       array.
+   * - L4
+     - The step and zunit decks read the unit's saturation margins through device probes into
+       current_array. An extracted netlist renames its devices, so with the layout key every row of
+       both benches would have failed at every corner.
+     - serious
+     - No probe into the array. The zunit deck reads the headroom from terminal behaviour at full
+       scale: how far cell 0's line can rise (margin_cascode_v), and how far the array's cascode-gate
+       pin can rise (margin_source_v), before the unit loses 1 % of its current. The step bench no
+       longer prints margins.
+     - zunit bench on the extracted array at every corner, rows margin_source and margin_cascode,
+       and signoff/current_array.toml.

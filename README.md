@@ -42,47 +42,86 @@ sends every cell to OUTN.
 
 ## Results
 
-Every figure below comes from the schematic (leaf cells netlisted from xschem, estimated wire loads,
-no extracted layout yet), simulated in ngspice 45 by `signoff sim signoff/tresdac.toml BENCH --corner
-CORNER` on this revision. INL is the worst of five fixed-seed mismatch samples (seeds 1 to 5). The
-model rows have no figure yet because the model is not built.
+The figures come from two runs of this revision in ngspice 45. The first number in each cell is from
+`signoff run signoff/tresdac.toml`, in which current_array is its extracted layout (devices and
+wiring capacitance from Magic) and every other cell is its xschem schematic with estimated wire
+loads outside the array. Signoff labels these figures "on the schematic", because most cells are not
+drawn. The number in parentheses is from `signoff sim signoff/tresdac.toml function inl step wake
+pd walk zunit --schematic`, with current_array as its schematic too. Rows with samples give the worst
+of five fixed-seed mismatch samples (seeds 1 to 5), or the range for full_scale and gain_error.
+The model, logic and flow rows have no figure yet, because those parts are not built (see
+signoff/pending).
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_hot |
+| Row (figure, unit) | Limit | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| function (error_lsb, LSB) | at most 1.0 | 0.00003 | 0.00017 | 0.00003 | 0.0001 |
-| inl (inl_lsb, LSB, 5 samples) | at most 1.0 | 0.31 | 0.26 | 0.36 | 0.26 |
-| settle (settle_ns, ns) | at most 10 | 3.58 | 4.45 | 3.99 | 3.84 |
-| glitch (glitch_pvs, pV s) | at most 30 | 3.56 | 5.04 | 4.57 | 3.06 |
-| wake (wake_ns, ns) | at most 300 | 64.6 | 65.7 | 65.2 | 66.4 |
-| pd_current (idd_ua, uA) | at most 20 at ff_hot | | | | 2.40 |
-| power (power_mw, mW) | at most 5 at tt | 2.58 | | | |
-| walk (error_lsb, LSB) | at most 0.1 | 0.0003 | 0.0008 | 0.0004 | 0.0004 |
-| zunit (zunit_mohm, Mohm) | at least 16.4 at ss_hot | | 692 | | |
+| function (error_lsb, LSB) | at most 1.0 | 0.0040 (0.00004) | 0.012 (0.0002) | 0.0025 (0.00003) | 0.016 (0.0001) |
+| inl (inl_lsb, LSB, 5 samples) | at most 1.0 | 0.28 (0.31) | 0.23 (0.26) | 0.32 (0.35) | 0.23 (0.26) |
+| settle (settle_ns, ns) | at most 10 | 3.51 (3.31) | 4.41 (4.17) | 3.95 (3.81) | 3.87 (3.64) |
+| glitch (glitch_pvs, pV s) | at most 30 | 3.55 (3.44) | 5.13 (4.85) | 4.84 (4.45) | 2.91 (2.97) |
+| wake (wake_ns, ns) | at most 300 | 154 (150) | 161 (157) | 156 (151) | 157 (153) |
+| pd_current (idd_ua, uA) | at most 20, at ff_hot | | | | 2.85 (2.79) |
+| power (power_mw, mW) | at most 5, at tt | 2.59 (2.59) | | | |
+| walk (error_lsb, LSB) | at most 0.1 | 0.0010 (0.0002) | 0.0038 (0.0007) | 0.0006 (0.0004) | 0.0040 (0.0004) |
+| zunit (zunit_mohm, Mohm) | at least 16.4, at ss_hot | 1095 (1101) | 678 (681) | 517 (520) | 1835 (1844) |
 
-Rows of the project's own configuration (signoff/tresdac.toml). They are rows rather than goals because
-signoff's goals see only the figures of rows.
+The zunit row is judged at ss_hot. Its deck runs at every corner for the margin rows below, and
+signoff/current_array.toml holds the same four extracted figures.
 
-| Row (figure) | Bound | tt | ss_hot | ss_cold | ff_hot |
+Rows of the project's own configuration (signoff/tresdac.toml). They are rows rather than goals
+because signoff's goals see only the figures of rows.
+
+| Row (figure, unit) | Bound | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| full_scale (inl.full_scale_ma, mA, 5 samples) | 0.918 to 1.122 | 0.999 to 1.052 | 0.994 to 1.037 | 0.940 to 0.997 | 1.049 to 1.095 |
-| driver_crossing (step.cross_v, V) | at most 0.45 | 0.009 | 0.009 | 0.004 | 0.015 |
-| cs_excursion (step.cs_excursion_mv, mV) | at most 400 | 224 | 167 | 176 | 258 |
-| cs_rise (step.cs_rise_mv, mV) | at most 80 | 40 | 33 | 37 | 44 |
-| margin_source (step.margin_source_v, V) | at least 0.05 | 0.44 | 0.38 | 0.22 | 0.71 |
-| margin_cascode (step.margin_cascode_v, V) | at least 0.05 | 0.52 | 0.36 | 0.43 | 0.52 |
+| full_scale (inl.full_scale_ma, mA, 5 samples) | 0.969 to 1.071 | 1.009 to 1.048 (1.004 to 1.046) | 1.009 to 1.041 (1.005 to 1.040) | 0.993 to 1.037 (0.987 to 1.036) | 1.023 to 1.055 (1.018 to 1.055) |
+| gain_error (inl.gain_error_pct, %, 5 samples) | -2 to 2 | -0.28 to 0.93 (-0.68 to 0.90) | -0.30 to 0.70 (-0.60 to 0.68) | -0.59 to 0.79 (-1.07 to 0.76) | -0.08 to 0.95 (-0.39 to 0.93) |
+| driver_crossing (step.cross_v, V) | at most 0.45 | 0.007 (0.010) | 0.007 (0.011) | 0.003 (0.005) | 0.014 (0.016) |
+| cs_excursion (step.cs_excursion_mv, mV) | at most 400 | 149 (286) | 118 (204) | 116 (221) | 172 (334) |
+| cs_rise (step.cs_rise_mv, mV) | at most 80 | 26 (49) | 21 (42) | 28 (42) | 28 (57) |
+| margin_source (zunit.margin_source_v, V) | at least 0.05 | 0.27 (0.27) | 0.23 (0.24) | 0.12 (0.12) | 0.41 (0.41) |
+| margin_cascode (zunit.margin_cascode_v, V) | at least 0.05 | 0.82 (0.82) | 0.65 (0.65) | 0.59 (0.59) | 0.98 (0.98) |
 
-The two margins were read at full scale by the zunit deck run at each corner. The step bench reads
-the same margins from its transient at full scale (0.22 and 0.43 V at ss_cold in the one run that
-was compared), and the rows hold the step bench's figures. The switch of a full cell runs in triode
-at full scale at ss_hot and ff_hot (zunit deck, margin_switch_v of -0.09 and -0.24 V), as planned,
-because the cascode sets the output impedance. The pd figure runs
-the external clock through power-down and includes the decoder as kit gates on VDDD. The decoder
-runs in XSPICE in every other bench and draws no current there, so the power figure leaves it out
-until the decoder's flow gives its power.
+The full-scale current also carries the error of the bench's reference. IREF comes from a kit
+mirror whose own mismatch spreads it from 63.4 to 65.6 uA over the five samples at tt, so
+full_scale is held within 5 % while gain_error, against the measured IREF, is held within 2 %.
+Without mismatch the gain error is -0.05, -0.10, -0.33 and +0.12 % at tt, ss_hot, ss_cold and
+ff_hot (bias block bench, schematic). The drawn array's cell lines put about 110 fF on each unary
+common-source node, which halves the common-source swing at a code change against the schematic
+with its 10 fF estimate. The switch of a full cell runs in triode at full scale at ss_hot and ff_hot
+(zunit deck, margin_switch_v of -0.09 and -0.24 V) as planned, because the cascode sets the output
+impedance. The pd figure runs the external clock through power-down and includes the decoder as
+kit gates on VDDD. The decoder runs in XSPICE in every other bench and draws no current there, so
+the power figure leaves it out until the decoder's flow gives its power.
 
-CPU time of one run at tt on this machine, one thread each: function 332 s, inl about 190 s a sample,
-step 85 s, wake 142 s, walk 503 s, pd 124 s (at ff_hot), zunit 2 s. A whole sign-off
-run is about 130 CPU minutes, most of it the 20 inl samples and the four walk runs.
+The drawn current_array is 84.05 by 186.8 um (15,701 um^2) and carries 4,532 fF of extracted wiring
+capacitance: 820 fF on VBP, 103 to 132 fF on each unary cell line and 31 to 68 fF on the binary
+lines. Its VDDA grid drops 0.72 to 0.94 mV at full scale, which moves a unit by 0.87 % of an LSB.
+`signoff run signoff/current_array.toml` ends in SIGNOFF PASS: no DRC error, an LVS match, and the
+zunit row met at every corner on the extracted array.
+
+`make crossings` runs the block benches at the crossings of the supply, temperature and passive
+ranges, outside CI. Every block meets its bounds there; the table is in doc/crossings.md.
+
+### Run time
+
+CPU time of one run at tt on this machine, one thread each, on the extracted array. The walk run
+was timed alone (`signoff sim signoff/tresdac.toml walk --corner tt`), and the others were read from
+the sign-off run above while six to eight runs shared the eight cores, which slows each run by about
+a quarter.
+
+| Bench | CPU time at tt (s) |
+|---|---|
+| walk | 437, alone |
+| function | 460 |
+| inl | 274 to 348 a sample |
+| wake | 212 |
+| pd | 179, at ff_hot, its only corner |
+| step | 120 |
+| zunit | under 100 |
+
+That sign-off run took 200 CPU minutes, about two thirds of it in the 20 inl samples and the four
+walk runs, and 37.7 minutes on six cores beside other runs. The schematic run took 160 CPU minutes
+(24 minutes on eight cores), and `signoff run signoff/current_array.toml` 5.5 CPU minutes.
+The benches are listed longest first in signoff/tresdac.toml, so that the walk runs start first.
 
 ## Measurements
 
@@ -100,15 +139,18 @@ waveforms that each deck writes, with the functions of `tresdac/measure.py`.
 | function.power_mw | VDDA times the mean of the VDDA, VDDD and IREF currents over the 36 samples |
 | inl.inl_lsb | worst untrimmed INL at the 21 segment codes against the line through codes 0 and 255 |
 | inl.full_scale_ma | current in the two loads at code 255 |
+| inl.gain_error_pct | 100 times the load current at code 255 over 255/16 times the measured IREF, less 1 |
 | step.settle_ns | time from the bench clock's mid-swing at the update edge until the differential output stays within 0.5 LSB of the value it settles to, worst of the 0 to 255 and 255 to 0 steps |
 | step.glitch_pvs | integral of the absolute differential error against the settled value over 18 ns from the update edge of 127 to 128 (both lobes, and the 1 LSB step itself until the output moves) |
 | step.cs_excursion_mv | largest move of the common-source node of unary cell 8 (cell 11) in that window |
+| step.cs_rise_mv | highest rise of that node above its value before the edge, in the same window |
 | step.cross_v | highest voltage at which gp and gn of cell 11 cross, over the three edges that switch it |
-| step.margin_source_v, step.margin_cascode_v | drain-source voltage less the saturation voltage of the source and the cascode of one unit of cell 1, at the end of the full-scale hold |
 | wake.wake_ns | time from PD release until each output stays within 4 uA times its own load (0.5 LSB of the differential output) of its settled mid-code value before power-down, worse of the two |
 | pd.idd_ua | mean of the VDDA, VDDD and IREF currents over the last 50 ns of power-down, with the decoder present as kit gates on VDDD |
 | walk.error_lsb | worst difference between the OUTP current in cell-walk mode and the normal-mode step of the code pair that switches only that cell, in LSB of the mean unit step |
 | zunit.zunit_mohm | 100 mV over the change in the one-unit cell's current when its common-source node is moved 50 mV either side of the others', with every cell on into OUTP |
+| zunit.margin_cascode_v | how far the line of the one-unit cell (cell 0, held at the common-source voltage of the others at full scale) can rise, in 20 mV steps up to 1.0 V and interpolated, before that cell loses 1 % of its current (the cascode's headroom) |
+| zunit.margin_source_v | how far the array's cascode-gate pin (VSSA of current_array) can rise from ground, in 20 mV steps up to 0.6 V and interpolated, before the one-unit cell loses 1 % of its current; this lifts every source's drain by as much, so it is the source's headroom under its cascode |
 
 ## Building and testing
 

@@ -147,8 +147,10 @@ mid nodes.
 | CELL17 | 116.3 | 49.3 | 30.4 | 8.4 | 7.2 | 21.0 |
 | CELL18 | 120.6 | 47.5 | 30.4 | 12.5 | 8.4 | 21.8 |
 
-The unary lines hold 103 to 132 fF (mean 114 fF), about 2.8 times the 40 fF that dac_core.spice assumes for
-each of them. VBP holds 0.82 pF against the assumed 1 pF, besides the gates. The spread between unary lines
+The unary lines hold 103 to 132 fF (mean 114 fF), about 2.8 times the 40 fF that dac_core.spice assumed for
+each of them before the array was drawn. VBP holds 0.82 pF against the 1 pF then assumed, besides the gates.
+Those estimates are gone from dac_core.spice, which now holds only estimates for the wiring outside the drawn
+array (50 fF on VBP and 10 fF on each cell line between the array's pins and the switch pairs). The spread between unary lines
 follows from the plan. Summed over rows, the reach of a unary cell's drain stubs runs from 120 um (cell 15)
 to 352 um (cell 16), because the quads that a cell is dealt lie on rows of different width. Making the lines
 equal by adding wire to the short ones would raise every line to the longest. Each drain stub must span
