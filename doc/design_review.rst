@@ -134,10 +134,11 @@ extracted layout.
        the inl holds saved nothing (299, 280 and 288 s at 0.5, 2 and 5 ns at tt), because the clock
        and data edges, not the cap, set the step; the cap stays at 0.5 ns. The README records each
        bench's CPU time at tt on the extracted array.
-     - The CPU table of the README. The sign-off run of the macro took 200 CPU minutes with the
-       extracted array and its fault, about 20 % more than the schematic run. At that cost a whole CI run
-       needs about 26 minutes on eight cores before any tail, so the 30-minute aim is held only
-       narrowly. The benches are listed longest first so that the walk runs do not trail.
+     - The CPU table of the README. A whole .ci/run on a fresh clone took 33.3 minutes on eight
+       cores (205 CPU minutes), so the 30-minute aim is missed by 3 minutes. The CPU time alone
+       needs 26 minutes. The rest is the four walk runs, which signoff starts last because it
+       follows the row order of the locked limits file, and the planted fault's four step runs,
+       each leaving four cores idle. The extracted array costs about 20 % more than the schematic.
    * - L3
      - The full-scale step at ss_cold overshot by about 30 % for about 1 ns, and the common-source
        node dipped by 180 mV as the switch gate fell. Both were inside their rows.

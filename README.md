@@ -121,7 +121,15 @@ a quarter.
 That sign-off run took 200 CPU minutes, about two thirds of it in the 20 inl samples and the four
 walk runs, and 37.7 minutes on six cores beside other runs. The schematic run took 160 CPU minutes
 (24 minutes on eight cores), and `signoff run signoff/current_array.toml` 5.5 CPU minutes.
-The benches are listed longest first in signoff/tresdac.toml, so that the walk runs start first.
+
+A whole `.ci/run` on a fresh clone with an empty HOME took 33.3 minutes on the eight cores
+(205 CPU minutes), against the specification's aim of 30 minutes. The run of this revision's
+circuits and benches that measured it spent about 28 minutes in the macro's spec check, 3 minutes in
+its planted fault, and the rest in the current_array configuration, the build and the tests. The CPU
+time alone would fill the eight cores for 26 minutes. The rest is idle time. Signoff starts the
+benches in the order of the rows of the locked limits file, so the four walk runs (about 550 s each
+with the machine loaded) start last and run alone for about 6 minutes with four cores idle, and the
+fault then reruns the step bench at four corners on four cores.
 
 ## Measurements
 
