@@ -5,11 +5,8 @@ vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}
 vbench vbench 0 {vdd}
 
-* reference current from a kit mirror on the bench supply
-iref_set pref 0 64u
-xmref pref pref vbench vbench sky130_fd_pr__pfet_01v8 w=64 l=1 nf=8 ad=9.28 as=11.6 pd=82.3 ps=102.9
-xmout iref_mirror pref vbench vbench sky130_fd_pr__pfet_01v8 w=64 l=1 nf=8 ad=9.28 as=11.6 pd=82.3 ps=102.9
-viref iref_mirror iref 0
+* reference current
+.include benches/reference.sp
 
 * clock and inputs, 100 ps source edges into kit cells
 vclk clk_src 0 pulse(0 {vdda} 10n 100p 100p 9.9n 20n)

@@ -7,10 +7,7 @@ tresdac unit output impedance and array headroom at DC
 * bench supply and reference mirror
 vbench vbench 0 {vdd}
 vdda vdda 0 {vdd}
-iref_set pref 0 64u
-xmref pref pref vbench vbench sky130_fd_pr__pfet_01v8 w=64 l=1 nf=8 ad=9.28 as=11.6 pd=82.3 ps=102.9
-xmout iref_mirror pref vbench vbench sky130_fd_pr__pfet_01v8 w=64 l=1 nf=8 ad=9.28 as=11.6 pd=82.3 ps=102.9
-viref iref_mirror iref 0
+.include benches/reference.sp
 
 * array and bias, every cell on into OUTP at full scale
 xbias iref 0 vbp vdda 0 bias

@@ -51,14 +51,6 @@ def test_gain_error_against_the_reference(unit, reference, expected):
     assert post.inl(waves)["gain_error_pct"] == pytest.approx(expected, rel=1e-6)
 
 
-def test_gain_error_needs_the_reference():
-    plan = stimulus.schedule("inl")
-    waves = waves_from(plan.codes, lambda code: 2e-3 * code, plan.stop)
-    del waves["iref"]
-    with pytest.raises(KeyError):
-        post.inl(waves)
-
-
 def test_inl_sign_of_the_bow_does_not_matter():
     plan = stimulus.schedule("inl")
     sag = lambda code: 2e-3 * (code - 0.3 * 4 * (code / 255) * (1 - code / 255))
@@ -124,10 +116,11 @@ def test_step_settling_of_a_known_exponential():
     assert figures["cs_excursion_mv"] == pytest.approx(0.0, abs=1e-9)
 
 
-def test_missing_column_fails():
+@pytest.mark.parametrize("column", ["iload", "iref"])
+def test_missing_column_fails(column):
     plan = stimulus.schedule("inl")
     waves = waves_from(plan.codes, lambda code: 2e-3 * code, plan.stop)
-    del waves["iload"]
+    del waves[column]
     with pytest.raises(KeyError):
         post.inl(waves)
 

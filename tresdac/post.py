@@ -52,7 +52,8 @@ def inl(waves) -> dict:
     times = [rise(first + k + 2) - SETTLED_BEFORE_EDGE for k in range(len(codes))]
     values = measure.settled_values(waves["time"], differential(waves), times)
     result = measure.lsb_and_inl(codes, values)
-    full_scale, reference = measure.settled_values(waves["time"], waves["iload"], [times[-1]])[0], measure.settled_values(waves["time"], waves["iref"], [times[-1]])[0]
+    full_scale = measure.settled_values(waves["time"], waves["iload"], [times[-1]])[0]
+    reference = measure.settled_values(waves["time"], waves["iref"], [times[-1]])[0]
     gain_error = full_scale / (FULL_SCALE_UNITS / REFERENCE_UNITS * reference) - 1
     return {"inl_lsb": result.worst, "inl_code": result.worst_code, "lsb_mv": result.lsb * 1e3,
             "full_scale_ma": full_scale * 1e3, "gain_error_pct": gain_error * 100}

@@ -4,10 +4,7 @@ tresdac bias: mirror gain, stack drains and VBP wake with the array at full scal
 vbench vbench 0 {vdd}
 vdda vdda 0 {vdd}
 vdda_bias vdda_bias 0 {vdd}
-iref_set pref 0 64u
-xmref pref pref vbench vbench sky130_fd_pr__pfet_01v8 w=64 l=1 nf=8 ad=9.28 as=11.6 pd=82.3 ps=102.9
-xmout iref_mirror pref vbench vbench sky130_fd_pr__pfet_01v8 w=64 l=1 nf=8 ad=9.28 as=11.6 pd=82.3 ps=102.9
-viref iref_mirror iref 0
+.include benches/reference.sp
 
 * power-down from 20 ns to 500 ns
 vpd pd 0 dc 0 pulse(0 {vdd} 20n 1n 1n 479n 10u)

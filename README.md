@@ -67,6 +67,13 @@ signoff/pending).
 The zunit row is judged at ss_hot. Its deck runs at every corner for the margin rows below, and
 signoff/current_array.toml holds the same four extracted figures.
 
+Against the budgets of the Tresdac architecture (Budgets), three extracted figures run over their
+budget while staying well inside their limits: settling at ss_hot takes 4.41 ns against 3.5 ns, the
+mid-code glitch at ss_hot is 5.13 pV s against under 5 pV s, and the wake at ss_hot takes 161 ns
+against about 100 ns. The wake's excess is the cascoded bias's gate node, which only IREF charges
+after release (see the design note Bias). Power (2.59 mW against 2.8 mW) and power-down current
+(2.85 uA against 13.5 uA) are under budget.
+
 Rows of the project's own configuration (signoff/tresdac.toml). They are rows rather than goals
 because signoff's goals see only the figures of rows.
 

@@ -9,7 +9,7 @@ unit sources, so the diode carries 256 uA, 4 uA a unit, and the array copies it 
 - Reference stack: IREF enters through Mref_off (open in power-down) into NG, the drain of an lvt
   cascode Mref_cas over the bottom device Mref. Both gates sit on NG: a self-cascode pair.
 - Four sink stacks, each the same pair (Msink_casK over MsinkK, gates on NG), drain VBP. The sinks'
-  bottom drains (sink1_mid to sink4_mid) sit at the same voltage as the reference's bottom drain
+  bottom drains (sink1_mid to sink4_mid) sit within 10 mV of the reference's bottom drain
   (ref_mid), so the mirror no longer sees VBP: that was the whole fault of the first cut.
 - The lvt cascode has a threshold about 0.1 V below the bottom device and a W/L of 1530, so it holds
   each bottom drain at 0.17 to 0.25 V with the bottom device just in saturation.
@@ -27,11 +27,11 @@ revision.
 
 | Figure | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|
-| IREF (uA) | 63.90 | | | |
+| IREF (uA) | 63.90 | 63.82 | 63.16 | 64.55 |
 | full scale (mA) | 1.018 | 1.016 | 1.003 | 1.030 |
 | gain error against 255/16 IREF (%) | -0.05 | -0.10 | -0.33 | +0.12 |
 | VBP (V) | 0.60 | 0.54 | 0.32 | 0.92 |
-| bottom sink drain, sink1_mid (V) | 0.207 | | | |
+| bottom sink drain, sink1_mid (V) | 0.207 | 0.230 | 0.171 | 0.255 |
 | bottom sink saturation margin (mV) | 69 | 52 | 62 | 78 |
 | sink cascode saturation margin (mV) | 347 | 244 | 113 | 608 |
 | reference bottom margin (mV) | 71 | 55 | 70 | 73 |
