@@ -47,6 +47,11 @@ layout-plot: build/layout/current_array.gds
 
 include rtl/rules.mk
 
+.PHONY: logic
+
+logic: decoder-gates
+	$(PYTHON) -m tresdac.logic_bench build/logic
+
 run: build
 	signoff sim signoff/tresdac.toml function --corner tt
 

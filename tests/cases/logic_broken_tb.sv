@@ -1,0 +1,3 @@
+module broken_tb;
+    initial $display("failures = 0")
+endmodule
