@@ -92,5 +92,11 @@ build/crossings/zunit/%.csv: benches/zunit.sp $(addprefix build/cells/,current_a
 build/crossings/bias/%.csv: benches/blocks/bias.sp $(addprefix build/cells/,current_array.spice switch_pair.spice bias.spice load.spice) $(CROSSINGS_CONFIG)
 	$(CROSSING_RUN)
 
+# decoder flow bench on its own
+
+.PHONY: flow
+flow:
+	flow/flow.sh build/flow
+
 clean:
 	rm -rf build
