@@ -9,7 +9,7 @@ STIMULI := $(BENCHES:%=build/stimulus/%.sp)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build cells stimuli layout layout-plot run check test signoff clean crossings crossing-runs
+.PHONY: all build cells stimuli layout layout-plot run check test signoff clean crossings crossing-runs mismatch
 all: run
 
 build: cells stimuli decoder decoder-gates layout
@@ -96,6 +96,18 @@ build/crossings/zunit/%.csv: benches/zunit.sp $(addprefix build/cells/,current_a
 
 build/crossings/bias/%.csv: benches/blocks/bias.sp $(addprefix build/cells/,current_array.spice switch_pair.spice bias.spice load.spice) $(CROSSINGS_CONFIG)
 	$(CROSSING_RUN)
+
+# model yield over mismatch samples, outside CI
+
+MISMATCH_SAMPLES := 200
+MISMATCH_CORNERS := tt,ss_cold
+MISMATCH_JOBS ?= 4
+
+mismatch: build
+	signoff sim benches/model/mismatch.toml mismatch --corner $(MISMATCH_CORNERS) --samples $(MISMATCH_SAMPLES) \
+		-j $(MISMATCH_JOBS) --out build/mismatch > build/mismatch.log 2>&1 || { tail -n 20 build/mismatch.log; exit 1; }
+	$(PYTHON) -m tresdac.mismatch build/mismatch/spec/mismatch --corners $(MISMATCH_CORNERS) \
+		--samples $(MISMATCH_SAMPLES) --revision $$(git rev-parse --short HEAD) -o doc/mismatch.md
 
 # decoder flow bench on its own
 

@@ -9,15 +9,19 @@ from tresdac.measure import (
     average_power,
     crossing_level,
     dnl,
+    excess_area,
     excursion,
+    first_crossing,
     fit_line_error,
     glitch_area,
     lsb_and_inl,
     settled_values,
     settling_time,
     sfdr_dbc,
+    step_fit,
     worst,
 )
+from tresdac.measure import StepFit
 
 SEGMENT_CODES = [0, 1, 2, 4, 8] + list(range(16, 256, 16)) + [255]
 LSB = 1e-3
@@ -342,3 +346,59 @@ def test_excursion():
         excursion(time, signal, 4e-9, 7e-9, 0.9)
     with pytest.raises(MeasurementError, match="empty window"):
         excursion(time, signal, 3e-9, 2e-9, 0.9)
+
+
+# step fit and excess area
+
+def delayed_step(initial, final, edge, delay, tau, stop=20e-9, points=20001):
+    time = np.linspace(0, stop, points)
+    since = np.maximum(time - edge - delay, 0)
+    return time, final + (initial - final) * np.exp(-since / tau)
+
+
+def test_first_crossing_interpolates():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    signal = np.array([0.0, 0.0, 1.0, 1.0])
+    assert close(first_crossing(time, signal, 0.5, 0.25), 1.25, 1e-12)
+    assert close(first_crossing(time, -signal, 0.5, -0.75), 1.75, 1e-12)
+    with pytest.raises(MeasurementError, match="never reaches"):
+        first_crossing(time, signal, 0.5, 2.0)
+
+
+def test_step_fit_known_delay_and_tau_both_directions():
+    for initial, final in ((0.0, 0.25), (0.25, 0.0)):
+        time, signal = delayed_step(initial, final, 2e-9, 0.6e-9, 0.3e-9)
+        fit = step_fit(time, signal, 2e-9, initial, final)
+        assert close(fit.delay, 0.6e-9, 2e-12)
+        assert close(fit.tau, 0.3e-9, 2e-12)
+
+
+def test_step_fit_tells_delay_from_tau():
+    time, signal = delayed_step(0.0, 1.0, 0.0, 1.2e-9, 0.15e-9)
+    fit = step_fit(time, signal, 0.0, 0.0, 1.0)
+    assert close(fit.delay, 1.2e-9, 2e-12) and close(fit.tau, 0.15e-9, 2e-12)
+
+
+def test_excess_area_of_added_charge_keeps_its_sign():
+    fit = StepFit(0.5e-9, 0.25e-9)
+    time, signal = delayed_step(0.0, 0.1, 1e-9, fit.delay, fit.tau)
+    assert abs(excess_area(time, signal, 1e-9, 15e-9, 0.0, 0.1, fit)) < 1e-16
+    # a kick of 2 mV at the switch that decays with tau holds 2 mV x tau = 0.5 pV s
+    for kick in (2e-3, -2e-3):
+        since = np.maximum(time - 1e-9 - fit.delay, 0)
+        kicked = signal + np.where(time >= 1e-9 + fit.delay, kick * np.exp(-since / fit.tau), 0)
+        assert close(excess_area(time, kicked, 1e-9, 15e-9, 0.0, 0.1, fit), kick * fit.tau, 1e-15)
+
+
+def test_step_fit_and_area_reject():
+    time, signal = delayed_step(0.0, 1.0, 0.0, 1e-9, 0.2e-9)
+    with pytest.raises(MeasurementError, match="no height"):
+        step_fit(time, signal, 0.0, 1.0, 1.0)
+    with pytest.raises(MeasurementError, match="never reaches"):
+        step_fit(time, signal, 0.0, 0.0, 2.0)
+    with pytest.raises(MeasurementError, match="outside the record"):
+        excess_area(time, signal, 0.0, 1e-6, 0.0, 1.0, StepFit(1e-9, 0.2e-9))
+    with pytest.raises(MeasurementError, match="time constant"):
+        excess_area(time, signal, 0.0, 5e-9, 0.0, 1.0, StepFit(1e-9, 0.0))
+    with pytest.raises(MeasurementError, match="NaN"):
+        step_fit(np.append(time, 21e-9), np.append(signal, math.nan), 0.0, 0.0, 1.0)

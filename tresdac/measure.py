@@ -273,6 +273,68 @@ def glitch_area(time, signal, t_edge, window, final):
     return float(np.sum(area))
 
 
+def first_crossing(time, signal, t_start, level):
+    """First time at or after t_start at which the signal reaches level, interpolated."""
+    time, signal = _record(time, signal=signal)
+    t_start = _scalar("t_start", t_start)
+    level = _scalar("level", level)
+    window_time, window_signal = _window(time, signal, t_start, time[-1])
+    side = np.sign(window_signal - level)
+    if side[0] == 0:
+        return float(window_time[0])
+    reached = np.flatnonzero(side != side[0])
+    if reached.size == 0:
+        raise MeasurementError(f"the signal never reaches {level:g} after {t_start:g} s")
+    last = int(reached[0])
+    fraction = (level - window_signal[last - 1]) / (window_signal[last] - window_signal[last - 1])
+    return float(window_time[last - 1] + fraction * (window_time[last] - window_time[last - 1]))
+
+
+class StepFit(NamedTuple):
+    delay: float
+    tau: float
+
+
+def step_fit(time, signal, t_edge, initial, final):
+    """Delay and time constant of a step, as a delayed first-order response.
+
+    The time constant is the 10 to 90 % rise time over ln 9, and the delay runs
+    from t_edge to the 50 % point less tau ln 2, so a delayed exponential gives
+    its own delay and tau back. The step may rise or fall.
+    """
+    initial = _scalar("initial", initial)
+    final = _scalar("final", final)
+    if final == initial:
+        raise MeasurementError("the step has no height")
+    times = [first_crossing(time, signal, t_edge, initial + share * (final - initial)) for share in (0.1, 0.5, 0.9)]
+    tau = (times[2] - times[0]) / math.log(9)
+    delay = times[1] - t_edge - tau * math.log(2)
+    return StepFit(float(delay), float(tau))
+
+
+def excess_area(time, signal, t_edge, window, initial, final, fit):
+    """Integral of the signal less its fitted first-order step, over t_edge to t_edge + window, in V s.
+
+    The reference is initial until t_edge + fit.delay and then approaches final
+    with time constant fit.tau. The area is signed, so charge that a switching
+    cell puts on an output shows with its own sign.
+    """
+    time, signal = _record(time, signal=signal)
+    t_edge = _scalar("t_edge", t_edge)
+    window = _scalar("window", window)
+    initial = _scalar("initial", initial)
+    final = _scalar("final", final)
+    if window <= 0:
+        raise MeasurementError("window must be positive")
+    if fit.tau <= 0:
+        raise MeasurementError("the time constant must be positive")
+    window_time, window_signal = _window(time, signal, t_edge, t_edge + window)
+    since = np.maximum(window_time - t_edge - fit.delay, 0.0)
+    reference = final + (initial - final) * np.exp(-since / fit.tau)
+    difference = window_signal - reference
+    return float(np.sum(np.diff(window_time) * (difference[:-1] + difference[1:]) / 2))
+
+
 # spectrum and power
 
 def sfdr_dbc(samples, signal_bin):

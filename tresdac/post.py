@@ -46,11 +46,16 @@ def function(waves) -> dict:
     return {"error_lsb": fit.worst, "power_mw": power * 1e3, "lsb_mv": fit.slope * 1e3}
 
 
-def inl(waves) -> dict:
+def segment_values(waves):
+    """Settled differential output at each segment code of the inl schedule."""
     codes = stimulus.SEGMENT_CODES
-    first = RESET_CYCLES
-    times = [rise(first + k + 2) - SETTLED_BEFORE_EDGE for k in range(len(codes))]
-    values = measure.settled_values(waves["time"], differential(waves), times)
+    times = [rise(RESET_CYCLES + k + 2) - SETTLED_BEFORE_EDGE for k in range(len(codes))]
+    return codes, measure.settled_values(waves["time"], differential(waves), times)
+
+
+def inl(waves) -> dict:
+    codes, values = segment_values(waves)
+    times = [rise(RESET_CYCLES + k + 2) - SETTLED_BEFORE_EDGE for k in range(len(codes))]
     result = measure.lsb_and_inl(codes, values)
     full_scale = measure.settled_values(waves["time"], waves["iload"], [times[-1]])[0]
     reference = measure.settled_values(waves["time"], waves["iref"], [times[-1]])[0]

@@ -1,0 +1,176 @@
+tresdac model block run: one cell's driver, switch pair and the load through a step
+
+* supplies and reference mirror
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdd}
+vbench vbench 0 {vdd}
+.include benches/reference.sp
+
+* clock through a kit buffer and the clock gate, loaded as in the core
+vclk clk_src 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
+xclk_buf clk_src 0 0 vbench vbench clk sky130_fd_sc_hd__clkbuf_4
+xclock_gate clk 0 clk_int vddd 0 clock_gate
+cw_clk clk_int 0 100f
+xlatch0 0 clk_int code0 vddd 0 input_latch
+xlatch1 0 clk_int code1 vddd 0 input_latch
+xlatch2 0 clk_int code2 vddd 0 input_latch
+xlatch3 0 clk_int code3 vddd 0 input_latch
+xlatch4 0 clk_int code4 vddd 0 input_latch
+xlatch5 0 clk_int code5 vddd 0 input_latch
+xlatch6 0 clk_int code6 vddd 0 input_latch
+xlatch7 0 clk_int code7 vddd 0 input_latch
+xdecoder_clk0 clk_int 0 0 vddd vddd decoder_clk0 sky130_fd_sc_hd__inv_1
+xdecoder_clk1 clk_int 0 0 vddd vddd decoder_clk1 sky130_fd_sc_hd__inv_1
+xdecoder_clk2 clk_int 0 0 vddd vddd decoder_clk2 sky130_fd_sc_hd__inv_1
+xdecoder_clk3 clk_int 0 0 vddd vddd decoder_clk3 sky130_fd_sc_hd__inv_1
+xdecoder_clk4 clk_int 0 0 vddd vddd decoder_clk4 sky130_fd_sc_hd__inv_1
+xdecoder_clk5 clk_int 0 0 vddd vddd decoder_clk5 sky130_fd_sc_hd__inv_1
+xdecoder_clk6 clk_int 0 0 vddd vddd decoder_clk6 sky130_fd_sc_hd__inv_1
+xdecoder_clk7 clk_int 0 0 vddd vddd decoder_clk7 sky130_fd_sc_hd__inv_1
+xdecoder_clk8 clk_int 0 0 vddd vddd decoder_clk8 sky130_fd_sc_hd__inv_1
+
+* cell 11 switches: its select line is taken at 50 ns and dropped at 110 ns, as at codes 112 and 128
+vsel sel_src 0 pwl(0 0 32n 0 32.1n {vdd} 92n {vdd} 92.1n 0)
+xsel_buf sel_src 0 0 vddd vddd sel11 sky130_fd_sc_hd__buf_2
+* cells 4 to 10 stay on OUTP and the rest on OUTN
+vsel0 sel0 0 {0}
+vsel1 sel1 0 {0}
+vsel2 sel2 0 {0}
+vsel3 sel3 0 {0}
+vsel4 sel4 0 {vdd}
+vsel5 sel5 0 {vdd}
+vsel6 sel6 0 {vdd}
+vsel7 sel7 0 {vdd}
+vsel8 sel8 0 {vdd}
+vsel9 sel9 0 {vdd}
+vsel10 sel10 0 {vdd}
+vsel12 sel12 0 {0}
+vsel13 sel13 0 {0}
+vsel14 sel14 0 {0}
+vsel15 sel15 0 {0}
+vsel16 sel16 0 {0}
+vsel17 sel17 0 {0}
+vsel18 sel18 0 {0}
+
+* drivers, switch pairs, array and bias
+xdriver0 sel0 clk_int gp0 gn0 vddd 0 switch_driver
+xdriver1 sel1 clk_int gp1 gn1 vddd 0 switch_driver
+xdriver2 sel2 clk_int gp2 gn2 vddd 0 switch_driver
+xdriver3 sel3 clk_int gp3 gn3 vddd 0 switch_driver
+xdriver4 sel4 clk_int gp4 gn4 vddd 0 switch_driver
+xdriver5 sel5 clk_int gp5 gn5 vddd 0 switch_driver
+xdriver6 sel6 clk_int gp6 gn6 vddd 0 switch_driver
+xdriver7 sel7 clk_int gp7 gn7 vddd 0 switch_driver
+xdriver8 sel8 clk_int gp8 gn8 vddd 0 switch_driver
+xdriver9 sel9 clk_int gp9 gn9 vddd 0 switch_driver
+xdriver10 sel10 clk_int gp10 gn10 vddd 0 switch_driver
+xdriver11 sel11 clk_int gp11 gn11 vddd 0 switch_driver
+xdriver12 sel12 clk_int gp12 gn12 vddd 0 switch_driver
+xdriver13 sel13 clk_int gp13 gn13 vddd 0 switch_driver
+xdriver14 sel14 clk_int gp14 gn14 vddd 0 switch_driver
+xdriver15 sel15 clk_int gp15 gn15 vddd 0 switch_driver
+xdriver16 sel16 clk_int gp16 gn16 vddd 0 switch_driver
+xdriver17 sel17 clk_int gp17 gn17 vddd 0 switch_driver
+xdriver18 sel18 clk_int gp18 gn18 vddd 0 switch_driver
+xswitch0 gp0 gn0 cs0 outp outn switch_pair units=1
+xswitch1 gp1 gn1 cs1 outp outn switch_pair units=2
+xswitch2 gp2 gn2 cs2 outp outn switch_pair units=4
+xswitch3 gp3 gn3 cs3 outp outn switch_pair units=8
+xswitch4 gp4 gn4 cs4 outp outn switch_pair units=16
+xswitch5 gp5 gn5 cs5 outp outn switch_pair units=16
+xswitch6 gp6 gn6 cs6 outp outn switch_pair units=16
+xswitch7 gp7 gn7 cs7 outp outn switch_pair units=16
+xswitch8 gp8 gn8 cs8 outp outn switch_pair units=16
+xswitch9 gp9 gn9 cs9 outp outn switch_pair units=16
+xswitch10 gp10 gn10 cs10 outp outn switch_pair units=16
+xswitch11 gp11 gn11 cs11 outp outn switch_pair units=16
+xswitch12 gp12 gn12 cs12 outp outn switch_pair units=16
+xswitch13 gp13 gn13 cs13 outp outn switch_pair units=16
+xswitch14 gp14 gn14 cs14 outp outn switch_pair units=16
+xswitch15 gp15 gn15 cs15 outp outn switch_pair units=16
+xswitch16 gp16 gn16 cs16 outp outn switch_pair units=16
+xswitch17 gp17 gn17 cs17 outp outn switch_pair units=16
+xswitch18 gp18 gn18 cs18 outp outn switch_pair units=16
+xarray vbp cs0 cs1 cs2 cs3 cs4 cs5 cs6 cs7 cs8 cs9 cs10 cs11 cs12 cs13 cs14 cs15 cs16 cs17 cs18 vdda 0 current_array
+xbias iref 0 vbp vdda 0 bias
+
+* wire estimates of the core
+cw_vbp vbp 0 50f
+cw_cs0 cs0 0 10f
+cw_cs1 cs1 0 10f
+cw_cs2 cs2 0 10f
+cw_cs3 cs3 0 10f
+cw_cs4 cs4 0 10f
+cw_cs5 cs5 0 10f
+cw_cs6 cs6 0 10f
+cw_cs7 cs7 0 10f
+cw_cs8 cs8 0 10f
+cw_cs9 cs9 0 10f
+cw_cs10 cs10 0 10f
+cw_cs11 cs11 0 10f
+cw_cs12 cs12 0 10f
+cw_cs13 cs13 0 10f
+cw_cs14 cs14 0 10f
+cw_cs15 cs15 0 10f
+cw_cs16 cs16 0 10f
+cw_cs17 cs17 0 10f
+cw_cs18 cs18 0 10f
+cw_gp0 gp0 0 10f
+cw_gn0 gn0 0 10f
+cw_gp1 gp1 0 10f
+cw_gn1 gn1 0 10f
+cw_gp2 gp2 0 10f
+cw_gn2 gn2 0 10f
+cw_gp3 gp3 0 10f
+cw_gn3 gn3 0 10f
+cw_gp4 gp4 0 10f
+cw_gn4 gn4 0 10f
+cw_gp5 gp5 0 10f
+cw_gn5 gn5 0 10f
+cw_gp6 gp6 0 10f
+cw_gn6 gn6 0 10f
+cw_gp7 gp7 0 10f
+cw_gn7 gn7 0 10f
+cw_gp8 gp8 0 10f
+cw_gn8 gn8 0 10f
+cw_gp9 gp9 0 10f
+cw_gn9 gn9 0 10f
+cw_gp10 gp10 0 10f
+cw_gn10 gn10 0 10f
+cw_gp11 gp11 0 10f
+cw_gn11 gn11 0 10f
+cw_gp12 gp12 0 10f
+cw_gn12 gn12 0 10f
+cw_gp13 gp13 0 10f
+cw_gn13 gn13 0 10f
+cw_gp14 gp14 0 10f
+cw_gn14 gn14 0 10f
+cw_gp15 gp15 0 10f
+cw_gn15 gn15 0 10f
+cw_gp16 gp16 0 10f
+cw_gn16 gn16 0 10f
+cw_gp17 gp17 0 10f
+cw_gn17 gn17 0 10f
+cw_gp18 gp18 0 10f
+cw_gn18 gn18 0 10f
+cw_outp outp 0 100f
+cw_outn outn 0 100f
+
+* load and next stage
+xload outp outn 0 load
+cnext_p outp 0 0.2p
+cnext_n outn 0 0.2p
+
+.option num_threads=1
+.option klu
+.save v(outp) v(outn) v(clk_src)
+.tran 0.01n 130n 0 0.02n
+
+.control
+run
+let clock = v(clk_src)
+set wr_singlescale
+set wr_vecnames
+wrdata step.txt outp outn clock
+.endc
+.end

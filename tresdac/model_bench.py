@@ -1,0 +1,233 @@
+"""Model bench: block runs at the corner, the real-number model fed from them, and its own transistor run."""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from tresdac import measure, post, stimulus
+from tresdac.waves import read_figures, read_wrdata
+
+ROOT = Path(__file__).resolve().parent.parent
+UNITS = [1, 2, 4, 8] + [16] * 15
+HELD_VOLTAGES = (0.0, 0.3)
+RECORD = 4096
+CARRIER_BIN = 401
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+setcs sourcepath = ( $sourcepath '{root}' )
+"""
+KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+MODEL_SOURCES = ["benches/model/model_tb.sv", "model/tresdac_model.sv", "model/dac_model.sv", "rtl/decoder.sv"]
+
+# step deck: cell 11 joins OUTP at the edge of 50 ns and leaves at 110 ns
+STEP_EDGES = {"join": 50e-9, "leave": 110e-9}
+STEP_WINDOW = 18e-9
+SOURCE_EDGE_HALF = 50e-12
+
+
+class BenchError(RuntimeError):
+    """A simulation failed or left no usable result."""
+
+
+# decks
+
+def inline(path, root, seen=()):
+    """Deck text with every project include written out, so that $ROOT can be given its value."""
+    lines = []
+    for line in (root / path).read_text().splitlines():
+        match = re.fullmatch(r"\s*\.include\s+(\S+)\s*", line, re.IGNORECASE)
+        if match and not Path(match.group(1)).is_absolute():
+            name = match.group(1)
+            if name in seen:
+                raise BenchError(f"{path} includes {name} twice over")
+            lines += inline(name, root, seen + (name,))
+        else:
+            lines.append(line.replace("$ROOT", str(root)))
+    return lines
+
+
+def run_deck(name, deck, folder, includes, outputs):
+    """Run one deck after the corner's header and netlists; fail unless every output file is written."""
+    body = inline(deck, ROOT)
+    text = [body[0]] + [f".include {include}" for include in includes] + body[1:]
+    (folder / f"{name}.sp").write_text("\n".join(text) + "\n")
+    for output in outputs:
+        (folder / output).unlink(missing_ok=True)
+    with open(folder / f"{name}.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    printout = (folder / f"{name}.log").read_text()
+    errors = [line for line in printout.splitlines() if re.match(r"\s*(error|fatal)", line, re.IGNORECASE)]
+    if result.returncode != 0 or errors:
+        raise BenchError(f"{name} run failed (exit {result.returncode}): {'; '.join(errors[:3])} (see {name}.log)")
+    for output in outputs:
+        if not (folder / output).is_file() or (folder / output).stat().st_size == 0:
+            raise BenchError(f"{name} run wrote no {output} (see {name}.log)")
+    return printout
+
+
+# block runs
+
+def cell_parameters(folder, includes):
+    """Each cell's current at zero output voltage and its conductance, and the two loads."""
+    printout = run_deck("cells", "benches/model/cells.sp", folder, includes, ["cells.txt"])
+    figures = read_figures(printout)
+    table = np.loadtxt(folder / "cells.txt", skiprows=1)
+    if table.shape != (len(HELD_VOLTAGES), 2 + len(UNITS)) or not np.allclose(table[:, 1], HELD_VOLTAGES):
+        raise BenchError(f"cells.txt holds {table.shape} values, not the {len(UNITS)} cells at {HELD_VOLTAGES} V")
+    low, high = table[0, 2:], table[1, 2:]
+    if np.any(low <= 0) or np.any(high <= 0):
+        raise BenchError("a cell gives no current into its OUTP")
+    conductance = (low - high) / (HELD_VOLTAGES[1] - HELD_VOLTAGES[0])
+    return {
+        "cell_current": list(low + conductance * HELD_VOLTAGES[0]),
+        "cell_conductance": list(conductance),
+        "load_p": figures["load_p_ohm"],
+        "load_n": figures["load_n_ohm"],
+    }
+
+
+def step_parameters(folder, includes, loads):
+    """Driver delay, output time constant and the charge a 16-unit cell puts on each output."""
+    run_deck("step", "benches/model/step.sp", folder, includes, ["step.txt"])
+    waves = read_wrdata(folder / "step.txt")
+    time = waves["time"]
+    differential = waves["outp"] - waves["outn"]
+    fits, charges = [], {"join": [], "leave": []}
+    for direction, edge in STEP_EDGES.items():
+        edge += SOURCE_EDGE_HALF
+        before, after = edge - 1e-9, edge + STEP_WINDOW
+        initial, final = measure.settled_values(time, differential, [before, after])
+        fit = measure.step_fit(time, differential, edge, initial, final)
+        fits.append(fit)
+        joined, left = ("outp", "outn") if direction == "join" else ("outn", "outp")
+        for role, output in (("join", joined), ("leave", left)):
+            start, end = measure.settled_values(time, waves[output], [before, after])
+            area = measure.excess_area(time, waves[output], edge, STEP_WINDOW, start, end, fit)
+            charges[role].append(area / loads["load_p" if output == "outp" else "load_n"])
+    return {
+        "driver_delay": float(np.mean([fit.delay for fit in fits])),
+        "output_tau": float(np.mean([fit.tau for fit in fits])),
+        "join_charge": float(np.mean(charges["join"])),
+        "leave_charge": float(np.mean(charges["leave"])),
+    }
+
+
+# model
+
+def write_parameters(path, parameters):
+    lines = []
+    for name, value in parameters.items():
+        values = value if isinstance(value, list) else [value]
+        lines += [f"{name} {index} {number:.12e}" for index, number in enumerate(values)]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def run_model(folder, parameters, sine=True):
+    write_parameters(folder / "model_parameters.txt", parameters)
+    sources = [str(ROOT / source) for source in MODEL_SOURCES]
+    compiled = subprocess.run(["iverilog", "-g2012", "-o", "model.vvp", *sources], cwd=folder,
+                              capture_output=True, text=True)
+    if compiled.returncode != 0:
+        raise BenchError(f"the model does not compile: {compiled.stderr.strip()}")
+    arguments = ["vvp", "-n", "model.vvp", "+model_parameters=model_parameters.txt", "+codes=model_codes.txt"]
+    if sine:
+        arguments.append("+sine=sine.txt")
+    with open(folder / "model.log", "w") as log:
+        result = subprocess.run(arguments, cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    printout = (folder / "model.log").read_text()
+    if result.returncode != 0 or re.search(r"FATAL|ERROR", printout):
+        raise BenchError(f"the model run failed (see model.log): {printout.strip()[-300:]}")
+    codes = np.loadtxt(folder / "model_codes.txt", skiprows=1)
+    if codes.shape != (256, 2) or np.any(codes[:, 0] != np.arange(256)):
+        raise BenchError("model_codes.txt does not hold the 256 codes in order")
+    record = None
+    if sine:
+        record = np.loadtxt(folder / "sine.txt", skiprows=1)
+        if record.shape != (RECORD, 2) or np.any(record[:, 0] != np.arange(RECORD)):
+            raise BenchError(f"sine.txt does not hold {RECORD} samples in order")
+        record = record[:, 1]
+    return codes[:, 1], record
+
+
+def full_code(folder, values):
+    codes = np.arange(256)
+    inl = measure.lsb_and_inl(codes, values)
+    dnl = measure.dnl(codes, values)
+    rows = ["code value_v inl_lsb dnl_lsb"]
+    steps = np.concatenate(([0.0], dnl.dnl))
+    rows += [f"{code} {value:.9e} {error:.6f} {step:.6f}" for code, value, error, step in zip(codes, values, inl.inl, steps)]
+    (folder / "model_inl.txt").write_text("\n".join(rows) + "\n")
+    return inl, dnl
+
+
+# transistor run of the segment codes
+
+def transistor_inl(folder, includes):
+    run_deck("transistor", "benches/inl.sp", folder, includes, ["inl.txt"])
+    codes, values = post.segment_values(read_wrdata(folder / "inl.txt"))
+    result = measure.lsb_and_inl(codes, values)
+    rows = ["code value_v inl_lsb"]
+    rows += [f"{code} {value:.9e} {error:.6f}" for code, value, error in zip(codes, values, result.inl)]
+    (folder / "transistor_inl.txt").write_text("\n".join(rows) + "\n")
+    return result
+
+
+def main() -> None:
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--transistor-corners", default="",
+                        help="comma-separated corners at which the whole macro also runs the segment codes")
+    parser.add_argument("--dc-only", action="store_true",
+                        help="cell currents and the model's full-code INL and DNL alone, for mismatch runs")
+    args = parser.parse_args()
+
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist, corner = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER"))
+        kit = Path(os.environ["PDK_ROOT"]) / KIT_CELLS
+    except KeyError as missing:
+        sys.exit(f"model bench: {missing} is not set")
+    (folder / ".spiceinit").write_text(SPICEINIT.format(root=ROOT))
+    includes = [header, netlist, str(kit)]
+
+    try:
+        parameters = cell_parameters(folder, includes)
+        if not args.dc_only:
+            parameters.update(step_parameters(folder, includes, parameters))
+        values, record = run_model(folder, parameters, sine=not args.dc_only)
+        inl, dnl = full_code(folder, values)
+        segment = np.array(stimulus.SEGMENT_CODES)
+        figures = {"inl_lsb": inl.worst, "inl_code": inl.worst_code, "dnl_lsb": dnl.worst, "dnl_code": dnl.worst_code,
+                   "segment_inl_lsb": float(np.abs(inl.inl[segment]).max()),
+                   "full_scale_ma": sum(parameters["cell_current"]) * 1e3}
+        if not args.dc_only:
+            figures["sfdr_dbc"] = measure.sfdr_dbc(record, CARRIER_BIN)
+            figures.update({"driver_delay_ns": parameters["driver_delay"] * 1e9, "output_tau_ns": parameters["output_tau"] * 1e9,
+                            "join_charge_fc": parameters["join_charge"] * 1e15,
+                            "leave_charge_fc": parameters["leave_charge"] * 1e15})
+        if corner in args.transistor_corners.split(","):
+            transistor = transistor_inl(folder, includes)
+            difference = np.abs(inl.inl[segment] - transistor.inl)
+            figures["transistor_inl_lsb"] = transistor.worst
+            figures["inl_agreement_lsb"] = float(difference.max())
+            figures["agreement_code"] = int(segment[int(np.argmax(difference))])
+        elif not args.dc_only:
+            print(f"model bench at {corner}: the model alone, since the transistor run of the segment codes "
+                  f"serves the agreement at {args.transistor_corners or 'no corner'} only")
+    except (BenchError, measure.MeasurementError, ValueError, OSError) as error:
+        sys.exit(f"model bench: {error}")
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()
