@@ -38,7 +38,8 @@ column names the bench or run that covers each finding. Figures quoted come from
      - serious
      - The model bench runs its own nominal transistor transient over the 21 segment codes. The planted
        slip swaps sel[3] and sel[4].
-     - model bench and the select_swap fault, both not built yet (listed as pending).
+     - model bench (row model_agreement at tt, 0.0020 LSB on the extracted array) and the fault
+       select_swap, which the bench's own transistor run reads as 8.0 LSB.
    * - R4
      - Kind models has no DRC, LVS or extraction, so the drawn array and the layout fault had nothing to
        run in.
@@ -162,3 +163,46 @@ extracted layout.
        longer prints margins.
      - zunit bench on the extracted array at every corner, rows margin_source and margin_cascode,
        and signoff/current_array.toml.
+
+Review of the plan for the model, logic and flow
+------------------------------------------------
+
+The plan of the step that adds the model, the decoder's own benches and flow, and the datasheet was
+read the same way before that work started. Each case below was taken into the work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - Five mismatch samples stand behind the transistor INL, so the yield against the 1 LSB limit is
+       unknown, and a transistor run for every sample would cost hours.
+     - serious
+     - The model's DC block deck alone runs for 200 fixed seeds at tt and ss_cold, and the model
+       turns each sample's cell currents into full-code INL and DNL.
+     - `make mismatch`, outside CI, and its table in doc/mismatch.md.
+   * - M2
+     - A block deck and a whole-macro deck need not share a mismatch draw at one seed, because the
+       kit's mismatch follows the order of the netlist, so a sample-by-sample comparison would mislead.
+     - minor
+     - The yield compares statistics only.
+     - doc/mismatch.md states it.
+   * - M3
+     - A row reads one figure, so the decoder's power from the flow could not join the transistor
+       power in the 5 mW row.
+     - minor
+     - A row of the project's own on the flow's power figure, and a goal whose value is the sum of the
+       two row figures, held to 5 mW.
+     - rows power and decoder_power, goal macro_power_mw.
+   * - M4
+     - A transistor run of the segment codes at every corner of the model bench would cost about
+       five CPU minutes a corner for a figure that only the tt row reads.
+     - minor
+     - The model bench runs the whole macro at tt only, where model_agreement reads it, and says so
+       at other corners.
+     - model bench at ss_hot (sfdr row) prints the model's figures alone.

@@ -55,23 +55,42 @@ def inline(path, root, seen=()):
     return lines
 
 
+class Run:
+    """One deck after the corner's header and netlists, started at once and checked when awaited."""
+
+    def __init__(self, name, deck, folder, includes, outputs):
+        body = inline(deck, ROOT)
+        text = [body[0]] + [f".include {include}" for include in includes] + body[1:]
+        (folder / f"{name}.sp").write_text("\n".join(text) + "\n")
+        for output in outputs:
+            (folder / output).unlink(missing_ok=True)
+        self.name, self.folder, self.outputs = name, folder, outputs
+        self.log = open(folder / f"{name}.log", "w")
+        self.process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=self.log,
+                                        stderr=subprocess.STDOUT)
+
+    def wait(self):
+        """The printout, unless ngspice failed or left an output file unwritten."""
+        code = self.process.wait()
+        self.log.close()
+        printout = (self.folder / f"{self.name}.log").read_text()
+        errors = [line for line in printout.splitlines() if re.match(r"\s*(error|fatal)", line, re.IGNORECASE)]
+        if code != 0 or errors:
+            raise BenchError(f"{self.name} run failed (exit {code}): {'; '.join(errors[:3])} (see {self.name}.log)")
+        for output in self.outputs:
+            if not (self.folder / output).is_file() or (self.folder / output).stat().st_size == 0:
+                raise BenchError(f"{self.name} run wrote no {output} (see {self.name}.log)")
+        return printout
+
+    def stop(self):
+        if self.process.poll() is None:
+            self.process.kill()
+            self.process.wait()
+        self.log.close()
+
+
 def run_deck(name, deck, folder, includes, outputs):
-    """Run one deck after the corner's header and netlists; fail unless every output file is written."""
-    body = inline(deck, ROOT)
-    text = [body[0]] + [f".include {include}" for include in includes] + body[1:]
-    (folder / f"{name}.sp").write_text("\n".join(text) + "\n")
-    for output in outputs:
-        (folder / output).unlink(missing_ok=True)
-    with open(folder / f"{name}.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    printout = (folder / f"{name}.log").read_text()
-    errors = [line for line in printout.splitlines() if re.match(r"\s*(error|fatal)", line, re.IGNORECASE)]
-    if result.returncode != 0 or errors:
-        raise BenchError(f"{name} run failed (exit {result.returncode}): {'; '.join(errors[:3])} (see {name}.log)")
-    for output in outputs:
-        if not (folder / output).is_file() or (folder / output).stat().st_size == 0:
-            raise BenchError(f"{name} run wrote no {output} (see {name}.log)")
-    return printout
+    return Run(name, deck, folder, includes, outputs).wait()
 
 
 # block runs
@@ -171,13 +190,13 @@ def full_code(folder, values):
 
 # transistor run of the segment codes
 
-def transistor_inl(folder, includes):
-    run_deck("transistor", "benches/inl.sp", folder, includes, ["inl.txt"])
-    codes, values = post.segment_values(read_wrdata(folder / "inl.txt"))
+def transistor_inl(run):
+    run.wait()
+    codes, values = post.segment_values(read_wrdata(run.folder / "inl.txt"))
     result = measure.lsb_and_inl(codes, values)
     rows = ["code value_v inl_lsb"]
     rows += [f"{code} {value:.9e} {error:.6f}" for code, value, error in zip(codes, values, result.inl)]
-    (folder / "transistor_inl.txt").write_text("\n".join(rows) + "\n")
+    (run.folder / "transistor_inl.txt").write_text("\n".join(rows) + "\n")
     return result
 
 
@@ -198,7 +217,11 @@ def main() -> None:
     (folder / ".spiceinit").write_text(SPICEINIT.format(root=ROOT))
     includes = [header, netlist, str(kit)]
 
+    # the transistor run is the longest, so it starts first and runs beside the block runs
+    transistor = None
     try:
+        if corner in args.transistor_corners.split(","):
+            transistor = Run("transistor", "benches/inl.sp", folder, includes, ["inl.txt"])
         parameters = cell_parameters(folder, includes)
         if not args.dc_only:
             parameters.update(step_parameters(folder, includes, parameters))
@@ -213,16 +236,18 @@ def main() -> None:
             figures.update({"driver_delay_ns": parameters["driver_delay"] * 1e9, "output_tau_ns": parameters["output_tau"] * 1e9,
                             "join_charge_fc": parameters["join_charge"] * 1e15,
                             "leave_charge_fc": parameters["leave_charge"] * 1e15})
-        if corner in args.transistor_corners.split(","):
-            transistor = transistor_inl(folder, includes)
-            difference = np.abs(inl.inl[segment] - transistor.inl)
-            figures["transistor_inl_lsb"] = transistor.worst
+        if transistor:
+            transistor_result = transistor_inl(transistor)
+            difference = np.abs(inl.inl[segment] - transistor_result.inl)
+            figures["transistor_inl_lsb"] = transistor_result.worst
             figures["inl_agreement_lsb"] = float(difference.max())
             figures["agreement_code"] = int(segment[int(np.argmax(difference))])
         elif not args.dc_only:
             print(f"model bench at {corner}: the model alone, since the transistor run of the segment codes "
                   f"serves the agreement at {args.transistor_corners or 'no corner'} only")
     except (BenchError, measure.MeasurementError, ValueError, OSError) as error:
+        if transistor:
+            transistor.stop()
         sys.exit(f"model bench: {error}")
 
     for name, value in figures.items():

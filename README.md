@@ -49,8 +49,7 @@ loads outside the array. Signoff labels these figures "on the schematic", becaus
 drawn. The number in parentheses is from `signoff sim signoff/tresdac.toml function inl step wake
 pd walk zunit --schematic`, with current_array as its schematic too. Rows with samples give the worst
 of five fixed-seed mismatch samples (seeds 1 to 5), or the range for full_scale and gain_error.
-The model, logic and flow rows have no figure yet, because those parts are not built (see
-signoff/pending).
+The model, logic and flow rows follow in a table of their own.
 
 | Row (figure, unit) | Limit | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -73,6 +72,32 @@ mid-code glitch at ss_hot is 5.13 pV s against under 5 pV s, and the wake at ss_
 against about 100 ns. The wake's excess is the cascoded bias's gate node, which only IREF charges
 after release (see the design note Bias). Power (2.59 mW against 2.8 mW) and power-down current
 (2.85 uA against 13.5 uA) are under budget.
+
+The model, logic and flow rows come from `signoff sim signoff/tresdac.toml model --corner tt,ss_hot`,
+`signoff sim signoff/tresdac.toml logic` and `signoff sim signoff/tresdac.toml flow` of this
+revision. The model bench simulates its blocks on the extracted array (see the design note
+Real-number model). The logic rows are Icarus runs of the RTL decoder around the model, with the
+reset test also on the synthesised gate netlist. The flow rows are OpenSTA on the routed decoder
+(sky130hd) with a derate of 5 %, each corner alone (see the design note Decoder flow).
+
+| Row (figure, unit) | Limit | Corner | Figure | Source |
+|---|---|---|---|---|
+| model_agreement (model.inl_agreement_lsb, LSB) | at most 0.3 | tt | 0.0020 | model against its own transistor run, extracted array |
+| sfdr (model.sfdr_dbc, dBc), stretch | at least 50 | ss_hot | 67.6 (67.5 at tt) | model from block runs, extracted array, no mismatch |
+| logic_bench (logic.failures) | 0 | none | 0 | Icarus, RTL decoder and model |
+| logic_vectors (logic.vectors) | at least 288 | none | 289 | Icarus |
+| logic_reset (logic.reset_unknowns) | 0 | none | 0 (RTL 0, gates 0) | Icarus, RTL and gate netlist |
+| flow_violations (flow.route_violations) | 0 | none | 0 | routed decoder |
+| flow_slack_slow (flow.slack_slow_ns, ns) | at least 0 | ss_100C_1v60 | 0.573 (hold; setup 4.49) | routed decoder, OpenSTA |
+| flow_slack_fast (flow.slack_fast_ns, ns) | at least 0 | ff_n40C_1v95 | 0.105 (hold; setup 4.85) | routed decoder, OpenSTA |
+| flow_derate (flow.derate_pct, %) | at least 5 | both | 5 | read back from OpenSTA |
+| decoder_power (flow.power_mw, mW), own row | at most 0.2 | tt_025C_1v80 | 0.076 | flow's power report, an estimate |
+
+The decoder runs in XSPICE in the transistor benches and draws no current there, so its power comes
+from the flow's report at the typical Liberty with the input activity of the 4.9 MHz full-scale sine.
+The goal macro_power_mw adds it to the transistor power row: 2.59 + 0.076 = 2.67 mW against the
+specification's 5 mW. With mismatch the model's yield is recorded in doc/mismatch.md (`make
+mismatch`, outside CI).
 
 Rows of the project's own configuration (signoff/tresdac.toml). They are rows rather than goals
 because signoff's goals see only the figures of rows.
@@ -97,7 +122,7 @@ with its 10 fF estimate. The switch of a full cell runs in triode at full scale 
 (zunit deck, margin_switch_v of -0.09 and -0.24 V) as planned, because the cascode sets the output
 impedance. The pd figure runs the external clock through power-down and includes the decoder as
 kit gates on VDDD. The decoder runs in XSPICE in every other bench and draws no current there, so
-the power figure leaves it out until the decoder's flow gives its power.
+the power figure leaves it out, and the flow's estimate stands beside it (above).
 
 The drawn current_array is 84.05 by 186.8 um (15,701 um^2) and carries 4,532 fF of extracted wiring
 capacitance: 820 fF on VBP, 103 to 132 fF on each unary cell line and 31 to 68 fF on the binary
@@ -124,6 +149,9 @@ a quarter.
 | pd | 179, at ff_hot, its only corner |
 | step | 120 |
 | zunit | under 100 |
+| model | about 420 at tt, about 180 at ss_hot |
+| flow | 80, on two threads |
+| logic | 3 |
 
 That sign-off run took 200 CPU minutes, about two thirds of it in the 20 inl samples and the four
 walk runs, and 37.7 minutes on six cores beside other runs. The schematic run took 160 CPU minutes
@@ -169,8 +197,10 @@ waveforms that each deck writes, with the functions of `tresdac/measure.py`.
 
 ## Building and testing
 
-The project needs ngspice 45, xschem, Verilator, Yosys, Magic and the SKY130 PDK under `$PDK_ROOT`,
-with Python 3 and numpy and pytest. The layout picture also needs KLayout's Python module. It also needs `signoff`, the project's sign-off tool: only a run that
+The project needs ngspice 45, xschem, Verilator, Icarus Verilog, Yosys, Magic, OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME`, and the SKY130 PDK under `$PDK_ROOT`, with Python 3 and
+numpy and pytest. The layout picture also needs KLayout's Python module, and the datasheet's plots
+need matplotlib. It also needs `signoff`, the project's sign-off tool: only a run that
 ends in SIGNOFF PASS is signed off. Every figure not yet met, and every part not yet built, is listed
 in `signoff/pending`.
 
@@ -182,6 +212,9 @@ in `signoff/pending`.
 | `make check` | the test command: pytest, then `signoff run` on every configuration in signoff/ |
 | `signoff sim signoff/tresdac.toml BENCH --corner CORNER` | one bench at one corner, while designing |
 | `make crossings` | the block benches at the crossings of the supply and temperature ranges, outside CI |
+| `make mismatch` | the model's DC block run for 200 mismatch seeds at tt and ss_cold, and the yield table doc/mismatch.md, outside CI |
+| `make logic` | the decoder's self-checking bench and reset test in Icarus, into build/logic |
+| `make flow` | the decoder through OpenROAD-flow-scripts, into build/flow |
 
 `.ci/run` installs what it needs, runs `make check` and prints `signoff/pending`.
 
@@ -192,9 +225,11 @@ in `signoff/pending`.
 | xschem/ | leaf cells: unit_source, switch_pair, switch_driver, input_latch, clock_gate, bias, load |
 | spice/ | current_array (generated by tresdac/array_plan.py), dac_core, tresdac, and the decoder's d_cosim wrapper |
 | rtl/ | decoder in SystemVerilog, its co-simulation wrapper and synthesis script |
+| model/ | the real-number model of the macro in SystemVerilog |
+| flow/ | the decoder's OpenROAD flow script, its configuration and SDC |
 | layout/ | the Magic script that draws current_array, and the script for its picture |
-| benches/ | one ngspice deck a bench, the shared bench surroundings, and block benches in benches/blocks/ |
-| tresdac/ | netlister, array plan, stimuli and measurements |
+| benches/ | one ngspice deck a bench, the shared bench surroundings, block benches in benches/blocks/, the model bench's decks and testbench in benches/model/, and the decoder's Icarus testbenches in benches/logic/ |
+| tresdac/ | netlister, array plan, stimuli, measurements, the model bench, the logic bench runner and the yield table |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | tests/ | pytest tests, with inputs in tests/cases/, and planted faults in tests/faults/ |
 | doc/ | design review, design notes, and plots in doc/plots/ |

@@ -76,3 +76,24 @@ The step and zunit decks read the saturation margins of one unit through device 
 current_array. An extracted netlist renames its devices, so once the array carried its layout every
 such probe would have voided its run. The zunit deck now reads the margins from terminal behaviour:
 how far the cell line or the cascode gate can rise before the unit loses 1 % of its current.
+
+## Model DC deck took a minute
+
+The first DC block deck of the model steered one cell at a time to OUTP through behavioural gate
+sources and swept the cell index with both outputs held. Each step switched two cells at once, and
+ngspice needed about 1.5 s of iterations a point, 64 s for the 38 points at tt. The deck now steers
+every cell to an OUTP of its own, each held through its own source at one voltage, so two DC points
+give all 19 currents and conductances in 6 s.
+
+## Model sine record one period late
+
+The first sine record of the model testbench started its period means one clock late, so sample n
+held the output of sample n + 1 (0.141 V where code 128 gives 1 mV). Each period is now read in the
+same loop that launches the next code, and the record starts eight samples early, so its first
+recorded edge is its own wrap.
+
+## Model parameters unread in Icarus
+
+The model read its parameter names into a string and chose with a case statement, which Icarus 13
+rejects at run time (operand width mismatch). The names are now read into a bit vector and compared
+one by one, and an unknown name stops the run.
