@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from tresdac import measure, stimulus
+from tresdac.waves import WaveformError, read_table
 
 LIMIT_LSB = 1.0
 
@@ -20,12 +21,12 @@ def sample_linearity(folder):
     """Worst full-code INL, worst DNL and worst INL at the segment codes of one sample's model run."""
     path = Path(folder) / "model_inl.txt"
     try:
-        table = np.loadtxt(path, skiprows=1)
-    except (OSError, ValueError) as error:
-        raise SampleError(f"cannot read {path}: {error}") from None
-    if table.shape != (256, 4) or np.any(table[:, 0] != np.arange(256)):
+        table = read_table(path, ["code", "value_v"], rows=256)
+    except WaveformError as error:
+        raise SampleError(str(error)) from None
+    codes, values = table["code"], table["value_v"]
+    if np.any(codes != np.arange(256)):
         raise SampleError(f"{path} does not hold the 256 codes in order")
-    codes, values = table[:, 0], table[:, 1]
     inl = measure.lsb_and_inl(codes, values)
     dnl = measure.dnl(codes, values)
     segment = np.abs(inl.inl[stimulus.SEGMENT_CODES]).max()

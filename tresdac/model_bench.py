@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from tresdac import measure, post, stimulus
-from tresdac.waves import read_figures, read_wrdata
+from tresdac.waves import WaveformError, read_figures, read_table, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 UNITS = [1, 2, 4, 8] + [16] * 15
@@ -99,10 +99,12 @@ def cell_parameters(folder, includes):
     """Each cell's current at zero output voltage and its conductance, and the two loads."""
     printout = run_deck("cells", "benches/model/cells.sp", folder, includes, ["cells.txt"])
     figures = read_figures(printout)
-    table = np.loadtxt(folder / "cells.txt", skiprows=1)
-    if table.shape != (len(HELD_VOLTAGES), 2 + len(UNITS)) or not np.allclose(table[:, 1], HELD_VOLTAGES):
-        raise BenchError(f"cells.txt holds {table.shape} values, not the {len(UNITS)} cells at {HELD_VOLTAGES} V")
-    low, high = table[0, 2:], table[1, 2:]
+    names = [f"cell{k}" for k in range(len(UNITS))]
+    table = read_table(folder / "cells.txt", ["held"] + names, rows=len(HELD_VOLTAGES))
+    if not np.allclose(table["held"], HELD_VOLTAGES):
+        raise BenchError(f"cells.txt holds the cells at {table['held']} V, not at {HELD_VOLTAGES} V")
+    low = np.array([table[name][0] for name in names])
+    high = np.array([table[name][1] for name in names])
     if np.any(low <= 0) or np.any(high <= 0):
         raise BenchError("a cell gives no current into its OUTP")
     conductance = (low - high) / (HELD_VOLTAGES[1] - HELD_VOLTAGES[0])
@@ -165,16 +167,21 @@ def run_model(folder, parameters, sine=True):
     printout = (folder / "model.log").read_text()
     if result.returncode != 0 or re.search(r"FATAL|ERROR", printout):
         raise BenchError(f"the model run failed (see model.log): {printout.strip()[-300:]}")
-    codes = np.loadtxt(folder / "model_codes.txt", skiprows=1)
-    if codes.shape != (256, 2) or np.any(codes[:, 0] != np.arange(256)):
+    codes = read_table(folder / "model_codes.txt", ["code", "value_v"], rows=256)
+    if np.any(codes["code"] != np.arange(256)):
         raise BenchError("model_codes.txt does not hold the 256 codes in order")
     record = None
     if sine:
-        record = np.loadtxt(folder / "sine.txt", skiprows=1)
-        if record.shape != (RECORD, 2) or np.any(record[:, 0] != np.arange(RECORD)):
-            raise BenchError(f"sine.txt does not hold {RECORD} samples in order")
-        record = record[:, 1]
-    return codes[:, 1], record
+        record = read_sine(folder / "sine.txt")
+    return codes["value_v"], record
+
+
+def read_sine(path):
+    """The model's sine record: one mean differential output a clock period, in sample order."""
+    table = read_table(path, ["sample", "value_v"], rows=RECORD)
+    if np.any(table["sample"] != np.arange(RECORD)):
+        raise BenchError(f"{path} does not hold its {RECORD} samples in order")
+    return table["value_v"]
 
 
 def full_code(folder, values):
@@ -245,7 +252,7 @@ def main() -> None:
         elif not args.dc_only:
             print(f"model bench at {corner}: the model alone, since the transistor run of the segment codes "
                   f"serves the agreement at {args.transistor_corners or 'no corner'} only")
-    except (BenchError, measure.MeasurementError, ValueError, OSError) as error:
+    except (BenchError, WaveformError, measure.MeasurementError, ValueError, OSError) as error:
         if transistor:
             transistor.stop()
         sys.exit(f"model bench: {error}")

@@ -84,6 +84,41 @@ def read_wrdata(path):
     return {name: data[:, column].copy() for column, name in enumerate(names)}
 
 
+def read_table(path, columns, rows=None):
+    """Read a table of numbers under a header line of column names, such as a model record.
+
+    Returns the named columns as numpy arrays. Every other column of the header may be
+    present too. The table must have exactly `rows` rows when that is given, and every
+    row must hold a finite number under every header name.
+    """
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise WaveformError(f"cannot read {path}: {error}") from None
+    lines = [(number, line.split()) for number, line in enumerate(text.splitlines(), 1) if line.strip()]
+    if not lines:
+        raise WaveformError(f"{path} is empty")
+    header = lines[0][1]
+    missing = [name for name in columns if name not in header]
+    if missing:
+        raise WaveformError(f"{path}: no column {', '.join(missing)} in the header {' '.join(header)}")
+    values = []
+    for number, fields in lines[1:]:
+        if len(fields) != len(header):
+            raise WaveformError(f"{path}:{number}: {len(fields)} fields, the header names {len(header)}")
+        row = [_number(field) for field in fields]
+        if None in row:
+            raise WaveformError(f"{path}:{number}: {fields[row.index(None)]!r} is not a finite number")
+        values.append(row)
+    if rows is not None and len(values) != rows:
+        raise WaveformError(f"{path}: {len(values)} rows, {rows} expected")
+    if not values:
+        raise WaveformError(f"{path} has a header and no rows")
+    data = np.array(values)
+    return {name: data[:, header.index(name)].copy() for name in columns}
+
+
 def read_figures(text):
     """Collect the figures in an ngspice printout as a dict from name to float.
 

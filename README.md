@@ -96,8 +96,12 @@ reset test also on the synthesised gate netlist. The flow rows are OpenSTA on th
 The decoder runs in XSPICE in the transistor benches and draws no current there, so its power comes
 from the flow's report at the typical Liberty with the input activity of the 4.9 MHz full-scale sine.
 The goal macro_power_mw adds it to the transistor power row: 2.59 + 0.076 = 2.67 mW against the
-specification's 5 mW. With mismatch the model's yield is recorded in doc/mismatch.md (`make
-mismatch`, outside CI).
+specification's 5 mW.
+
+Five mismatch samples stand behind each transistor INL figure. `make mismatch` (outside CI) feeds
+200 samples of the cell currents at tt and at ss_cold, from the model's DC block run on the
+extracted array, to the model: every sample meets 1.0 LSB, with a worst full-code INL of 0.70 LSB
+at tt and 0.79 LSB at ss_cold and a worst DNL of 0.48 and 0.54 LSB (doc/mismatch.md).
 
 Rows of the project's own configuration (signoff/tresdac.toml). They are rows rather than goals
 because signoff's goals see only the figures of rows.

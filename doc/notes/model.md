@@ -72,7 +72,11 @@ the 8-bit codes themselves: the ideal model without parameters gives 67.5 dBc.
 
 `make mismatch` runs the DC block deck alone (`--dc-only`) for seeds 1 to 200 at tt and ss_cold,
 feeds each sample's cell currents and conductances to the model and writes doc/mismatch.md with the
-mean, sigma and worst of the model's full-code INL and DNL and the yield against 1.0 LSB.
+mean, sigma and worst of the model's full-code INL and DNL and the yield against 1.0 LSB. On the
+extracted array every one of the 400 samples meets 1.0 LSB. The worst full-code INL is 0.70 LSB at
+tt and 0.79 LSB at ss_cold (mean 0.33 and 0.38 LSB, sigma 0.10 and 0.12 LSB), and the worst INL at
+the segment codes 0.62 and 0.70 LSB. The inl bench's five transistor samples at tt (0.19 to 0.28 LSB
+at the segment codes) lie inside the model's spread. The 400 runs took about 55 CPU minutes.
 
 ## Run time
 
