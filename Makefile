@@ -9,7 +9,7 @@ STIMULI := $(BENCHES:%=build/stimulus/%.sp)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build cells stimuli layout layout-plot run check test signoff clean crossings crossing-runs
+.PHONY: all build cells stimuli layout layout-plot run check test signoff clean crossings crossing-runs plots
 all: run
 
 build: cells stimuli decoder decoder-gates layout
@@ -91,6 +91,40 @@ build/crossings/zunit/%.csv: benches/zunit.sp $(addprefix build/cells/,current_a
 
 build/crossings/bias/%.csv: benches/blocks/bias.sp $(addprefix build/cells/,current_array.spice switch_pair.spice bias.spice load.spice) $(CROSSINGS_CONFIG)
 	$(CROSSING_RUN)
+
+# datasheet plots from runs of their own, outside CI; matplotlib is needed here only
+
+PLOT = $(PYTHON) doc/plots/plots.py
+PLOT_RUN = signoff sim signoff/tresdac.toml $(1) --corner $(2) -j 1 --out build/plots/$(1) && test -s $@
+MACRO_RUN_INPUTS := benches/harness.sp benches/reference.sp $(wildcard spice/*.spice) $(CELL_NETLISTS) \
+	build/layout/current_array.gds $(DECODER_DIR)/decoder_cosim.so signoff/tresdac.toml signoff/tresdac.limits.toml
+
+plots: doc/plots/step.png doc/plots/glitch.png doc/plots/wake.png doc/plots/model_inl.png doc/plots/model_spectrum.png
+
+build/plots/step/spec/step/tt/step.txt: benches/step.sp build/stimulus/step.sp $(MACRO_RUN_INPUTS)
+	$(call PLOT_RUN,step,tt)
+
+build/plots/wake/spec/wake/tt/wake.txt: benches/wake.sp build/stimulus/wake.sp $(MACRO_RUN_INPUTS)
+	$(call PLOT_RUN,wake,tt)
+
+# the model bench writes model_inl.txt and sine.txt at every corner, and transistor_inl.txt at tt
+build/plots/model/spec/model/tt/model_inl.txt: $(MACRO_RUN_INPUTS)
+	signoff sim signoff/tresdac.toml model --corner tt,ss_hot -j 1 --out build/plots/model && test -s $@
+
+build/plots/model/spec/model/ss_hot/sine.txt: build/plots/model/spec/model/tt/model_inl.txt
+	test -s $@
+
+doc/plots/step.png doc/plots/glitch.png: build/plots/step/spec/step/tt/step.txt doc/plots/plots.py
+	$(PLOT) $(basename $(notdir $@)) $(<D) -o $@
+
+doc/plots/wake.png: build/plots/wake/spec/wake/tt/wake.txt doc/plots/plots.py
+	$(PLOT) wake $(<D) -o $@
+
+doc/plots/model_inl.png: build/plots/model/spec/model/tt/model_inl.txt doc/plots/plots.py
+	$(PLOT) linearity $(<D) -o $@
+
+doc/plots/model_spectrum.png: build/plots/model/spec/model/ss_hot/sine.txt doc/plots/plots.py
+	$(PLOT) spectrum $(<D) -o $@
 
 clean:
 	rm -rf build

@@ -1,0 +1,212 @@
+# Tresdac datasheet
+
+Tresdac is an 8-bit segmented current-steering DAC hard macro on SKY130. It updates at 50 MS/s and
+steers 255 unit currents of 4 uA, 1.020 mA at code 255, between two on-chip 250 ohm res_high_po
+loads, one from each output to VSSA. The differential output spans about +-255 mV in steps of
+2 mV. The four upper bits drive 15 unary cells of 16 units and the four lower bits drive binary
+cells of 1, 2, 4 and 8 units. Each cell steers its current through a PMOS pair whose latched driver
+makes both switches conduct for a moment at every code change, so the cell's common-source node
+stays put and the mid-code glitch is small. The macro has a power-down mode with a wake of about
+150 ns and a cell-walk test mode in which a tester reads each cell current at DC.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDDA, VSSA | supply | Array, bias, switches and loads |
+| VDDD, VSSD | supply | Input latches, switch drivers, clock gate and decoder, at the VDDA voltage |
+| CLK | input | Update clock. D is sampled on the falling edge and the output updates on the next rising edge |
+| D[7:0] | input | Code, offset binary. Code 255 steers every unit to OUTP |
+| PD | input | Power-down, active high, asynchronous |
+| RST_N | input | Active-low reset of the decoder. It clears cell-walk mode |
+| WALK | input | Cell-walk mode, active high, synchronised to CLK |
+| WIDX[4:0] | input | Cell index in cell-walk mode, synchronised to CLK |
+| IREF | input | Reference current of 64 uA, sourced into the pin, which sits at about one NMOS gate-source voltage above VSSA |
+| OUTP, OUTN | output | Current outputs, each with its 250 ohm load to VSSA inside the macro |
+
+OUTP carries code times IREF/16 and OUTN carries (255 - code) times IREF/16, so OUTP - OUTN is
+(2 code - 255) times 4 uA times 250 ohm at the nominal reference.
+
+## Block diagram
+
+```
+ D[7:0] -->[input_latch x8]--> code[7:0] -->+----------+-- sel[18:0] -->[switch_driver x19]--> gp, gn
+ WALK, WIDX[4:0], RST_N ------------------->| decoder  |                        ^                |
+                                   clk_int ->|          |                        |clk_int        v
+ CLK --->[clock_gate]--- clk_int -------------+----------+------------------------+      [switch_pair x19]
+ PD ---->[clock_gate], [bias]                                                          ^ cs[18:0] |  |
+ IREF -->[bias]---- VBP ------------------------------------------->[current_array]---+    OUTP  OUTN
+                                                                                            [load 2 x 250 ohm]
+```
+
+The bias mirrors IREF by 4 into a diode of 64 unit sources, which sets VBP, the gate line of all
+255 units. Each unit is a pfet_01v8 source under a pfet_01v8 cascode with its gate at VSSA. The
+current array is drawn in common-centroid order with a dummy ring, 84.05 by 186.8 um.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDDA, VDDD (equal) | 1.62 | 1.8 | 1.98 | V |
+| Temperature | -40 | 27 | 125 | C |
+| Update rate | | 50 | 50 | MS/s |
+| IREF, into the pin | | 64 | | uA |
+| External load on each output | | 0.2 | | pF |
+
+The figures below were simulated at four corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 125 C),
+ss_cold (1.62 V, -40 C) and ff_hot (1.98 V, 125 C), with high resistance and capacitance at ss and
+low at ff. Every testbench drives CLK and the inputs through kit standard cells from sources with
+100 ps edges and feeds IREF from a kit PMOS mirror on a separate supply. A resistive external load
+adds in parallel with the internal 250 ohm and lowers the output voltage accordingly.
+
+## Timing
+
+```
+            update edge             sampling edge            update edge
+                 |                        |                       |
+ CLK   __________/''''''''''''''''''''''''\_______________________/''''''''''''
+ D     ====== n ======X========== n+1 ================================X=== n+2 ===
+                              |<- setup ->|<- hold ->|
+                 |                        |                       |
+ OUTP, OUTN  ==================== n =================================X== n+1 ==
+                                                                  |<- settle ->|
+```
+
+D is sampled at the falling edge of CLK and the new code reaches OUTP and OUTN at the next rising
+edge, half a clock period later. The output settles within 0.5 LSB 3.51 ns after that rising
+edge at tt (extracted array). The testbenches change D 2 ns after a rising edge, which leaves
+8 ns before the sampling edge and 12 ns after the previous one.
+
+Set-up and hold are taken at the macro pins, CLK and D at half supply, through the clock gate and
+one input latch with the internal clock loaded as in the macro (240 fF besides the latches). Set-up
+is the least lead of D on the falling CLK edge for which Q takes the new value with its CLK-to-Q
+delay at most 10 % over that of a D edge 5 ns ahead. Hold is the least delay of D after the edge
+for which Q keeps the old value within 10 % of the supply. Both are found by bisection to better
+than 1 ps, for rising and falling D, and the table gives the worse of the two. A negative set-up
+means that D may change after the CLK pin falls, because the clock gate delays the internal
+clock by about 0.5 ns at tt.
+
+| Figure (ns) | tt | ss_hot | ss_cold | ff_hot |
+|---|---|---|---|---|
+| set-up | -0.246 | -0.344 | -0.314 | -0.237 |
+| hold | 0.388 | 0.528 | 0.612 | 0.329 |
+
+Over the four corners, D must therefore be stable from 0.24 ns to 0.61 ns after the falling CLK
+edge at the pins. The figures come from the schematic of clock_gate and input_latch without
+mismatch, from `signoff sim benches/blocks/latch_timing.toml latch_timing --corner CORNER` at each
+corner on this revision.
+
+## Power-down and wake
+
+PD high opens the IREF path inside the bias, pulls the mirror gates to VSSA and pulls VBP to VDDA,
+so the array carries no current and both outputs fall to VSSA. The clock gate acts only while
+CLK is low, so a PD edge at any phase neither cuts nor adds a clock pulse, and with PD high the
+internal clock stays low. The input latches and drivers keep the last code. CLK and the reference
+may keep running in power-down, and the supply current there, 2.85 uA at ff_hot including the IREF
+pin, was taken with CLK running.
+
+After PD falls the bias charges its mirror gates from IREF and VBP returns to its operating
+point. The outputs come back at the last code, and each output is within 0.5 LSB (4 uA in its own
+load) of its value before power-down 154 ns after the release at tt and at most 161 ns at ss_hot.
+The reference must be present at release, because it alone charges the bias.
+
+## Cell-walk mode
+
+In cell-walk mode the cell named by WIDX steers to OUTP and every other cell steers to OUTN,
+whatever the code on D. An index above 18 steers every cell to OUTN. WALK and WIDX each pass
+through two flip-flops on the rising edge of the internal clock inside the decoder, so CLK must
+run, and a change made after one rising edge reaches the outputs at the third rising edge after
+it (D reaches them at the first). The walk testbench reads each state three clock cycles after
+its launch. RST_N low clears the mode in the decoder at once, and the outputs return to the
+code on D at the next rising edge.
+
+| Cell index | Cell | Units | Normal-mode code pair that switches only this cell |
+|---|---|---|---|
+| 0 to 3 | binary cell of 2^k units | 1, 2, 4, 8 | 0 and 2^k |
+| 4 to 18 | unary cell j = index - 3 | 16 | 16 (j - 1) and 16 j |
+
+A tester sets WALK high, steps WIDX from 0 to 18, waits at least three clock cycles and the output
+settling at each index, and reads OUTP at DC. Index 31 gives OUTP with no cell on. Each cell's
+OUTP current in walk mode matches the normal-mode step of its code pair within 0.004 LSB in
+simulation (walk row below), so the walk reading screens each cell for its own current. Because
+both readings go through the same internal load, the ratio of each cell to the sum of all cells
+does not depend on the load resistance.
+
+## Results
+
+The figures come from two runs of this revision in ngspice 45. The first number in each cell is
+from `signoff run signoff/tresdac.toml`, in which current_array is its extracted layout (devices
+and wiring capacitance from Magic) and every other cell is its xschem schematic with estimated wire
+loads outside the array. The number in parentheses is from `signoff sim signoff/tresdac.toml
+function inl step wake pd walk zunit --schematic`, with current_array as its schematic too. Rows
+with samples give the worst of five fixed-seed mismatch samples (seeds 1 to 5), or the range for
+full_scale and gain_error. Every figure is from transistors.
+
+| Row (figure, unit) | Limit | tt | ss_hot | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| function (error_lsb, LSB) | at most 1.0 | 0.0040 (0.00004) | 0.012 (0.0002) | 0.0025 (0.00003) | 0.016 (0.0001) |
+| inl (inl_lsb, LSB, 5 samples) | at most 1.0 | 0.28 (0.31) | 0.23 (0.26) | 0.32 (0.35) | 0.23 (0.26) |
+| settle (settle_ns, ns) | at most 10 | 3.51 (3.31) | 4.41 (4.17) | 3.95 (3.81) | 3.87 (3.64) |
+| glitch (glitch_pvs, pV s) | at most 30 | 3.55 (3.44) | 5.13 (4.85) | 4.84 (4.45) | 2.91 (2.97) |
+| wake (wake_ns, ns) | at most 300 | 154 (150) | 161 (157) | 156 (151) | 157 (153) |
+| pd_current (idd_ua, uA) | at most 20, at ff_hot | | | | 2.85 (2.79) |
+| power (power_mw, mW) | at most 5, at tt | 2.59 (2.59) | | | |
+| walk (error_lsb, LSB) | at most 0.1 | 0.0010 (0.0002) | 0.0038 (0.0007) | 0.0006 (0.0004) | 0.0040 (0.0004) |
+| zunit (zunit_mohm, Mohm) | at least 16.4, at ss_hot | 1095 (1101) | 678 (681) | 517 (520) | 1835 (1844) |
+
+| Row (figure, unit) | Bound | tt | ss_hot | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| full_scale (inl.full_scale_ma, mA, 5 samples) | 0.969 to 1.071 | 1.009 to 1.048 (1.004 to 1.046) | 1.009 to 1.041 (1.005 to 1.040) | 0.993 to 1.037 (0.987 to 1.036) | 1.023 to 1.055 (1.018 to 1.055) |
+| gain_error (inl.gain_error_pct, %, 5 samples) | -2 to 2 | -0.28 to 0.93 (-0.68 to 0.90) | -0.30 to 0.70 (-0.60 to 0.68) | -0.59 to 0.79 (-1.07 to 0.76) | -0.08 to 0.95 (-0.39 to 0.93) |
+| driver_crossing (step.cross_v, V) | at most 0.45 | 0.007 (0.010) | 0.007 (0.011) | 0.003 (0.005) | 0.014 (0.016) |
+| cs_excursion (step.cs_excursion_mv, mV) | at most 400 | 149 (286) | 118 (204) | 116 (221) | 172 (334) |
+| cs_rise (step.cs_rise_mv, mV) | at most 80 | 26 (49) | 21 (42) | 28 (42) | 28 (57) |
+| margin_source (zunit.margin_source_v, V) | at least 0.05 | 0.27 (0.27) | 0.23 (0.24) | 0.12 (0.12) | 0.41 (0.41) |
+| margin_cascode (zunit.margin_cascode_v, V) | at least 0.05 | 0.82 (0.82) | 0.65 (0.65) | 0.59 (0.59) | 0.98 (0.98) |
+
+INL is untrimmed, against the line through codes 0 and 255, at the 21 segment codes (0, each binary
+weight, every multiple of 16 and 255). The settling time runs from the bench clock's mid-swing at
+the update edge until the differential output stays within 0.5 LSB, worse of the 0 to 255 and
+255 to 0 steps. The glitch area is the integral of the absolute differential error over 18 ns
+from the update edge of 127 to 128, including the 1 LSB step itself until the output moves. The
+full-scale current includes the spread of the bench reference, while gain_error is taken against
+the measured IREF.
+
+## Curves
+
+![Full-scale step](plots/step.png)
+
+Full-scale step from code 0 to 255 and back, extracted array at tt, from `signoff sim
+signoff/tresdac.toml step --corner tt` (`make plots`). The lower panel shows the error against
+the settled value with the 0.5 LSB band.
+
+![Mid-code transition](plots/glitch.png)
+
+Transition from code 127 to 128 and its glitch area, extracted array at tt, from the same step
+run.
+
+![Wake from power-down](plots/wake.png)
+
+OUTP and OUTN through power-down and wake at code 128, extracted array at tt, from `signoff sim
+signoff/tresdac.toml wake --corner tt` (`make plots`). The lower panel shows each output's 0.5 LSB
+band about its value before power-down.
+
+![current_array as drawn](plots/current_array_layout.png)
+
+The drawn current array, from `make layout-plot`, with the cell pins at the bottom edge.
+
+## Estimates and what is not simulated
+
+The power figure is VDDA times the mean of the VDDA, VDDD and IREF currents over 36 samples of a
+4.9 MHz full-scale sine. The decoder runs in XSPICE there and draws no current, so its dynamic
+power is not in the figure and is taken from the power report of the decoder's flow. The
+power-down figure includes the decoder as kit gates on VDDD with its inputs held.
+
+No noise figure is given. ngspice has no periodic noise analysis and its devices are silent in
+transient, so every transient figure above is free of device noise, and the noise of the clocked
+circuit can only be estimated from a .noise analysis.
+
+IREF comes in every testbench from a kit PMOS mirror (64 by 1 um in eight fingers) on its own
+supply. Its mismatch spreads IREF from 63.4 to 65.6 uA over the five samples at tt, which moves
+full scale by as much. The 0.2 pF external load and the wire loads outside the drawn array are
+estimates. No figure includes package or bond-wire effects.
