@@ -122,7 +122,8 @@ PLOT_RUN = signoff sim signoff/tresdac.toml $(1) --corner $(2) -j 1 --out build/
 MACRO_RUN_INPUTS := benches/harness.sp benches/reference.sp $(wildcard spice/*.spice) $(CELL_NETLISTS) \
 	build/layout/current_array.gds $(DECODER_DIR)/decoder_cosim.so signoff/tresdac.toml signoff/tresdac.limits.toml
 
-plots: doc/plots/step.png doc/plots/glitch.png doc/plots/wake.png doc/plots/model_inl.png doc/plots/model_spectrum.png
+plots: doc/plots/step.png doc/plots/glitch.png doc/plots/wake.png doc/plots/model_inl.png doc/plots/model_spectrum.png \
+	doc/plots/model_mismatch.png
 
 build/plots/step/spec/step/tt/step.txt: benches/step.sp build/stimulus/step.sp $(MACRO_RUN_INPUTS)
 	$(call PLOT_RUN,step,tt)
@@ -148,6 +149,11 @@ doc/plots/model_inl.png: build/plots/model/spec/model/tt/model_inl.txt doc/plots
 
 doc/plots/model_spectrum.png: build/plots/model/spec/model/ss_hot/sine.txt doc/plots/plots.py
 	$(PLOT) spectrum $(<D) -o $@
+
+# the mismatch campaign takes about an hour of CPU, so this plot waits for make mismatch
+doc/plots/model_mismatch.png: doc/plots/plots.py
+	@test -d build/mismatch/spec/mismatch || { echo "make mismatch first"; exit 1; }
+	$(PLOT) mismatch build/mismatch/spec/mismatch -o $@
 
 clean:
 	rm -rf build

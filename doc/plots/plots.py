@@ -10,7 +10,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from tresdac import measure, post, stimulus
+from tresdac import measure, mismatch, post, stimulus, waves
 from tresdac.post import RESET_CYCLES, SETTLED_BEFORE_EDGE, UNIT_CURRENT, clock_edge, sample_end
 from tresdac.stimulus import PERIOD, SAMPLE_RATE, SEGMENT_CODES, rise
 from tresdac.waves import WaveformError, read_wrdata
@@ -47,19 +47,10 @@ def transistor_source(folder: Path) -> str:
 
 
 def read_table(path: Path, columns: list[str], rows: int) -> dict:
-    lines = [line.split() for line in need(path).read_text().splitlines() if line.strip()]
-    if not lines or lines[0] != columns:
-        raise InputError(f"{path}: header is not '{' '.join(columns)}'")
-    body = lines[1:]
-    if len(body) != rows:
-        raise InputError(f"{path}: {len(body)} rows, {rows} expected")
     try:
-        data = np.array(body, dtype=float)
-    except ValueError:
-        raise InputError(f"{path}: a row is not {len(columns)} numbers") from None
-    if data.shape != (rows, len(columns)) or not np.all(np.isfinite(data)):
-        raise InputError(f"{path}: a row is not {len(columns)} finite numbers")
-    return {name: data[:, column] for column, name in enumerate(columns)}
+        return waves.read_table(need(path), columns, rows)
+    except WaveformError as error:
+        raise InputError(str(error)) from None
 
 
 def save(figure, output: Path, source: str) -> None:
@@ -230,6 +221,41 @@ def plot_linearity(folder: Path, output: Path) -> str:
     return f"{output}: INL {worst_inl:.4f} LSB, DNL {worst_dnl:.4f} LSB, against transistors {agreement:.4f} LSB"
 
 
+# model linearity over mismatch
+
+def plot_mismatch(folder: Path, output: Path, corner: str = "tt") -> str:
+    samples = sorted(folder.glob(f"{corner}_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
+    if not samples:
+        raise InputError(f"{folder}: no {corner}_sample_N folders")
+    try:
+        worst = max(samples, key=lambda path: mismatch.sample_linearity(path)[0])
+    except mismatch.SampleError as error:
+        raise InputError(str(error)) from None
+    model = read_table(worst / "model_inl.txt", ["code", "inl_lsb", "dnl_lsb"], 256)
+    worst_inl = float(np.max(np.abs(model["inl_lsb"])))
+    worst_dnl = float(np.max(np.abs(model["dnl_lsb"][1:])))
+    seed = worst.name.rsplit("_", 1)[1]
+
+    figure, (top, bottom) = plt.subplots(2, 1, sharex=True, figsize=(WIDTH_IN, HEIGHT_IN))
+    top.plot(model["code"], model["inl_lsb"], "C0", label=f"worst {worst_inl:.3f} LSB")
+    top.plot(SEGMENT_CODES, model["inl_lsb"][SEGMENT_CODES], "o", color="C3", markersize=4, fillstyle="none",
+             label="segment codes")
+    top.set_ylabel("INL (LSB)")
+    top.legend(loc="best")
+    top.grid(alpha=0.3)
+    bottom.step(model["code"][1:], model["dnl_lsb"][1:], "C0", where="mid", label=f"worst {worst_dnl:.3f} LSB")
+    bottom.set_ylabel("DNL (LSB)")
+    bottom.set_xlabel("code")
+    bottom.set_xlim(0, 255)
+    bottom.legend(loc="best")
+    bottom.grid(alpha=0.3)
+    top.set_title(f"Worst of {len(samples)} mismatch samples (seed {seed}), real-number model, {corner}, extracted array",
+                  fontsize=9)
+    figure.tight_layout()
+    save(figure, output, worst / "model_inl.txt")
+    return f"{output}: seed {seed} of {len(samples)}, INL {worst_inl:.4f} LSB, DNL {worst_dnl:.4f} LSB"
+
+
 # model spectrum
 
 def plot_spectrum(folder: Path, output: Path) -> str:
@@ -274,7 +300,7 @@ def plot_spectrum(folder: Path, output: Path) -> str:
 
 
 PLOTS = {"step": plot_step, "glitch": plot_glitch, "wake": plot_wake,
-         "linearity": plot_linearity, "spectrum": plot_spectrum}
+         "linearity": plot_linearity, "mismatch": plot_mismatch, "spectrum": plot_spectrum}
 
 
 def main() -> None:

@@ -164,6 +164,35 @@ full_scale and gain_error. Every figure is from transistors.
 | margin_source (zunit.margin_source_v, V) | at least 0.05 | 0.27 (0.27) | 0.23 (0.24) | 0.12 (0.12) | 0.41 (0.41) |
 | margin_cascode (zunit.margin_cascode_v, V) | at least 0.05 | 0.82 (0.82) | 0.65 (0.65) | 0.59 (0.59) | 0.98 (0.98) |
 
+The rows of the model, the decoder's logic and its flow come from `signoff sim
+signoff/tresdac.toml model --corner tt,ss_hot`, `signoff sim signoff/tresdac.toml logic` and
+`signoff sim signoff/tresdac.toml flow` on this revision.
+
+| Row (figure, unit) | Limit | Corner | Figure | Source |
+|---|---|---|---|---|
+| model_agreement (model.inl_agreement_lsb, LSB) | at most 0.3 | tt | 0.0020 | model from block runs on the extracted array, against its own transistor run |
+| sfdr (model.sfdr_dbc, dBc), stretch | at least 50 | ss_hot | 67.6 (67.5 at tt) | model from block runs on the extracted array, no mismatch |
+| logic_bench (logic.failures) | 0 | none | 0 | RTL decoder and model in Icarus |
+| logic_vectors (logic.vectors) | at least 288 | none | 289 | the same bench |
+| logic_reset (logic.reset_unknowns) | 0 | none | 0 | RTL and gate netlist in Icarus |
+| flow_violations (flow.route_violations) | 0 | none | 0 | routed decoder, sky130hd |
+| flow_slack_slow (flow.slack_slow_ns, ns) | at least 0 | ss_100C_1v60 | 0.573 | routed decoder, OpenSTA, 5 % derate |
+| flow_slack_fast (flow.slack_fast_ns, ns) | at least 0 | ff_n40C_1v95 | 0.105 | routed decoder, OpenSTA, 5 % derate |
+| flow_derate (flow.derate_pct, %) | at least 5 | both | 5 | read back from OpenSTA |
+| decoder_power (flow.power_mw, mW) | at most 0.2 | tt_025C_1v80 | 0.076 | flow's power report, an estimate |
+
+Active power of the whole macro at tt is 2.59 mW from transistors plus 0.076 mW for the decoder from
+the flow, 2.67 mW against the specification's 5 mW.
+
+Five mismatch samples stand behind each transistor INL figure. The model, fed with the cell
+currents of 200 fixed-seed samples of its DC block run on the extracted array, gives these
+statistics (`make mismatch`, the table in doc/mismatch.md).
+
+| Corner | Full-code INL, mean and worst (LSB) | DNL, mean and worst (LSB) | INL at the segment codes, worst (LSB) | Samples within 1.0 LSB |
+|---|---|---|---|---|
+| tt | 0.33, 0.70 | 0.24, 0.48 | 0.62 | 200 of 200 |
+| ss_cold | 0.38, 0.79 | 0.28, 0.54 | 0.70 | 200 of 200 |
+
 INL is untrimmed, against the line through codes 0 and 255, at the 21 segment codes (0, each binary
 weight, every multiple of 16 and 255). The settling time runs from the bench clock's mid-swing at
 the update edge until the differential output stays within 0.5 LSB, worse of the 0 to 255 and
@@ -191,6 +220,24 @@ OUTP and OUTN through power-down and wake at code 128, extracted array at tt, fr
 signoff/tresdac.toml wake --corner tt` (`make plots`). The lower panel shows each output's 0.5 LSB
 band about its value before power-down.
 
+![Model INL and DNL](plots/model_inl.png)
+
+Full-code INL and DNL of the real-number model at tt without mismatch, with the transistor INL of
+the model bench's own whole-macro run at the segment codes, from `signoff sim signoff/tresdac.toml
+model --corner tt,ss_hot` (`make plots`). Both stay within 0.002 LSB of the endpoint line.
+
+![Model INL and DNL with mismatch](plots/model_mismatch.png)
+
+Full-code INL and DNL of the model for the worst of the 200 mismatch samples at tt (`make
+mismatch`, then `make plots`). The sawtooth follows the binary cells and the steps the unary cells.
+
+![Model spectrum](plots/model_spectrum.png)
+
+Spectrum of a 4.90 MHz full-scale sine at 50 MS/s from the model at ss_hot without mismatch: 401
+cycles in 4096 samples, coherent, so no window is used. Each sample is the mean of the differential
+output over one clock period, so the glitch charge, delay and settling of the model are in the
+record. The largest spur sits at the level of the 8-bit codes' own quantisation.
+
 ![current_array as drawn](plots/current_array_layout.png)
 
 The drawn current array, from `make layout-plot`, with the cell pins at the bottom edge.
@@ -198,8 +245,9 @@ The drawn current array, from `make layout-plot`, with the cell pins at the bott
 ## Estimates and what is not simulated
 
 The power figure is VDDA times the mean of the VDDA, VDDD and IREF currents over 36 samples of a
-4.9 MHz full-scale sine. The decoder runs in XSPICE there and draws no current, so its dynamic
-power is not in the figure and is taken from the power report of the decoder's flow. The
+4.9 MHz full-scale sine. The decoder runs in XSPICE there and draws no current, so its power is
+taken from the power report of the decoder's flow (0.076 mW), an estimate from the typical Liberty
+with the input activity of that sine, and added to the transistor figure. The
 power-down figure includes the decoder as kit gates on VDDD with its inputs held.
 
 No noise figure is given. ngspice has no periodic noise analysis and its devices are silent in
