@@ -42,8 +42,9 @@ sends every cell to OUTN.
 
 ## Results
 
-The figures come from two runs of this revision in ngspice 45. The first number in each cell is from
-`signoff run signoff/tresdac.toml`, in which current_array is its extracted layout (devices and
+The figures come from two runs of this revision's circuits in ngspice 45. The first number in each
+cell is from `signoff run signoff/tresdac.toml` (the run inside `.ci/run` below gave the same
+figures), in which current_array is its extracted layout (devices and
 wiring capacitance from Magic) and every other cell is its xschem schematic with estimated wire
 loads outside the array. Signoff labels these figures "on the schematic", because most cells are not
 drawn. The number in parentheses is from `signoff sim signoff/tresdac.toml function inl step wake
@@ -161,14 +162,15 @@ That sign-off run took 200 CPU minutes, about two thirds of it in the 20 inl sam
 walk runs, and 37.7 minutes on six cores beside other runs. The schematic run took 160 CPU minutes
 (24 minutes on eight cores), and `signoff run signoff/current_array.toml` 5.5 CPU minutes.
 
-A whole `.ci/run` on a fresh clone with an empty HOME took 33.3 minutes on the eight cores
-(205 CPU minutes), against the specification's aim of 30 minutes. The run of this revision's
-circuits and benches that measured it spent about 28 minutes in the macro's spec check, 3 minutes in
-its planted fault, and the rest in the current_array configuration, the build and the tests. The CPU
-time alone would fill the eight cores for 26 minutes. The rest is idle time. Signoff starts the
+A whole `.ci/run` on a fresh clone of 6f7b4d8 with an empty HOME took 34.0 minutes on the eight
+cores (215 CPU minutes), against the specification's aim of 30 minutes, and ended in SIGNOFF PASS
+for both configurations with every transistor figure equal to the table above. It spent 27 minutes
+in the macro's spec check (the model bench, logic and flow included), 4.3 minutes in its three
+planted faults, and the rest in the current_array configuration, the build and the tests. The CPU
+time alone would fill the eight cores for 27 minutes. The rest is idle time. Signoff starts the
 benches in the order of the rows of the locked limits file, so the four walk runs (about 550 s each
-with the machine loaded) start last and run alone for about 6 minutes with four cores idle, and the
-fault then reruns the step bench at four corners on four cores.
+with the machine loaded) start near the end and run with cores idle beside them, and the faults then
+rerun the step bench at four corners and the model bench at tt.
 
 ## Measurements
 
