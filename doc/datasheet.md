@@ -84,7 +84,7 @@ delay at most 10 % over that of a D edge 5 ns ahead. Hold is the least delay of 
 for which Q keeps the old value within 10 % of the supply. Both are found by bisection to better
 than 1 ps, for rising and falling D, and the table gives the worse of the two. A negative set-up
 means that D may change after the CLK pin falls, because the clock gate delays the internal
-clock by about 0.5 ns at tt.
+clock by about 0.4 ns at tt.
 
 | Figure (ns) | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|

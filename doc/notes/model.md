@@ -42,6 +42,13 @@ schematic.
 | tau (ns) | 0.201 | 0.260 |
 | Q_join, Q_leave of a 16-unit cell (fC) | 4.84, -4.46 | 2.38, -1.65 |
 
+Against the architecture's settling budget at ss_hot (driver 0.8 ns, switch 0.5 ns, output pole of
+302 ohm and 1 pF), the fitted driver delay of 1.25 ns, counted from the bench clock's pin, runs
+0.45 ns over, while the time constant of 0.26 ns is inside the 0.30 ns of the budget's pole. The
+clock gate and the driver's slave stage are in that delay, and with the switching transient of the
+design note Switching transient of the full-scale step they account for most of the extracted
+settling time of 4.41 ns against the budget's 3.5 ns.
+
 The conductance seen from OUTP is about eight times lower than the unit's own impedance at its
 cell line (zunit bench) would give, because the switch in saturation cascodes the unit once more.
 At nominal process the cells match to one part in 10^9, and the conductance term gives under
