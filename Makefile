@@ -3,7 +3,9 @@ PLOT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 export PYTHONPATH := $(CURDIR)
 
 LEAVES := switch_pair switch_driver input_latch clock_gate bias load
-CELL_NETLISTS := $(LEAVES:%=build/cells/%.spice) build/cells/current_array.spice
+# drawn blocks one level above a leaf, whose file holds the leaf too
+ROWS := current_array switch_row driver_row
+CELL_NETLISTS := $(LEAVES:%=build/cells/%.spice) $(ROWS:%=build/cells/%.spice)
 BENCHES := function inl step wake pd walk
 STIMULI := $(BENCHES:%=build/stimulus/%.sp)
 CONFIGS := $(wildcard signoff/*.toml)
@@ -21,11 +23,14 @@ stimuli: $(STIMULI)
 build/cells/%.spice: xschem/%.sch tresdac/netlist.py
 	$(PYTHON) -m tresdac.netlist $< -o $@
 
-# the drawn block's file holds its unit cell too
-build/cells/current_array.spice: xschem/unit_source.sch spice/current_array.spice tresdac/netlist.py
-	$(PYTHON) -m tresdac.netlist xschem/unit_source.sch -o $@.unit
-	cat $@.unit spice/current_array.spice > $@
-	rm -f $@.unit
+build/cells/current_array.spice: xschem/unit_source.sch
+build/cells/switch_row.spice: xschem/switch_pair.sch
+build/cells/driver_row.spice: xschem/switch_driver.sch
+
+$(ROWS:%=build/cells/%.spice): build/cells/%.spice: spice/%.spice tresdac/netlist.py
+	$(PYTHON) -m tresdac.netlist $(filter %.sch,$^) -o $@.leaf
+	cat $@.leaf $< > $@
+	rm -f $@.leaf
 
 build/stimulus/%.sp: tresdac/stimulus.py
 	$(PYTHON) -m tresdac.stimulus $* -o $@

@@ -19,44 +19,8 @@ xlatch7 D7 clk_int code7 VDDD VSSD input_latch
 xdecoder clk_int RST_N WALK WIDX0 WIDX1 WIDX2 WIDX3 WIDX4 code0 code1 code2 code3 code4 code5 code6 code7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 VDDD VSSD decoder
 
 * switch drivers and switch pairs, cells 0 to 3 binary, 4 to 18 unary
-xdriver0 sel0 clk_int gp0 gn0 VDDD VSSD switch_driver
-xdriver1 sel1 clk_int gp1 gn1 VDDD VSSD switch_driver
-xdriver2 sel2 clk_int gp2 gn2 VDDD VSSD switch_driver
-xdriver3 sel3 clk_int gp3 gn3 VDDD VSSD switch_driver
-xdriver4 sel4 clk_int gp4 gn4 VDDD VSSD switch_driver
-xdriver5 sel5 clk_int gp5 gn5 VDDD VSSD switch_driver
-xdriver6 sel6 clk_int gp6 gn6 VDDD VSSD switch_driver
-xdriver7 sel7 clk_int gp7 gn7 VDDD VSSD switch_driver
-xdriver8 sel8 clk_int gp8 gn8 VDDD VSSD switch_driver
-xdriver9 sel9 clk_int gp9 gn9 VDDD VSSD switch_driver
-xdriver10 sel10 clk_int gp10 gn10 VDDD VSSD switch_driver
-xdriver11 sel11 clk_int gp11 gn11 VDDD VSSD switch_driver
-xdriver12 sel12 clk_int gp12 gn12 VDDD VSSD switch_driver
-xdriver13 sel13 clk_int gp13 gn13 VDDD VSSD switch_driver
-xdriver14 sel14 clk_int gp14 gn14 VDDD VSSD switch_driver
-xdriver15 sel15 clk_int gp15 gn15 VDDD VSSD switch_driver
-xdriver16 sel16 clk_int gp16 gn16 VDDD VSSD switch_driver
-xdriver17 sel17 clk_int gp17 gn17 VDDD VSSD switch_driver
-xdriver18 sel18 clk_int gp18 gn18 VDDD VSSD switch_driver
-xswitch0 gp0 gn0 cs0 OUTP OUTN switch_pair units=1
-xswitch1 gp1 gn1 cs1 OUTP OUTN switch_pair units=2
-xswitch2 gp2 gn2 cs2 OUTP OUTN switch_pair units=4
-xswitch3 gp3 gn3 cs3 OUTP OUTN switch_pair units=8
-xswitch4 gp4 gn4 cs4 OUTP OUTN switch_pair units=16
-xswitch5 gp5 gn5 cs5 OUTP OUTN switch_pair units=16
-xswitch6 gp6 gn6 cs6 OUTP OUTN switch_pair units=16
-xswitch7 gp7 gn7 cs7 OUTP OUTN switch_pair units=16
-xswitch8 gp8 gn8 cs8 OUTP OUTN switch_pair units=16
-xswitch9 gp9 gn9 cs9 OUTP OUTN switch_pair units=16
-xswitch10 gp10 gn10 cs10 OUTP OUTN switch_pair units=16
-xswitch11 gp11 gn11 cs11 OUTP OUTN switch_pair units=16
-xswitch12 gp12 gn12 cs12 OUTP OUTN switch_pair units=16
-xswitch13 gp13 gn13 cs13 OUTP OUTN switch_pair units=16
-xswitch14 gp14 gn14 cs14 OUTP OUTN switch_pair units=16
-xswitch15 gp15 gn15 cs15 OUTP OUTN switch_pair units=16
-xswitch16 gp16 gn16 cs16 OUTP OUTN switch_pair units=16
-xswitch17 gp17 gn17 cs17 OUTP OUTN switch_pair units=16
-xswitch18 gp18 gn18 cs18 OUTP OUTN switch_pair units=16
+xdriver_row sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 clk_int gp0 gp1 gp2 gp3 gp4 gp5 gp6 gp7 gp8 gp9 gp10 gp11 gp12 gp13 gp14 gp15 gp16 gp17 gp18 gn0 gn1 gn2 gn3 gn4 gn5 gn6 gn7 gn8 gn9 gn10 gn11 gn12 gn13 gn14 gn15 gn16 gn17 gn18 VDDD VSSD driver_row
+xswitch_row cs0 cs1 cs2 cs3 cs4 cs5 cs6 cs7 cs8 cs9 cs10 cs11 cs12 cs13 cs14 cs15 cs16 cs17 cs18 gp0 gp1 gp2 gp3 gp4 gp5 gp6 gp7 gp8 gp9 gp10 gp11 gp12 gp13 gp14 gp15 gp16 gp17 gp18 gn0 gn1 gn2 gn3 gn4 gn5 gn6 gn7 gn8 gn9 gn10 gn11 gn12 gn13 gn14 gn15 gn16 gn17 gn18 OUTP OUTN VSSA switch_row
 
 * current array and bias
 xarray vbp cs0 cs1 cs2 cs3 cs4 cs5 cs6 cs7 cs8 cs9 cs10 cs11 cs12 cs13 cs14 cs15 cs16 cs17 cs18 VDDA VSSA current_array
