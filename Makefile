@@ -35,16 +35,24 @@ $(ROWS:%=build/cells/%.spice): build/cells/%.spice: spice/%.spice tresdac/netlis
 build/stimulus/%.sp: tresdac/stimulus.py
 	$(PYTHON) -m tresdac.stimulus $* -o $@
 
-layout: build/layout/current_array.gds
+DRAWN := current_array
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+
+layout: $(LAYOUTS)
 
 build/layout/sites.txt: tresdac/array_plan.py
 	$(PYTHON) -m tresdac.array_plan --sites $@
 
-# magic exits 0 when a script stops on an error, so the old drawing is removed first and the new one checked
-build/layout/current_array.gds: layout/current_array.tcl build/layout/sites.txt
-	rm -f build/layout/*.gds build/layout/*.mag
-	cd build/layout && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
-		../../layout/current_array.tcl > magic.log 2>&1 || { cat magic.log; exit 1; }
+build/layout/current_array.gds: build/layout/sites.txt
+
+# Each drawing runs in a folder of its own, so one block never loads another's stale cells.
+# Magic exits 0 when a script stops on an error, so the old drawing is removed first and the new one checked.
+$(LAYOUTS): build/layout/%.gds: layout/%.tcl
+	rm -rf build/layout/$* $@
+	mkdir -p build/layout/$*
+	cd build/layout/$* && magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+		../../../layout/$*.tcl > magic.log 2>&1 || { cat magic.log; exit 1; }
+	mv build/layout/$*/$*.gds $@
 	test -s $@
 
 layout-plot: build/layout/current_array.gds

@@ -1,4 +1,4 @@
-# run by make layout in build/layout, where it reads the array plan's sites.txt
+# run by make layout in build/layout/current_array, beside the array plan's sites.txt one folder up
 
 proc um {value} {
     return [expr {int(round($value * 200))}]
@@ -112,7 +112,7 @@ proc draw {} {
     rect metal2 0 [expr {$vdda_y - 0.25}] $unit_width [expr {$vdda_y + 0.25}]
 
     # site plan
-    set sites [open sites.txt]
+    set sites [open ../sites.txt]
     set owner [dict create]
     while {[gets $sites line] >= 0} {
         if {[string index $line 0] eq "#" || [string trim $line] eq ""} continue
