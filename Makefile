@@ -113,14 +113,17 @@ build/crossings/bias/%.csv: benches/blocks/bias.sp $(addprefix build/cells/,curr
 # model yield over mismatch samples, outside CI
 
 MISMATCH_SAMPLES := 200
-MISMATCH_CORNERS := tt,ss_cold
+MISMATCH_CORNERS := tt,ss_cold,ss_hot
 MISMATCH_JOBS ?= 4
 
 mismatch: build
+	signoff sim benches/model/mismatch.toml nominal --corner $(MISMATCH_CORNERS) -j $(MISMATCH_JOBS) \
+		--out build/mismatch > build/mismatch_nominal.log 2>&1 || { tail -n 20 build/mismatch_nominal.log; exit 1; }
 	signoff sim benches/model/mismatch.toml mismatch --corner $(MISMATCH_CORNERS) --samples $(MISMATCH_SAMPLES) \
 		-j $(MISMATCH_JOBS) --out build/mismatch > build/mismatch.log 2>&1 || { tail -n 20 build/mismatch.log; exit 1; }
-	$(PYTHON) -m tresdac.mismatch build/mismatch/spec/mismatch --corners $(MISMATCH_CORNERS) \
-		--samples $(MISMATCH_SAMPLES) --revision $$(git rev-parse --short HEAD) -o doc/mismatch.md
+	$(PYTHON) -m tresdac.mismatch build/mismatch/spec/mismatch --nominal build/mismatch/spec/nominal \
+		--corners $(MISMATCH_CORNERS) --samples $(MISMATCH_SAMPLES) --jobs $(MISMATCH_JOBS) \
+		--revision $$(git rev-parse --short HEAD) -o doc/mismatch.md
 
 # decoder flow bench on its own
 

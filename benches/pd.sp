@@ -10,7 +10,7 @@ tresdac pd: power-down supply current
 xdecoder_gates 0 vddd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 gates_sel0 gates_sel1 gates_sel2 gates_sel3 gates_sel4 gates_sel5 gates_sel6 gates_sel7 gates_sel8 gates_sel9 gates_sel10 gates_sel11 gates_sel12 gates_sel13 gates_sel14 gates_sel15 gates_sel16 gates_sel17 gates_sel18 vddd 0 decoder_gates
 .include build/decoder/decoder_gates.spice
 
-.save v(outp) v(outn) v(vdda) i(vdda) i(vddd) i(viref) @r.xdut.xload.xrp.rbody[i] @r.xdut.xload.xrn.rbody[i]
+.save v(outp) v(outn) v(vdda) i(vdda) i(vddd) i(viref)
 * gear integration: trapezoidal ringing on the supply current swamps the microamps of leakage
 .option method=gear
 .tran 0.1n {tstop} 0 0.5n
@@ -19,13 +19,9 @@ xdecoder_gates 0 vddd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 gates_sel0 gates_sel1 gates_se
 run
 let vsupply = v(vdda)
 let isupply = -i(vdda) - i(vddd) + i(viref)
-* the body current of the kit resistor flows from VSSA towards the output
-let iload_p = -@r.xdut.xload.xrp.rbody[i]
-let iload_n = -@r.xdut.xload.xrn.rbody[i]
-let iload = iload_p + iload_n
 
 set wr_singlescale
 set wr_vecnames
-wrdata pd.txt outp outn vsupply isupply iload_p iload_n iload
+wrdata pd.txt outp outn vsupply isupply
 .endc
 .end

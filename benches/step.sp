@@ -6,22 +6,18 @@ tresdac step: full-scale step and mid-code transition
 .include benches/harness.sp
 .include build/stimulus/step.sp
 
-.save v(outp) v(outn) v(vdda) i(vdda) i(vddd) i(viref) @r.xdut.xload.xrp.rbody[i] @r.xdut.xload.xrn.rbody[i] v(xdut.xcore.cs11) v(xdut.xcore.gp11) v(xdut.xcore.gn11)
+.save v(outp) v(outn) v(vdda) i(vdda) i(vddd) i(viref) v(xdut.xcore.cs11) v(xdut.xcore.gp11) v(xdut.xcore.gn11)
 .tran 0.1n {tstop} 0 0.5n
 
 .control
 run
 let vsupply = v(vdda)
 let isupply = -i(vdda) - i(vddd) + i(viref)
-* the body current of the kit resistor flows from VSSA towards the output
-let iload_p = -@r.xdut.xload.xrp.rbody[i]
-let iload_n = -@r.xdut.xload.xrn.rbody[i]
-let iload = iload_p + iload_n
 let cs = v(xdut.xcore.cs11)
 let gp = v(xdut.xcore.gp11)
 let gn = v(xdut.xcore.gn11)
 set wr_singlescale
 set wr_vecnames
-wrdata step.txt outp outn vsupply isupply iload_p iload_n iload cs gp gn
+wrdata step.txt outp outn vsupply isupply cs gp gn
 .endc
 .end

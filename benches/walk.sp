@@ -6,20 +6,16 @@ tresdac walk: 19 cell-walk states and the 19 code pairs
 .include benches/harness.sp
 .include build/stimulus/walk.sp
 
-.save v(outp) v(outn) v(vdda) i(vdda) i(vddd) i(viref) @r.xdut.xload.xrp.rbody[i] @r.xdut.xload.xrn.rbody[i]
+.save v(outp) v(outn) v(vdda) i(vdda) i(vddd) i(viref)
 .tran 0.1n {tstop} 0 0.5n
 
 .control
 run
 let vsupply = v(vdda)
 let isupply = -i(vdda) - i(vddd) + i(viref)
-* the body current of the kit resistor flows from VSSA towards the output
-let iload_p = -@r.xdut.xload.xrp.rbody[i]
-let iload_n = -@r.xdut.xload.xrn.rbody[i]
-let iload = iload_p + iload_n
 
 set wr_singlescale
 set wr_vecnames
-wrdata walk.txt outp outn vsupply isupply iload_p iload_n iload
+wrdata walk.txt outp outn vsupply isupply
 .endc
 .end

@@ -1,7 +1,7 @@
 tresdac unit output impedance and array headroom at DC
 
 .include build/cells/bias.spice
-.include build/cells/switch_pair.spice
+.include build/cells/switch_row.spice
 .include build/cells/load.spice
 
 * bench supply and reference mirror
@@ -13,24 +13,8 @@ vdda vdda 0 {vdd}
 xbias iref 0 vbp vdda 0 bias
 xarray vbp cs0 cs1 cs2 cs3 cs4 cs5 cs6 cs7 cs8 cs9 cs10 cs11 cs12 cs13 cs14 cs15 cs16 cs17 cs18 vdda cascode_gate current_array
 vcascode cascode_gate 0 0
-xsw1 0 vdda cs1 sw_outp outn switch_pair units=2
-xsw2 0 vdda cs2 sw_outp outn switch_pair units=4
-xsw3 0 vdda cs3 sw_outp outn switch_pair units=8
-xsw4 0 vdda cs4 sw_outp outn switch_pair units=16
-xsw5 0 vdda cs5 sw_outp outn switch_pair units=16
-xsw6 0 vdda cs6 sw_outp outn switch_pair units=16
-xsw7 0 vdda cs7 sw_outp outn switch_pair units=16
-xsw8 0 vdda cs8 sw_outp outn switch_pair units=16
-xsw9 0 vdda cs9 sw_outp outn switch_pair units=16
-xsw10 0 vdda cs10 sw_outp outn switch_pair units=16
-xsw11 0 vdda cs11 sw_outp outn switch_pair units=16
-xsw12 0 vdda cs12 sw_outp outn switch_pair units=16
-xsw13 0 vdda cs13 sw_outp outn switch_pair units=16
-xsw14 0 vdda cs14 sw_outp outn switch_pair units=16
-xsw15 0 vdda cs15 sw_outp outn switch_pair units=16
-xsw16 0 vdda cs16 sw_outp outn switch_pair units=16
-xsw17 0 vdda cs17 sw_outp outn switch_pair units=16
-xsw18 0 vdda cs18 sw_outp outn switch_pair units=16
+* every pair but cell 0's steered to OUTP; both switches of cell 0 off, so its line carries the unit alone
+xswitch_row cs0 cs1 cs2 cs3 cs4 cs5 cs6 cs7 cs8 cs9 cs10 cs11 cs12 cs13 cs14 cs15 cs16 cs17 cs18 vdda 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda sw_outp outn 0 switch_row
 vfs sw_outp outp 0
 xload outp outn 0 load
 
@@ -58,7 +42,7 @@ let unit_ua = i(vcs0) * 1e6
 let full_scale_ma = (i(vfs) + i(vcs0)) * 1e3
 let iref_ua = i(viref) * 1e6
 let gain_error_pct = 100 * (full_scale_ma * 1e3 / (255 / 16 * iref_ua) - 1)
-let margin_switch_v = (v(cs1) - v(outp)) - @m.xsw1.xmp.msky130_fd_pr__pfet_01v8_lvt[vdsat]
+let switch_vds_v = v(cs1) - v(outp)
 echo "zunit_mohm = $&zunit_mohm"
 echo "unit_ua = $&unit_ua"
 echo "full_scale_ma = $&full_scale_ma"
@@ -67,7 +51,7 @@ echo "gain_error_pct = $&gain_error_pct"
 echo "vbp_v = $&v(vbp)"
 echo "cs_v = $&v(cs1)"
 echo "outp_v = $&v(outp)"
-echo "margin_switch_v = $&margin_switch_v"
+echo "switch_vds_v = $&switch_vds_v"
 
 * headroom from the terminals, since an extracted array keeps no device names: each margin is
 * how far a terminal can move from the full-scale point before the unit loses 1 % of its current

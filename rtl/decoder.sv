@@ -7,12 +7,12 @@ module decoder (
     output logic [18:0] sel
 );
 
-    // walk synchroniser
+    // walk synchroniser on the falling edge, so a walk change reaches sel in the low phase as a code does
     logic [1:0] walk_sync;
     logic [4:0] widx_meta;
     logic [4:0] widx_sync;
 
-    always_ff @(posedge clk or negedge rst_n) begin
+    always_ff @(negedge clk or negedge rst_n) begin
         if (!rst_n) begin
             walk_sync <= '0;
             widx_meta <= '0;

@@ -84,7 +84,7 @@ def test_gates_instances_use_kit_pin_order(build):
                 assert node == "VSSD"
             else:
                 connections.setdefault(node, []).append(pin)
-    assert sum(cell.endswith("dfrtp_1") for cell in (f[-1] for f in body)) == 12
+    assert sum(cell.endswith("dfrtn_1") for cell in (f[-1] for f in body)) == 12
     for node, pins in connections.items():
         if node.startswith("n"):
             assert len(pins) >= 2, f"internal node {node} reaches only {pins}"
@@ -111,9 +111,9 @@ def test_pin_loads_match_synthesis(build):
 def test_pin_capacitance_of_clock_and_reset(build):
     capacitance = decoder_gates.input_capacitance(build)
     clock_pin = decoder_gates.read_pin_capacitance(
-        decoder_gates.LIBERTY, {"sky130_fd_sc_hd__dfrtp_1"})
-    assert capacitance["clk"] == pytest.approx(12 * clock_pin[("sky130_fd_sc_hd__dfrtp_1", "CLK")])
-    assert capacitance["rst_n"] == pytest.approx(12 * clock_pin[("sky130_fd_sc_hd__dfrtp_1", "RESET_B")])
+        decoder_gates.LIBERTY, {"sky130_fd_sc_hd__dfrtn_1"})
+    assert capacitance["clk"] == pytest.approx(12 * clock_pin[("sky130_fd_sc_hd__dfrtn_1", "CLK_N")])
+    assert capacitance["rst_n"] == pytest.approx(12 * clock_pin[("sky130_fd_sc_hd__dfrtn_1", "RESET_B")])
 
 
 def test_liberty_reader_on_known_cell():

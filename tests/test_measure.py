@@ -3,6 +3,7 @@ import math
 import numpy as np
 import pytest
 
+from tresdac import measure
 from tresdac.measure import (
     MeasurementError,
     NotSettledError,
@@ -402,3 +403,19 @@ def test_step_fit_and_area_reject():
         excess_area(time, signal, 0.0, 5e-9, 0.0, 1.0, StepFit(1e-9, 0.0))
     with pytest.raises(MeasurementError, match="NaN"):
         step_fit(np.append(time, 21e-9), np.append(signal, math.nan), 0.0, 0.0, 1.0)
+
+
+def test_probed_resistance_of_a_known_step():
+    time = np.linspace(0, 20e-9, 2001)
+    voltage = 0.1 + np.where(time > 5e-9, 250.0 * 256e-6 * (1 - np.exp(-(time - 5e-9) / 0.3e-9)), 0.0)
+    assert measure.probed_resistance(time, voltage, 4e-9, 19e-9, 256e-6) == pytest.approx(250.0, rel=1e-6)
+    assert measure.probed_resistance(time, voltage, 4e-9, 19e-9, 128e-6) == pytest.approx(500.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("current, before, after", [(0.0, 4e-9, 19e-9), (256e-6, 19e-9, 4e-9), (256e-6, 4e-9, 30e-9),
+                                                    (float("nan"), 4e-9, 19e-9)])
+def test_probed_resistance_refuses_bad_input(current, before, after):
+    time = np.linspace(0, 20e-9, 2001)
+    voltage = np.where(time > 5e-9, 0.064, 0.0)
+    with pytest.raises(measure.MeasurementError):
+        measure.probed_resistance(time, voltage, before, after, current)

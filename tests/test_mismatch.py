@@ -1,7 +1,8 @@
 import numpy as np
 import pytest
 
-from tresdac.mismatch import SampleError, corner_samples, sample_linearity
+from tresdac import model_bench
+from tresdac.mismatch import SampleError, dynamics, sample_folders, sample_linearity, sample_sfdr
 
 
 def write_sample(folder, values):
@@ -41,4 +42,42 @@ def test_missing_and_garbled_samples_fail(tmp_path):
         sample_linearity(tmp_path / "short")
     write_sample(tmp_path / "tt_sample_1", bowed(0.1))
     with pytest.raises(SampleError, match="2 of 3 samples have no run folder"):
-        corner_samples(tmp_path, "tt", 3)
+        sample_folders(tmp_path, "tt", 3)
+
+
+def write_parameters(folder, parameters):
+    folder.mkdir(parents=True, exist_ok=True)
+    model_bench.write_parameters(folder / "model_parameters.txt", parameters)
+
+
+IDEAL_CELLS = {"cell_current": [4e-6 * units for units in model_bench.UNITS], "cell_conductance": [0.0] * 19,
+               "load_p": 250.0, "load_n": 250.0}
+SWITCHING = {"driver_delay": 0.8e-9, "output_tau": 0.25e-9, "join_charge": 0.0, "leave_charge": 0.0}
+
+
+def test_parameters_read_back(tmp_path):
+    write_parameters(tmp_path, {**IDEAL_CELLS, **SWITCHING})
+    parameters = model_bench.read_parameters(tmp_path / "model_parameters.txt")
+    assert parameters["cell_current"][18] == pytest.approx(64e-6)
+    assert parameters["load_n"] == pytest.approx(250.0)
+    assert dynamics(tmp_path.parent, tmp_path.name) == pytest.approx(SWITCHING)
+
+
+def test_garbled_or_missing_dynamics_fail(tmp_path):
+    with pytest.raises(SampleError, match="no dynamics"):
+        dynamics(tmp_path, "tt")
+    write_parameters(tmp_path / "tt", IDEAL_CELLS)
+    with pytest.raises(SampleError, match="driver_delay"):
+        dynamics(tmp_path, "tt")
+    (tmp_path / "tt" / "model_parameters.txt").write_text("cell_current 1 4e-6\n")
+    with pytest.raises(SampleError, match="out of order"):
+        dynamics(tmp_path, "tt")
+
+
+def test_sfdr_of_ideal_cells_is_the_code_floor(tmp_path):
+    # the 8-bit codes of the sine alone give 67.5 dBc; a 5 % error on the top unary cell gives far less
+    write_parameters(tmp_path / "ideal", IDEAL_CELLS)
+    assert sample_sfdr(tmp_path / "ideal", SWITCHING) == pytest.approx(67.5, abs=0.2)
+    skewed = dict(IDEAL_CELLS, cell_current=IDEAL_CELLS["cell_current"][:18] + [64e-6 * 1.05])
+    write_parameters(tmp_path / "skewed", skewed)
+    assert sample_sfdr(tmp_path / "skewed", SWITCHING) < 60

@@ -68,10 +68,10 @@ def test_function_error_and_power():
 def test_walk_compares_the_right_codes():
     plan = stimulus.schedule("walk")
     time = np.arange(0.0, plan.stop, STEP)
-    # a walk state reaches the output three clocks after its launch, a code one clock after
+    # a walk state reaches the output two clocks after its launch, a code one clock after
     levels = []
     for cycle in range(len(plan.codes) + 1):
-        launch = cycle - 3
+        launch = cycle - 2
         if launch >= 0 and plan.walk[launch] and plan.index[launch] < 19:
             low, high = stimulus.cell_pairs()[plan.index[launch]]
             levels.append((high - low) * 4e-6 * (1.05 if plan.index[launch] == 7 else 1.0))
@@ -153,3 +153,53 @@ def test_wake_of_a_known_recovery():
 def test_wake_that_never_returns_fails():
     with pytest.raises(post.measure.NotSettledError):
         post.wake(wake_record(lambda since: np.zeros_like(since)))
+
+
+def probed_record(bench, transfer_p, transfer_n, load_p=250.0, load_n=260.0):
+    """Outputs over a bench's schedule, then the probe current stepped into both loads."""
+    plan = stimulus.schedule(bench)
+    end = stimulus.probe_end(plan)
+    time, outp = staircase(output_levels(plan.codes, transfer_p), end)
+    _, outn = staircase(output_levels(plan.codes, transfer_n), end)
+    probed = time >= stimulus.probe_start(plan)
+    outp = outp + np.where(probed, load_p * stimulus.PROBE_CURRENT, 0.0)
+    outn = outn + np.where(probed, load_n * stimulus.PROBE_CURRENT, 0.0)
+    return {"time": time, "outp": outp, "outn": outn, "iref": np.full_like(time, 64e-6)}
+
+
+def test_load_currents_from_the_probe():
+    waves = probed_record("inl", lambda code: 250.0 * 4e-6 * code, lambda code: 260.0 * 4e-6 * (255 - code))
+    record, loads = post.with_load_currents(waves, "inl")
+    assert loads["load_p_ohm"] == pytest.approx(250.0, rel=1e-9)
+    assert loads["load_n_ohm"] == pytest.approx(260.0, rel=1e-9)
+    assert record["time"][-1] < stimulus.probe_start(stimulus.schedule("inl"))
+    figures = post.inl(record)
+    assert figures["full_scale_ma"] == pytest.approx(1.020, rel=1e-9)
+    assert figures["gain_error_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_loads_in_both_orders():
+    waves = probed_record("inl", lambda code: 0.0, lambda code: 0.0, load_p=300.0, load_n=200.0)
+    _, loads = post.with_load_currents(waves, "inl")
+    assert (loads["load_p_ohm"], loads["load_n_ohm"]) == (pytest.approx(300.0), pytest.approx(200.0))
+
+
+def test_record_without_the_probe_fails():
+    waves = probed_record("inl", lambda code: 2e-3 * code, lambda code: 0.0)
+    cut = waves["time"] < stimulus.probe_start(stimulus.schedule("inl"))
+    with pytest.raises(post.measure.MeasurementError):
+        post.with_load_currents({name: values[cut] for name, values in waves.items()}, "inl")
+
+
+def test_probe_of_the_wrong_sign_fails():
+    waves = probed_record("walk", lambda code: 0.0, lambda code: 0.0, load_p=-250.0)
+    with pytest.raises(post.measure.MeasurementError):
+        post.with_load_currents(waves, "walk")
+
+
+def test_probe_in_the_stimulus():
+    text = stimulus.include("inl")
+    plan = stimulus.schedule("inl")
+    assert f".param tstop={stimulus.probe_end(plan) * 1e9:.1f}n" in text
+    assert text.count("iprobe_") == 2
+    assert "iprobe_" not in stimulus.include("step")

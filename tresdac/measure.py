@@ -178,6 +178,20 @@ def settled_values(time, signal, sample_times):
     return np.interp(samples, time, signal)
 
 
+def probed_resistance(time, voltage, before, after, current):
+    """Resistance to ground of a node from the voltage that a known current step adds to it.
+
+    The node must be settled at both times; `current` is the step, in amperes, between them."""
+    current = _scalar("current", current)
+    if current == 0:
+        raise MeasurementError("a probe current of zero gives no resistance")
+    start, end = settled_values(time, voltage, [before, after])
+    resistance = (end - start) / current
+    if not resistance > 0:
+        raise MeasurementError(f"the probe step moved the node by {(end - start) * 1e3:g} mV, the wrong way")
+    return float(resistance)
+
+
 def fit_line_error(reference_codes, measured_values):
     """Worst error of measured values against their own least-squares line.
 

@@ -142,6 +142,60 @@ def step_parameters(folder, includes, loads):
     }
 
 
+# agreement on one draw of the array
+
+AGREEMENT_LIFT = 0.3
+CELLS = len(UNITS)
+
+
+def agreement_run(folder, includes):
+    """Each cell's current and conductance, the loads, and the transistor INL at the segment codes,
+    all from one instance of the array."""
+    outputs = ["agreement_codes.txt", "agreement_lifted.txt"]
+    run_deck("agreement", "benches/model/agreement.sp", folder, includes, outputs)
+    steps = len(stimulus.SEGMENT_CODES)
+    names = [f"cell{k}" for k in range(CELLS)]
+    codes = read_table(folder / outputs[0], ["step", "outp", "outn", "load_p", "load_n", "current_p", "current_n"] + names,
+                       rows=steps)
+    lifted = read_table(folder / outputs[1], ["step", "outp"] + names, rows=1)
+    if np.any(codes["step"] != np.arange(steps)) or lifted["step"][0] != steps - 1:
+        raise BenchError("the agreement run did not step through its states in order")
+
+    # every cell is on OUTP at full scale, the last step
+    full = steps - 1
+    current = np.array([codes[name][full] for name in names])
+    lifted_current = np.array([lifted[name][0] for name in names])
+    voltage, lifted_voltage = codes["outp"][full], lifted["outp"][0]
+    if np.any(current <= 0) or np.any(lifted_current <= 0):
+        raise BenchError("a cell gives no current at full scale in the agreement run")
+    if lifted_voltage - voltage < 0.9 * AGREEMENT_LIFT:
+        raise BenchError("the offset did not lift OUTP in the agreement run")
+    conductance = (current - lifted_current) / (lifted_voltage - voltage)
+
+    parameters = {
+        "cell_current": list(current + conductance * voltage),
+        "cell_conductance": list(conductance),
+        "load_p": float(codes["load_p"][full] / codes["current_p"][full]),
+        "load_n": float(codes["load_n"][0] / codes["current_n"][0]),
+    }
+    transistor = codes["outp"] - codes["outn"]
+    return parameters, measure.lsb_and_inl(stimulus.SEGMENT_CODES, transistor)
+
+
+def agreement(folder, includes):
+    parameters, transistor = agreement_run(folder, includes)
+    values, _ = run_model(folder, parameters, sine=False)
+    model, _ = full_code(folder, values)
+    segment = np.array(stimulus.SEGMENT_CODES)
+    difference = np.abs(model.inl[segment] - transistor.inl)
+    rows = ["code transistor_inl_lsb model_inl_lsb"]
+    rows += [f"{code} {measured:.6f} {predicted:.6f}" for code, measured, predicted in zip(segment, transistor.inl, model.inl[segment])]
+    (folder / "agreement_inl.txt").write_text("\n".join(rows) + "\n")
+    return {"inl_agreement_lsb": float(difference.max()), "agreement_code": int(segment[int(np.argmax(difference))]),
+            "transistor_inl_lsb": transistor.worst, "model_segment_inl_lsb": float(np.abs(model.inl[segment]).max()),
+            "full_scale_ma": sum(parameters["cell_current"]) * 1e3}
+
+
 # model
 
 def write_parameters(path, parameters):
@@ -150,6 +204,21 @@ def write_parameters(path, parameters):
         values = value if isinstance(value, list) else [value]
         lines += [f"{name} {index} {number:.12e}" for index, number in enumerate(values)]
     path.write_text("\n".join(lines) + "\n")
+
+
+def read_parameters(path):
+    """A parameter file as write_parameters writes it, back into lists and numbers."""
+    parameters = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        fields = line.split()
+        if len(fields) != 3:
+            raise BenchError(f"{path}:{number}: not a 'name index value' line")
+        name, index, value = fields[0], int(fields[1]), float(fields[2])
+        values = parameters.setdefault(name, [])
+        if index != len(values) or not math.isfinite(value):
+            raise BenchError(f"{path}:{number}: {name} {index} out of order or not a number")
+        values.append(value)
+    return {name: values if len(values) > 1 else values[0] for name, values in parameters.items()}
 
 
 def run_model(folder, parameters, sine=True):
@@ -213,6 +282,8 @@ def main() -> None:
                         help="comma-separated corners at which the whole macro also runs the segment codes")
     parser.add_argument("--dc-only", action="store_true",
                         help="cell currents and the model's full-code INL and DNL alone, for mismatch runs")
+    parser.add_argument("--agreement", action="store_true",
+                        help="the model against the transistor INL at the segment codes of one draw of the array")
     args = parser.parse_args()
 
     try:
@@ -225,6 +296,15 @@ def main() -> None:
     includes = [header, netlist, str(kit)]
 
     # the transistor run is the longest, so it starts first and runs beside the block runs
+    if args.agreement:
+        try:
+            figures = agreement(folder, includes)
+        except (BenchError, WaveformError, measure.MeasurementError, ValueError, OSError) as error:
+            sys.exit(f"model bench: {error}")
+        for name, value in figures.items():
+            print(f"{name} = {value:.6g}")
+        return
+
     transistor = None
     try:
         if corner in args.transistor_corners.split(","):

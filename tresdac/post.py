@@ -14,8 +14,8 @@ CLOCK_EDGE_HALF = 50e-12
 SETTLED_BEFORE_EDGE = 1e-9
 UNIT_CURRENT = 4e-6
 FULL_SCALE_UNITS = 255
-# two synchroniser flops and the driver's own register
-WALK_LATENCY = 3
+# two synchroniser flops on the falling edges after the launch, then the driver's register
+WALK_LATENCY = 2
 # the 64 uA reference stands for 16 units
 REFERENCE_UNITS = 16
 
@@ -32,6 +32,32 @@ def sample_end(waves, cycle: int, name: str) -> float:
 
 def differential(waves):
     return waves["outp"] - waves["outn"]
+
+
+def with_load_currents(waves, bench: str):
+    """The record up to the probe clock, with each load's current from its probed resistance.
+
+    The kit's res_high_po has no voltage coefficient, so a load's current is its voltage over the
+    resistance that the probe step reads."""
+    plan = stimulus.schedule(bench)
+    start, end = stimulus.probe_start(plan), stimulus.probe_end(plan)
+    kept = waves["time"] < start - CLOCK_EDGE_HALF
+    record = {name: values[kept] for name, values in waves.items()}
+    loads = {}
+    for output, current in (("outp", "iload_p"), ("outn", "iload_n")):
+        loads[output] = measure.probed_resistance(waves["time"], waves[output], start - SETTLED_BEFORE_EDGE,
+                                                  end - SETTLED_BEFORE_EDGE, stimulus.PROBE_CURRENT)
+        record[current] = record[output] / loads[output]
+    record["iload"] = record["iload_p"] + record["iload_n"]
+    return record, {"load_p_ohm": loads["outp"], "load_n_ohm": loads["outn"]}
+
+
+def read_waves(folder: Path, bench: str):
+    """A bench's record as post reads it, with the figures that come from reading it."""
+    waves = read_wrdata(folder / f"{bench}.txt")
+    if bench in stimulus.PROBED_BENCHES:
+        return with_load_currents(waves, bench)
+    return waves, {}
 
 
 def function(waves) -> dict:
@@ -144,8 +170,9 @@ BENCHES = {"function": function, "inl": inl, "step": step, "wake": wake, "pd": p
 def main() -> None:
     bench = sys.argv[1]
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    waves = read_wrdata(folder / f"{bench}.txt")
-    for name, value in BENCHES[bench](waves).items():
+    waves, figures = read_waves(folder, bench)
+    figures.update(BENCHES[bench](waves))
+    for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
 

@@ -59,6 +59,18 @@ module logic_tb;
         return 0;
     endfunction
 
+    // The drivers take sel at the rising edge, so it must hold still from 1 ns before to 1 ns after.
+    int edge_moves = 0;
+    logic [18:0] sel_before_edge;
+
+    always @(negedge clk) begin
+        #(PERIOD / 2 - 1.0) sel_before_edge = sel;
+        #2.0 if (sel !== sel_before_edge) begin
+            $display("fail: sel moved across the rising edge at %.1f ns: %b to %b", $realtime - 1.0, sel_before_edge, sel);
+            edge_moves++;
+        end
+    end
+
     // One vector, applied at a falling edge. sel is read 1 ns before the rising edge on which the model
     // takes it, and OUTP half a period after that edge, when the ideal output has long settled.
     task automatic check(input string label, input logic [18:0] expected_sel, input int expected_units,
@@ -97,21 +109,22 @@ module logic_tb;
             check($sformatf("code %0d", value), normal_select(value), value, 1);
         end
 
-        // Each index is held for the two synchroniser flops and the model's own edge.
+        // Each index is held for the two synchroniser flops and the model's own edge. WALK and WIDX
+        // change 2 ns after the falling edge, as from the tester, since the synchroniser samples at it.
         code = 8'd170;
-        walk = 1'b1;
+        walk <= #2 1'b1;
         for (int index = 0; index < 32; index++) begin
-            widx = 5'(index);
+            widx <= #2 5'(index);
             check($sformatf("walk index %0d", index), walk_select(index), cell_units(index), 3);
         end
 
         // reset leaves walk mode before the next edge
-        widx = 5'd6;
+        widx <= #2 5'd6;
         repeat (3) @(negedge clk);
         rst_n <= #3 1'b0;
         check("reset in walk mode", normal_select(170), 170, 1);
 
-        $display("failures = %0d", failures);
+        $display("failures = %0d", failures + edge_moves);
         $display("vectors = %0d", vectors);
         $finish;
     end

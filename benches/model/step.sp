@@ -52,45 +52,9 @@ vsel16 sel16 0 {0}
 vsel17 sel17 0 {0}
 vsel18 sel18 0 {0}
 
-* drivers, switch pairs, array and bias
-xdriver0 sel0 clk_int gp0 gn0 vddd 0 switch_driver
-xdriver1 sel1 clk_int gp1 gn1 vddd 0 switch_driver
-xdriver2 sel2 clk_int gp2 gn2 vddd 0 switch_driver
-xdriver3 sel3 clk_int gp3 gn3 vddd 0 switch_driver
-xdriver4 sel4 clk_int gp4 gn4 vddd 0 switch_driver
-xdriver5 sel5 clk_int gp5 gn5 vddd 0 switch_driver
-xdriver6 sel6 clk_int gp6 gn6 vddd 0 switch_driver
-xdriver7 sel7 clk_int gp7 gn7 vddd 0 switch_driver
-xdriver8 sel8 clk_int gp8 gn8 vddd 0 switch_driver
-xdriver9 sel9 clk_int gp9 gn9 vddd 0 switch_driver
-xdriver10 sel10 clk_int gp10 gn10 vddd 0 switch_driver
-xdriver11 sel11 clk_int gp11 gn11 vddd 0 switch_driver
-xdriver12 sel12 clk_int gp12 gn12 vddd 0 switch_driver
-xdriver13 sel13 clk_int gp13 gn13 vddd 0 switch_driver
-xdriver14 sel14 clk_int gp14 gn14 vddd 0 switch_driver
-xdriver15 sel15 clk_int gp15 gn15 vddd 0 switch_driver
-xdriver16 sel16 clk_int gp16 gn16 vddd 0 switch_driver
-xdriver17 sel17 clk_int gp17 gn17 vddd 0 switch_driver
-xdriver18 sel18 clk_int gp18 gn18 vddd 0 switch_driver
-xswitch0 gp0 gn0 cs0 outp outn switch_pair units=1
-xswitch1 gp1 gn1 cs1 outp outn switch_pair units=2
-xswitch2 gp2 gn2 cs2 outp outn switch_pair units=4
-xswitch3 gp3 gn3 cs3 outp outn switch_pair units=8
-xswitch4 gp4 gn4 cs4 outp outn switch_pair units=16
-xswitch5 gp5 gn5 cs5 outp outn switch_pair units=16
-xswitch6 gp6 gn6 cs6 outp outn switch_pair units=16
-xswitch7 gp7 gn7 cs7 outp outn switch_pair units=16
-xswitch8 gp8 gn8 cs8 outp outn switch_pair units=16
-xswitch9 gp9 gn9 cs9 outp outn switch_pair units=16
-xswitch10 gp10 gn10 cs10 outp outn switch_pair units=16
-xswitch11 gp11 gn11 cs11 outp outn switch_pair units=16
-xswitch12 gp12 gn12 cs12 outp outn switch_pair units=16
-xswitch13 gp13 gn13 cs13 outp outn switch_pair units=16
-xswitch14 gp14 gn14 cs14 outp outn switch_pair units=16
-xswitch15 gp15 gn15 cs15 outp outn switch_pair units=16
-xswitch16 gp16 gn16 cs16 outp outn switch_pair units=16
-xswitch17 gp17 gn17 cs17 outp outn switch_pair units=16
-xswitch18 gp18 gn18 cs18 outp outn switch_pair units=16
+* driver row, switch row, array and bias
+xdriver_row sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 clk_int gp0 gp1 gp2 gp3 gp4 gp5 gp6 gp7 gp8 gp9 gp10 gp11 gp12 gp13 gp14 gp15 gp16 gp17 gp18 gn0 gn1 gn2 gn3 gn4 gn5 gn6 gn7 gn8 gn9 gn10 gn11 gn12 gn13 gn14 gn15 gn16 gn17 gn18 vddd 0 driver_row
+xswitch_row cs0 cs1 cs2 cs3 cs4 cs5 cs6 cs7 cs8 cs9 cs10 cs11 cs12 cs13 cs14 cs15 cs16 cs17 cs18 gp0 gp1 gp2 gp3 gp4 gp5 gp6 gp7 gp8 gp9 gp10 gp11 gp12 gp13 gp14 gp15 gp16 gp17 gp18 gn0 gn1 gn2 gn3 gn4 gn5 gn6 gn7 gn8 gn9 gn10 gn11 gn12 gn13 gn14 gn15 gn16 gn17 gn18 outp outn 0 switch_row
 xarray vbp cs0 cs1 cs2 cs3 cs4 cs5 cs6 cs7 cs8 cs9 cs10 cs11 cs12 cs13 cs14 cs15 cs16 cs17 cs18 vdda 0 current_array
 xbias iref 0 vbp vdda 0 bias
 

@@ -35,8 +35,9 @@ def need(path: Path) -> Path:
 
 def waves_of(folder: Path, bench: str) -> dict:
     try:
-        return read_wrdata(need(folder / f"{bench}.txt"))
-    except WaveformError as error:
+        need(folder / f"{bench}.txt")
+        return post.read_waves(folder, bench)[0]
+    except (WaveformError, measure.MeasurementError) as error:
         raise InputError(str(error)) from None
 
 

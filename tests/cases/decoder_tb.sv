@@ -39,7 +39,7 @@ module decoder_tb;
         repeat (3) @(posedge clk);
         #1 check(thermometer(code), "walk under reset");
         walk = 1'b0;
-        @(negedge clk) rst_n = 1'b1;
+        @(negedge clk) #2 rst_n = 1'b1;
 
         // every code in normal mode
         for (int value = 0; value < 256; value++) begin
@@ -47,15 +47,16 @@ module decoder_tb;
             #1 check(thermometer(code), $sformatf("code %0d", value));
         end
 
-        // every index in walk mode, after two edges of synchroniser delay
+        // every index in walk mode, after two falling edges of synchroniser delay; WALK and WIDX
+        // change 2 ns after a falling edge and sel is read 1 ns after one
         code = 8'd255;
         for (int index = 0; index < 32; index++) begin
             @(negedge clk);
-            walk = 1'b1;
+            #2 walk = 1'b1;
             widx = 5'(index);
-            @(negedge clk) check(index == 0 ? thermometer(code) : 19'd1 << (index - 1),
+            @(negedge clk) #1 check(index == 0 ? thermometer(code) : 19'd1 << (index - 1),
                                  $sformatf("index %0d after one edge", index));
-            @(negedge clk) check(index <= 18 ? 19'd1 << index : '0,
+            @(negedge clk) #1 check(index <= 18 ? 19'd1 << index : '0,
                                  $sformatf("index %0d", index));
         end
 

@@ -19,17 +19,17 @@ The routed decoder holds 12 sky130_fd_sc_hd__dfrtp_1, 52 logic cells, a clock tr
 
 ## Constraints
 
-The code inputs come from the input latches, which update at the falling edge of clk_int, and the switch drivers take sel at the next rising edge. The combinational decode therefore has the low phase of the 50 MHz clock. The walk synchroniser flops clock on the rising edge.
+The code inputs come from the input latches, which update at the falling edge of clk_int, and the switch drivers take sel at the next rising edge. The combinational decode therefore has the low phase of the 50 MHz clock. The walk synchroniser flops clock on the falling edge too, so in both modes sel changes only in the low phase and the drivers take it half a period later.
 
 | Port | Constraint | Reason |
 |---|---|---|
 | clk | 20 ns period, 0.15 ns transition, 0.1 ns uncertainty | the clock gate's output edge is 90 to 183 ps, and the uncertainty covers skew between the decoder's clock pin and the drivers' |
 | code[7:0] | input delay against the falling edge, 0.6 ns max and 0.25 ns min, driven by inv_1 | latch clock to output of 0.28 ns (ff_hot) to 0.56 ns (ss_cold) from the driver testbench, and a latch output inverter of about inv_1 strength |
 | sel[18:0] | output delay against the rising edge, 0.3 ns max and -0.2 ns min, 20 fF load | driver set-up taken as 0.3 ns and the driver's hold of 0.2 ns, with 1.5 fF of driver pin and the wiring across the macro |
-| walk, widx[4:0] | input delay 0 against the rising edge, max delay 5 ns ignoring clock latency, no hold check, driven by buf_2 | both enter two-flop synchronisers, so only a bound on the wire to the first stage is kept |
+| walk, widx[4:0] | input delay 0 against the rising edge (the synchroniser's first stage takes them at the falling edge), max delay 5 ns ignoring clock latency, no hold check, driven by buf_2 | both enter two-flop synchronisers, so only a bound on the wire to the first stage is kept |
 | rst_n | as walk and widx, so recovery has the 5 ns bound and removal is not checked | when the reset is released, each flop either has its reset value at D or is a synchroniser's first stage, so a release near the edge delays walk mode by one clock at most |
 
-The hold check at sel is a real one. walk_sync[1] switches sel through the output multiplexer after the same rising edge at which the drivers sample, so the path must outlast the drivers' hold.
+The hold check at sel sees half a period. Both the code path and the walk path launch at the falling edge, so no sel change comes near the rising edge at which the drivers sample. An earlier revision registered the walk state on the rising edge, and its hold slack at sel was 0.105 ns at fast against a driver hold that no testbench had measured.
 
 The driver and latch figures are those of the design note Switch driver, input latch and clock gate (Results).
 
