@@ -71,8 +71,20 @@ run: build
 test: build
 	$(PYTHON) -m pytest -q tests
 
+# The block configurations are short, so they run beside the macro's, each printing once it is done.
+BLOCK_CONFIGS := $(filter-out signoff/tresdac.toml,$(CONFIGS))
+
 signoff: build
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@mkdir -p build/signoff_logs; status=0; pids=""; \
+	for config in $(BLOCK_CONFIGS); do \
+		log=build/signoff_logs/$$(basename $$config .toml).log; \
+		signoff run $$config > $$log 2>&1 & pids="$$pids $$!:$$log"; \
+	done; \
+	signoff run signoff/tresdac.toml || status=1; \
+	for entry in $$pids; do \
+		wait $${entry%%:*} || status=1; cat $${entry#*:}; \
+	done; \
+	exit $$status
 
 check: test signoff
 

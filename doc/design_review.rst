@@ -206,3 +206,110 @@ read the same way before that work started. Each case below was taken into the w
      - The model bench runs the whole macro at tt only, where model_agreement reads it, and says so
        at other corners.
      - model bench at ss_hot (sfdr row) prints the model's figures alone.
+
+Review of the built specification
+---------------------------------
+
+With every row met and both configurations signed off, the landed macro was read again: the layout
+picture, the step, glitch, wake and spectrum plots, the bias and driver netlists, the decoder's RTL
+and the model, with more mismatch samples and one more crossing run outside the project. Every figure
+held. The four findings below went into the step that draws the signal path.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - model_agreement cannot fail on the model's own parameters. Without mismatch the model's INL is
+       under 1e-6 LSB and the transistor run's 0.002 LSB, so a model that used ideal 4 uA units and
+       ignored its block runs would pass 150 times over.
+     - serious
+     - The agreement is also judged where mismatch makes the INL large: at tt with five samples, the
+       model fed with the cell currents of the same draw as the transistor INL it is compared with,
+       one DC deck and one instance of the array.
+     - row agreement_mismatch (bench agreement, at most 0.1 LSB, five samples at tt). The same bench
+       with the model fed ideal units fails it in every sample (design note Real-number model).
+   * - W2
+     - In cell-walk mode sel changed just after the rising edge at which the drivers sample it,
+       because the walk state was registered on the rising edge. The flow held it with 0.105 ns of
+       hold slack against a driver hold time that no testbench had measured.
+     - minor
+     - The walk synchroniser is clocked on the falling edge, like the input latches, so every sel
+       change lands in the low phase in both modes.
+     - logic bench (it now fails any sel change within 1 ns of a rising edge, 21 failures on the old
+       RTL, none now), reset test on RTL and gates, flow slack at both corners, walk row.
+   * - W3
+     - The wake spent about 105 of its 154 to 161 ns with nothing moving while NG charged from IREF
+       alone. Inside 300 ns, but over its 100 ns budget.
+     - minor
+     - NG and VBP brought up by voltage-bounded charge paths in the bias (design note Bias).
+     - rows wake_fast and wake_short (100 ns at every corner), the bias block bench with a 20 ns
+       power-down pulse, pd_current at ff_hot, gain_error.
+   * - W4
+     - The stretch row sfdr reads the model without mismatch, where it equals the 8-bit code floor
+       (67.5 dBc), so it shows neither mismatch nor switching.
+     - minor
+     - `make mismatch` also gives the model's SFDR for each of its 200 samples at tt, ss_cold and
+       ss_hot, with the switching parameters of the corner's nominal block runs.
+     - doc/mismatch.md, worst SFDR and yield against 50 dBc.
+
+Review of the plan for the drawn macro
+--------------------------------------
+
+The plan for drawing the rest of the macro was read by one reviewer who had no part in it, from the
+specification, the plan and the landed netlists and notes. Each case was taken into the work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - CI time. Drawing the rest adds about 1,100 devices to every run and several analog
+       configurations, and the assembled macro with the routed decoder in every row would take
+       290 to 360 CPU minutes.
+     - serious
+     - Block configurations read short block benches, signoff/tresdac.toml stays on the blocks' own
+       extractions with the decoder in XSPICE, the longest runs start first, and the block
+       configurations run beside the macro's in `make signoff`.
+     - .ci/run on a clean clone, timed in the README with each configuration's share.
+   * - P2
+     - Planted faults stop reaching the simulated netlist once blocks are drawn. driver_crossing
+       patched only the driver's schematic, and select_swap patched two driver lines of dac_core that
+       driver_row replaces.
+     - serious
+     - driver_crossing is planted in switch_driver.sch and layout/driver_row.tcl together and both are
+       rebuilt. select_swap crosses sel[3] and sel[4] at driver_row's ports in dac_core.
+     - faults check of signoff/tresdac.toml with driver_row drawn.
+   * - P3
+     - Bringing NG up in 30 ns cannot give a 100 ns wake, because VBP still slews 1.05 to 1.30 V on
+       12 to 15 pF with 256 uA.
+     - serious
+     - NG up within 10 ns and a pull-down on VBP during release, both bounded by voltage.
+     - bias block bench printing the NG and VBP times after a long and a 20 ns power-down, rows
+       wake_fast and wake_short.
+   * - P4
+     - An output bus allowance of 0.3 pF breaks the 0.30 ns output pole, whose fitted time constant is
+       already 0.26 ns at ss_hot with a 0.1 pF bus estimate.
+     - minor
+     - Each output bus under 0.15 pF of wiring.
+     - switch_row's own row (output time constant at every corner), the model bench's fitted time
+       constant and the step bench's settle_ns at ss_hot with switch_row and load extracted.
+
+A reader of the work order found five more cases, all taken into it: the macro decks read the load
+currents through device probes into the load, which its extraction renumbers, so the loads are now
+read from a bench current stepped into each output for one clock at the end of the inl, wake and walk
+records; a pair in its own well is wider than the array's 2.4 um pin pitch, so the fan-out from the
+pins is drawn inside switch_row; the model bench's block decks named the leaves and now take the drawn
+rows; a row with samples on a command bench reruns the whole command for every sample, so the
+agreement under mismatch has a bench of its own; and the array's layout rule removed every drawing, so
+each drawing now runs in a build folder of its own.

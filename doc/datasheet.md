@@ -114,10 +114,10 @@ The reference must be present at release, because it alone charges the bias.
 
 In cell-walk mode the cell named by WIDX steers to OUTP and every other cell steers to OUTN,
 whatever the code on D. An index above 18 steers every cell to OUTN. WALK and WIDX each pass
-through two flip-flops on the rising edge of the internal clock inside the decoder, so CLK must
-run, and a change made after one rising edge reaches the outputs at the third rising edge after
-it (D reaches them at the first). The walk testbench reads each state three clock cycles after
-its launch. RST_N low clears the mode in the decoder at once, and the outputs return to the
+through two flip-flops on the falling edge of the internal clock inside the decoder, so CLK must
+run, and a change made after one rising edge reaches the outputs at the second rising edge after
+it (D reaches them at the first). The select lines therefore change only while CLK is low in both
+modes. The walk testbench reads each state two clock cycles after its launch. RST_N low clears the mode in the decoder at once, and the outputs return to the
 code on D at the next rising edge.
 
 | Cell index | Cell | Units | Normal-mode code pair that switches only this cell |
@@ -125,7 +125,7 @@ code on D at the next rising edge.
 | 0 to 3 | binary cell of 2^k units | 1, 2, 4, 8 | 0 and 2^k |
 | 4 to 18 | unary cell j = index - 3 | 16 | 16 (j - 1) and 16 j |
 
-A tester sets WALK high, steps WIDX from 0 to 18, waits at least three clock cycles and the output
+A tester sets WALK high, steps WIDX from 0 to 18, waits at least two clock cycles and the output
 settling at each index, and reads OUTP at DC. Index 31 gives OUTP with no cell on. Each cell's
 OUTP current in walk mode matches the normal-mode step of its code pair within 0.004 LSB in
 simulation (walk row below), so the walk reading screens each cell for its own current. Because

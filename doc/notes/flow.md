@@ -15,7 +15,7 @@ Synthesis reads the SystemVerilog through the flow's slang front end (SYNTH_HDL_
 | Power grid | the platform's own (met1 rails, met4 and met5 straps) |
 | Pins | the flow's I/O placer, met2 and met3 |
 
-The routed decoder holds 12 sky130_fd_sc_hd__dfrtp_1, 52 logic cells, a clock tree of 3 clkbuf_8, 34 buf_2 port buffers and 46 tap cells. The resizer's own choice of port buffer is the delay cell clkdlybuf4s15_1, which adds about 0.5 ns at every port, so BUFFER_PORTS_ARGS names buf_2 instead.
+The routed decoder holds 12 sky130_fd_sc_hd__dfrtn_1 (falling-edge flops with reset), 52 logic cells, a clock tree of 3 clkbuf_8, 34 buf_2 port buffers and 46 tap cells. The resizer's own choice of port buffer is the delay cell clkdlybuf4s15_1, which adds about 0.5 ns at every port, so BUFFER_PORTS_ARGS names buf_2 instead.
 
 ## Constraints
 
@@ -49,25 +49,25 @@ route_violations is the last violation count in the detailed router's log (5_2_r
 
 ## Results
 
-The figures below come from `signoff sim signoff/tresdac.toml flow --out build/flowsim`, on the routed decoder (sky130hd, OpenROAD 26Q2, Yosys 0.69).
+The figures below come from `signoff sim signoff/tresdac.toml flow` at the revision that moved the walk synchroniser to the falling edge, on the routed decoder (sky130hd, OpenROAD 26Q2, Yosys 0.69).
 
 | Figure | Value | Limit |
 |---|---|---|
 | route_violations | 0 | at most 0 |
-| setup_slow_ns | 4.4912 | |
-| hold_slow_ns | 0.5731 | |
-| slack_slow_ns | 0.5731 | at least 0 |
-| setup_fast_ns | 4.8542 | |
-| hold_fast_ns | 0.1051 | |
-| slack_fast_ns | 0.1051 | at least 0 |
+| setup_slow_ns | 4.3953 | |
+| hold_slow_ns | 1.4526 | |
+| slack_slow_ns | 1.4526 | at least 0 |
+| setup_fast_ns | 4.8459 | |
+| hold_fast_ns | 0.4229 | |
+| slack_fast_ns | 0.4229 | at least 0 |
 | derate_pct | 5 | at least 5 |
-| power_mw | 0.0761 | at most 0.2 (decoder_power) |
-| cpu_s | 80 | |
-| wall_s | 66 | |
+| power_mw | 0.0762 | at most 0.2 (decoder_power) |
+| cpu_s | 98 | |
+| wall_s | 84 | |
 
-The worst setup slack at both corners is on the 5 ns bound from widx to its first synchroniser stage. The worst decode path, code[6] to sel[4] at the slow corner, arrives 2.0 ns after the latch output and has 6.99 ns of slack. The worst hold path is widx_meta[0] to widx_sync[0] at the fast corner. The flow's own last report, with both corners in one session, gave 4.491 ns of setup slack and 0.103 ns of hold slack, within 2 ps of these figures. The detailed router reached zero violations at its fourth iteration (31, 13, 27, then 0).
+The worst setup slack at both corners is on the 5 ns bound from widx to its first synchroniser stage. The worst path to sel at the slow corner, walk_sync[1] to sel[4], has 6.16 ns of slack against the rising edge half a period after its launch. The worst hold path is widx_meta[1] to widx_sync[1], between two flops of the synchroniser. Both corners show no route violation.
 
-The bench took 80 s of CPU time and 66 s of wall time with two threads (NUM_CORES = 2), and the whole `signoff sim` command 67 s of wall time. The goal macro_power_mw also needs the function bench and was not judged in this run.
+The bench took 98 s of CPU time and 84 s of wall time with two threads (NUM_CORES = 2). The goal macro_power_mw also needs the function bench and was not judged in this run.
 
 ## Power
 
@@ -87,9 +87,9 @@ flow/power.tcl loads the typical Liberty (tt_025C_1v80, 1.8 V) with the routed d
 
 | Group | Internal (uW) | Switching (uW) | Leakage (uW) | Total (uW) |
 |---|---|---|---|---|
-| sequential | 24.4 | 0 | 0.0002 | 24.4 |
+| sequential | 24.5 | 0 | 0.0002 | 24.5 |
 | combinational | 11.4 | 20.2 | 0.0002 | 31.6 |
 | clock | 13.0 | 7.1 | 0 | 20.1 |
-| total | 48.8 | 27.3 | 0.0004 | 76.1 |
+| total | 48.9 | 27.3 | 0.0005 | 76.2 |
 
 The figure is an estimate. OpenSTA propagates the input activity through the logic as probabilities, so glitches in the decode are not counted, and the 20 fF on each sel output stands in for the driver pin and its wiring. The decoder runs in XSPICE in the transistor benches and draws no current there, so the row decoder_power carries this figure, and the goal macro_power_mw adds it to the transistor power row against the specification's 5 mW.

@@ -23,9 +23,9 @@ model_parameters.txt in its run folder and runs the model.
 
 | Parameter | Block run |
 |---|---|
-| I_k, G_k | benches/model/cells.sp: bias, current_array and the 19 switch pairs at DC, with every cell steered to an OUTP of its own, held at 0 and 0.3 V |
+| I_k, G_k | benches/model/cells.sp: bias, current_array and switch_row at DC, every cell steered to OUTP, held at 0 and 0.3 V, each cell read by a sense source between its array pin and its switch_row pin, because switch_row joins the drains on one bus |
 | R | the same deck, each load resistor at 1.02 mA |
-| driver delay, tau | benches/model/step.sp: cell 11 switched by its own driver between codes 112 and 128 and back, with the 18 other drivers, the clock gate, the array, bias, load and the core's wire estimates in place. The fit is a delayed first-order step: tau is the 10 to 90 % time over ln 9, and the delay is the 50 % time less tau ln 2, both from the bench clock's mid-swing |
+| driver delay, tau | benches/model/step.sp: cell 11 switched by its own driver in driver_row between codes 112 and 128 and back, with the 18 other drivers, the clock gate, switch_row, the array, bias, load and the core's estimates of the wiring between blocks in place. The fit is a delayed first-order step: tau is the 10 to 90 % time over ln 9, and the delay is the 50 % time less tau ln 2, both from the bench clock's mid-swing |
 | Q_join, Q_leave | the same step: the area of each output against that fitted step, over 18 ns, divided by its load, mean of the two edges |
 
 Both decks hold the array that signoff supplies, so in `signoff run` the array is the extracted
