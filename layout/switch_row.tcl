@@ -126,6 +126,12 @@ proc draw {} {
         getcell [dict get $masters $fingers] 270 child 0 0 parent [um $x] [um $centre_y]
         identify [format "xpair_s%02d" $slot]
 
+        # flattened, so the well can be cut back to the diffusion: the generator's well also covers the
+        # gate contacts, and every square micron of well adds to the cell line
+        select cell [format "xpair_s%02d" $slot]
+        flatten -doinplace [format "xpair_s%02d" $slot]
+        select clear
+
         # drains alternate OUTP and OUTN between sources; the end drains and the nearer drain line swap
         # side from slot to slot, so both outputs carry the same drain area and wiring over the row
         set first [expr {$slot % 2 ? "outn" : "outp"}]
@@ -177,8 +183,10 @@ proc draw {} {
             lappend tap_ys $tap_y
         }
         dict set ntap_y $slot $tap_y
-        rect nwell [expr {$left + $channel_x - 1.0}] [expr {$first_contact - 1.365}] [expr {$left + $channel_x + 0.81}] [expr {$tap_high + 0.3}]
-        set tallest [expr {max($tallest, $tap_high + 0.3)}]
+        box values [um [expr {$left + $channel_x - 1.2}]] [um [expr {$first_contact - 1.5}]] [um [expr {$left + $channel_x + 1.2}]] [um [expr {$tap_high + 0.5}]]
+        erase nwell
+        rect nwell [expr {$left + $channel_x - 0.68}] [expr {$first_contact - 1.245}] [expr {$left + $channel_x + 0.68}] [expr {$tap_high + 0.18}]
+        set tallest [expr {max($tallest, $tap_high + 0.18)}]
 
         # column lines: sources on met3 from the lower tap up into the fan-out, drains down to their buses
         dict set cs_low $slot [expr {[lindex $tap_ys 0] - 0.2}]
@@ -236,6 +244,7 @@ proc draw {} {
     select top cell
     cellname delete (UNNAMED)
     cellname delete switch_row_scratch
+    foreach master [dict values $masters] {cellname delete $master}
     writeall force
     gds write switch_row
 }
