@@ -89,13 +89,13 @@ proc draw {} {
     set gn_x 4.8
     set gn_column_x 1.8
     set cs_x [expr {$channel_x - 0.25}]
-    set near_x [expr {$channel_x + 0.95}]
+    set near_x [expr {$channel_x + 0.33}]
     set far_x [expr {$channel_x + 2.35}]
     set riser_x $cs_x
 
     # heights: buses, lower VSSA rung, first contact
-    set outp_bus {1.2 2.2}
-    set outn_bus {3.8 4.8}
+    set outp_bus {1.2 1.8}
+    set outn_bus {3.8 4.4}
     set rung_low {5.4 5.82}
     set first_contact 7.485
 
