@@ -11,7 +11,7 @@ STIMULI := $(BENCHES:%=build/stimulus/%.sp)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build cells stimuli layout layout-plot run check test signoff clean crossings crossing-runs mismatch plots
+.PHONY: all build cells stimuli layout layout-plot layout-plot-blocks run check test signoff clean crossings crossing-runs mismatch plots
 all: run
 
 build: cells stimuli decoder decoder-gates layout
@@ -57,6 +57,15 @@ $(LAYOUTS): build/layout/%.gds: layout/%.tcl
 
 layout-plot: build/layout/current_array.gds
 	$(PLOT_PYTHON) layout/plot_array.py $< -o doc/plots/current_array_layout.png
+
+# the switch row and the load, each at a height that keeps its picture small
+layout-plot-blocks: doc/plots/switch_row_layout.png doc/plots/load_layout.png
+
+doc/plots/switch_row_layout.png: build/layout/switch_row.gds layout/plot_array.py
+	$(PLOT_PYTHON) layout/plot_array.py $< -o $@ --height 600
+
+doc/plots/load_layout.png: build/layout/load.gds layout/plot_array.py
+	$(PLOT_PYTHON) layout/plot_array.py $< -o $@ --height 500
 
 include rtl/rules.mk
 

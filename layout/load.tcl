@@ -50,14 +50,22 @@ proc label_on {layer name x1 y1 x2 y2} {
     port make
 }
 
+# x span of a segment's end pad
+proc pad {segment} {
+    set left [expr {1.7 + $segment * 6.21}]
+    return [list [expr {$left + 0.02}] [expr {$left + 5.71}]]
+}
+
 proc draw {} {
     snap internal
 
     # six equal segments from the kit's generator, 6.21 um apart: dummy, Rp1, Rn1, Rn2, Rp2, dummy
-    set owners {VSSA OUTP OUTN OUTN OUTP VSSA}
+    # each load is two segments in series, joined at their lower ends
+    set segments 6
     set pitch 6.21
     set width 5.73
-    set height 11.7
+    set length 0.92
+    set height [expr {$length - 0.16 + 2 * 2.16}]
     set pad_low 0.06
     set pad_high 2.105
     set origin_x 1.7
@@ -65,8 +73,8 @@ proc draw {} {
 
     load load_scratch
     set params [sky130::sky130_fd_pr__res_high_po_5p73_defaults]
-    dict set params l 7.54
-    dict set params nx [llength $owners]
+    dict set params l $length
+    dict set params nx $segments
     dict set params guard 0
     box values 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__res_high_po_5p73 segments {*}$params
@@ -77,7 +85,7 @@ proc draw {} {
 
     load load
     # the generator draws about its centre
-    set right [expr {$origin_x + ([llength $owners] - 1) * $pitch + $width}]
+    set right [expr {$origin_x + ($segments - 1) * $pitch + $width}]
     set top [expr {$origin_y + $height}]
     set centre_x [expr {($origin_x + $right) / 2.0}]
     set centre_y [expr {($origin_y + $top) / 2.0}]
@@ -94,31 +102,32 @@ proc draw {} {
     set ring_y [expr {$top + 1.6}]
     ring psubdiff psc $ring_low $ring_low $ring_x $ring_y 0.5
 
-    # lower ends of every segment to VSSA
-    rect metal1 0 [expr {$origin_y + $pad_low}] [expr {$ring_x + 0.1}] [expr {$origin_y + $pad_high}]
+    set bottom_low [expr {$origin_y + $pad_low}]
+    set bottom_high [expr {$origin_y + $pad_high}]
 
-    # upper ends: dummies out to the ring, Rn1 and Rn2 side by side, Rp1 to Rp2 on met2 over them
-    set first_dummy [expr {$origin_x + 0.02}]
-    set last_dummy [expr {$origin_x + 5 * $pitch + $width - 0.02}]
-    rect metal1 0 $top_low $first_dummy $top_high
-    rect metal1 $last_dummy $top_low [expr {$ring_x + 0.1}] $top_high
-    set outn_left [expr {$origin_x + 2 * $pitch + 0.02}]
-    set outn_right [expr {$origin_x + 3 * $pitch + $width - 0.02}]
-    rect metal1 $outn_left $top_low $outn_right $top_high
-    set strap_y [expr {($top_low + $top_high) / 2.0}]
-    set outp_left [expr {$origin_x + $pitch + 0.3}]
-    set outp_right [expr {$origin_x + 4 * $pitch + $width - 0.3}]
-    rect metal2 $outp_left [expr {$strap_y - 0.3}] $outp_right [expr {$strap_y + 0.3}]
+    # lower ends: dummies out to the ring, Rn1 to Rn2 side by side, Rp1 to Rp2 on met2 over them
+    rect metal1 0 $bottom_low [lindex [pad 0] 1] $bottom_high
+    rect metal1 [lindex [pad 5] 0] $bottom_low [expr {$ring_x + 0.1}] $bottom_high
+    rect metal1 [lindex [pad 2] 0] $bottom_low [lindex [pad 3] 1] $bottom_high
+
+    # Magic makes no via1 over the generator's contacts, so the strap runs just below the pads
+    set strap_y [expr {$origin_y - 0.5}]
+    rect metal2 [expr {[lindex [pad 1] 0] + 0.3}] [expr {$strap_y - 0.3}] [expr {[lindex [pad 4] 1] - 0.3}] [expr {$strap_y + 0.3}]
     foreach segment {1 4} {
-        set left [expr {$origin_x + $segment * $pitch}]
-        for {set x [expr {$left + 0.6}]} {$x < $left + $width - 0.5} {set x [expr {$x + 0.6}]} {
+        lassign [pad $segment] x1 x2
+        rect metal1 $x1 [expr {$strap_y - 0.3}] $x2 $bottom_low
+        for {set x [expr {$x1 + 0.6}]} {$x < $x2 - 0.5} {set x [expr {$x + 0.6}]} {
             via1 $x $strap_y
         }
     }
 
+    # upper ends: Rp1 is OUTP and Rn1 is OUTN; the dummy, Rn2 and Rp2 go to the ring
+    rect metal1 0 $top_low [lindex [pad 0] 1] $top_high
+    rect metal1 [lindex [pad 3] 0] $top_low [expr {$ring_x + 0.1}] $top_high
+
     set middle [expr {($origin_x + $right) / 2.0}]
-    label_on metal2 OUTP [expr {$middle - 1.0}] [expr {$strap_y - 0.3}] [expr {$middle + 1.0}] [expr {$strap_y + 0.3}]
-    label_on metal1 OUTN [expr {$middle - 1.0}] [expr {$top_low + 0.1}] [expr {$middle + 1.0}] [expr {$top_low + 0.5}]
+    label_on metal1 OUTP [lindex [pad 1] 0] $top_low [lindex [pad 1] 1] $top_high
+    label_on metal1 OUTN [lindex [pad 2] 0] $top_low [lindex [pad 2] 1] $top_high
     label_on metal1 VSSA [expr {$middle - 1.0}] 0.0 [expr {$middle + 1.0}] 0.7
 
     select top cell

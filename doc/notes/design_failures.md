@@ -97,3 +97,40 @@ recorded edge is its own wrap.
 The model read its parameter names into a string and chose with a case statement, which Icarus 13
 rejects at run time (operand width mismatch). The names are now read into a bit vector and compared
 one by one, and an unknown name stops the run.
+
+## Switch row output shorted to the substrate
+
+The first switch row with its drain lines moved outward failed LVS with OUTN and VSSA as one net. In the
+last slot the further drain line's met1 stubs reached the p-tap strip at the row's right edge, which sits
+0.31 um inside the row. DRC saw no spacing fault because the shapes overlapped. The drain lines now stop
+0.17 um short of that strip.
+
+## Cell line over its budget in the switch row
+
+The first drawing added 27 fF to the line of cell 16 against the 18 fF left by the array (131.6 fF of 150),
+and 220 fF to each output bus against 150 fF. The drain and source lines ran side by side 0.15 um apart on
+met2 with the gate line GN among them, and the generator's n-well also covered the gate contacts. The cell
+line now runs on met3 above the column, one drain line runs over the diffusion and the other 2 um away, GN
+runs on the far side of GP, and each pair is flattened so its well stops 0.18 um from the diffusion. Cell 16
+now gets 16.3 fF (147.9 fF in all) and the buses 137.5 and 133.8 fF.
+
+## Output pole at ff_hot
+
+With the lines above, the extracted row gave 0.305 ns at ff_hot against 0.30 ns, while every other corner
+stayed under 0.23 ns. At ff_hot every switch that is on runs deep in triode, so its gate and the whole
+common-source node load OUTP, and the schematic alone gives 0.239 ns. Cutting each well back to its diffusion
+brought 0.299 ns, narrower buses and wider drain-line spacing 0.297 ns, and the short load segments below
+0.294 ns.
+
+## Load segments too long
+
+The first load had each resistor as two parallel segments of 500 ohm, 7.54 um long. The kit's model gives
+res_high_po a capacitance to the substrate in proportion to its body, five times that of the single 3.12 um
+resistor, which pushed the switch row's ff_hot pole to 0.300 ns. Each load is now two segments of 125 ohm in
+series, 0.92 um long.
+
+## No via1 on the resistor's contacts
+
+Magic wrote no via1 where the met2 strap of the load crossed the generator's end contacts, and reported
+only "16 problems occurred" in its log, so LVS found the two halves of Rp open. The strap now runs below the
+segments and reaches each pad through met1.

@@ -177,3 +177,138 @@ was coupling to other cell lines, from trunks at a 0.8 um pitch and row tracks p
 the trunks to 2.4 um, placing them by line length and spreading each row's tracks brought the range to 103 to
 132 fF. A wider trunk pitch gained nothing more (3.6 um gave 102 to 129 fF). What remains is set by the
 reach of the plan's rows and by the drain stubs.
+
+# Switch row layout
+
+The switch row is drawn in Magic by layout/switch_row.tcl and holds the 19 switch pairs, the OUTP and
+OUTN buses and the fan-out from the array's cell-line pins. `make layout` writes
+build/layout/switch_row.gds, and signoff/switch_row.toml checks it (DRC, LVS, extraction) and runs the
+output pole bench on the extracted row at the four corners.
+
+![switch_row as drawn](../plots/switch_row_layout.png)
+
+The picture is made by `make layout-plot-blocks` (layout/plot_array.py). The array's pins come in at the
+top, the gate pins leave at the bottom into the driver row, and the two output buses run along the bottom.
+
+## Slots and pairs
+
+The row is 19 slots of 7.2 um, slot s spanning x = 7.2 s to 7.2 (s + 1) from the row's lower left corner.
+The slots hold cells 1, 2, 13, 11, 10, 9, 17, 12, 6, 16, 5, 18, 14, 8, 4, 7, 15, 3, 0 from left to right,
+the order of the array's cell-line pins. Each pair is one column of 1 um pfet_01v8_lvt fingers (L 0.35 um)
+from the kit's generator, turned so that the gates run across the slot with their contacts on the left.
+A unary pair has 32 fingers, 16 a side, and a binary pair of k units has 2 k. Every column starts at the
+same height.
+
+Drains and sources alternate up the column. The drains take OUTP and OUTN in turn, so the fingers run
+P N N P P N N P, and the two switches of a pair share every source. The column ends on a drain, and the
+side of the end drains swaps from slot to slot, as does the side of the nearer drain line, so that both
+outputs carry the same drain area and wiring over the row.
+
+The column is flattened into the row, and its n-well is cut back to 0.18 um around the diffusion and the two
+n-taps. The generator's own well also covers the gate contacts, which added about 30 % of well to every
+cell line. Each well is tied to its cell line through an n-tap below and above the column (no diffusion lies
+more than 15 um from a tap). A p-tap ladder on VSSA runs along every slot edge and across the row below and
+above the wells.
+
+| Line in a slot | Layer | x in the slot (um) | Runs |
+|---|---|---|---|
+| GN, from the gate contacts | met2, 0.4 um | 1.8 | down to a met1 crossing under GP near the bottom edge, then to its pin at 4.8 |
+| GP | met2, 0.4 um | 2.4 | straight down to its pin |
+| cell line (sources and n-taps) | met3, 0.4 um | 3.6 | over the column, up into the fan-out |
+| nearer drain line | met2, 0.3 um | 4.18 | over the diffusion, down to its bus |
+| further drain line | met2, 0.3 um | 6.2 | beside the column, down to its bus |
+
+## Fan-out
+
+The cell lines leave the row on met3 at the array's pin positions, x = 68.4 + (i - 9) 2.4 um for the i-th
+slot, and reach the slot centres 7.2 i + 3.6 um through one met3 jog each. Cells further from the centre
+turn on higher levels (1.2 um apart), so no line crosses another. The centre cell (16), whose array line is
+the longest, runs straight down.
+
+## Pins
+
+| Pin | Layer | Place |
+|---|---|---|
+| CELL0 to CELL18 | met3, 0.36 um | top edge, x = 68.4 + (i - 9) 2.4 um |
+| GP0 to GP18 | met2, 0.4 um | bottom edge, x = 7.2 s + 2.4 um |
+| GN0 to GN18 | met2, 0.4 um | bottom edge, x = 7.2 s + 4.8 um |
+| OUTP | met4, 1.6 um | bottom edge, x = 67.2 um, over the OUTP bus |
+| OUTN | met4, 1.6 um | bottom edge, x = 69.6 um, over the OUTN bus (it crosses the OUTP bus) |
+| VSSA | met1 | lower p-tap rung, left end |
+
+The buses are met3, 0.6 um wide and 136.8 um long, at y = 1.2 um (OUTP) and 3.8 um (OUTN).
+
+## Extracted figures
+
+From `signoff run signoff/switch_row.toml -j 2` on this revision, which ended in SIGNOFF PASS (no DRC
+error in either deck, LVS with 38 merged devices and 60 ports, the output pole row at four corners).
+Extraction is capacitance only. The capacitance of each net was summed from
+build/signoff/switch_row/netlists/switch_row.spice and includes the coupling to every other net, the
+n-well of each pair and the intrinsic fringes of the generator's contacts.
+
+| Figure | Value |
+|---|---|
+| area_um2 (136.8 by 41.8 um) | 5,724 |
+| wiring_fF, all nets | 627 |
+| OUTP | 137.5 fF (36.1 to VSSA, 23.1 to OUTN, 51.5 to the cell lines) |
+| OUTN | 133.8 fF |
+| cell line added, unary | 16.3 (cell 16) to 20.5 fF (cells 13 and 15) |
+| cell line added, binary | 9.8 (cell 0) to 15.2 fF (cell 3) |
+
+With the array's extracted lines, the worst cell line is cell 16 at 131.6 + 16.3 = 147.9 fF. The next are
+cell 6 (141.1 fF) and cell 12 (140.7 fF).
+
+The output pole bench (benches/blocks/switch_row_pole.sp) feeds each cell line from a bench current source
+of 4 uA a unit, holds every GP at 0 V and every GN at the supply, loads each output with the load schematic
+and 0.2 pF, and drives a unit AC current into OUTP. The time constant is 1 / (2 pi f) at the frequency where
+the impedance at OUTP has fallen by 3 dB. The bench's post script (benches/blocks/switch_row_lines.py)
+prints the worst cell line that the row adds, read from the netlist of the run.
+
+| pole bench | tt | ss_hot | ss_cold | ff_hot |
+|---|---|---|---|---|
+| tau_ns (at most 0.30), extracted | 0.125 | 0.209 | 0.108 | 0.294 |
+| tau_ns, schematic | 0.096 | 0.175 | 0.081 | 0.239 |
+| r_out_ohm | 249.7 | 291.4 | 277.9 | 222.9 |
+| common-source voltage, V | 0.551 | 0.539 | 0.740 | 0.391 |
+| common-source spread over 19 cells, mV, extracted | 0.0001 | 0.0006 | 0.0000 | 0.0002 |
+| common-source spread, mV, schematic | 0.00003 | 7.5 | 11.1 | 4.2 |
+
+The schematic rows come from `signoff sim signoff/switch_row.toml pole --corner tt,ss_hot,ss_cold,ff_hot
+--schematic`. The extracted row has every finger as its own 1 um device, so the 19 cells sit at one voltage,
+while the schematic's single device of 16 fingers runs a few mV from that of 1 finger at the slow corners.
+
+The time constant is longest at ff_hot, although the load is lowest there. Every switch that is on runs deep
+in triode, so half of its gate capacitance and the whole common-source node (well, taps, cell line) load
+OUTP. The schematic alone reaches 0.239 ns, and the drawn row leaves 2 % of margin against 0.30 ns. Of the
+drawn row's share, the wells weigh most.
+
+# Load layout
+
+The load is drawn by layout/load.tcl as six equal res_high_po segments of W 5.73 um and L 0.92 um from the
+kit's generator, 6.21 um apart, in the order dummy, Rp1, Rn1, Rn2, Rp2, dummy. Each load is two segments
+in series (xschem/load.sch), so the two loads share one centroid. Rp1 and Rp2 are joined below the segments
+by a met2 strap, and Rn1 and Rn2 by met1 between their lower pads. The upper ends of Rn2 and Rp2 and both
+ends of each dummy go to a p-tap ring on VSSA, so LVS drops the dummies. Short segments keep the poly's own
+capacitance low: two parallel segments of 7.54 um a load first gave 0.300 ns at ff_hot in the switch row's
+pole bench, against 0.294 ns with these.
+
+![load as drawn](../plots/load_layout.png)
+
+| Pin | Layer | Place |
+|---|---|---|
+| OUTP | met1 | upper pad of Rp1 |
+| OUTN | met1 | upper pad of Rn1 |
+| VSSA | met1 | substrate ring, lower side |
+
+From `signoff run signoff/load.toml -j 2` on this revision, which ended in SIGNOFF PASS. The load bench
+(benches/blocks/load.sp) drives 1.02 mA into each output and reads each resistance at DC. The extracted and
+schematic figures agree, and the two loads match exactly without mismatch.
+
+| Figure | tt | ss_hot | ss_cold | ff_hot |
+|---|---|---|---|---|
+| resistance_ohm (200 to 310) | 249.7 | 291.4 | 277.9 | 222.9 |
+
+| Figure | Value |
+|---|---|
+| area_um2 (40.2 by 8.5 um) | 343 |
+| wiring_fF, all nets | 14.1 |
