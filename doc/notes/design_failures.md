@@ -103,7 +103,7 @@ one by one, and an unknown name stops the run.
 The first switch row with its drain lines moved outward failed LVS with OUTN and VSSA as one net. In the
 last slot the further drain line's met1 stubs reached the p-tap strip at the row's right edge, which sits
 0.31 um inside the row. DRC saw no spacing fault because the shapes overlapped. The drain lines now stop
-0.17 um short of that strip.
+0.22 um short of that strip.
 
 ## Cell line over its budget in the switch row
 
