@@ -26,28 +26,9 @@ xswitch_row cs0 cs1 cs2 cs3 cs4 cs5 cs6 cs7 cs8 cs9 cs10 cs11 cs12 cs13 cs14 cs1
 xarray vbp cs0 cs1 cs2 cs3 cs4 cs5 cs6 cs7 cs8 cs9 cs10 cs11 cs12 cs13 cs14 cs15 cs16 cs17 cs18 VDDA VSSA current_array
 xbias IREF PD vbp VDDA VSSA bias
 
-* wire loads outside the drawn array, estimates
+* wiring between the blocks, estimates until the macro is assembled
 cw_vbp vbp VSSA 50f
 cw_clk clk_int VSSD 100f
-cw_cs0 cs0 VSSA 10f
-cw_cs1 cs1 VSSA 10f
-cw_cs2 cs2 VSSA 10f
-cw_cs3 cs3 VSSA 10f
-cw_cs4 cs4 VSSA 10f
-cw_cs5 cs5 VSSA 10f
-cw_cs6 cs6 VSSA 10f
-cw_cs7 cs7 VSSA 10f
-cw_cs8 cs8 VSSA 10f
-cw_cs9 cs9 VSSA 10f
-cw_cs10 cs10 VSSA 10f
-cw_cs11 cs11 VSSA 10f
-cw_cs12 cs12 VSSA 10f
-cw_cs13 cs13 VSSA 10f
-cw_cs14 cs14 VSSA 10f
-cw_cs15 cs15 VSSA 10f
-cw_cs16 cs16 VSSA 10f
-cw_cs17 cs17 VSSA 10f
-cw_cs18 cs18 VSSA 10f
 cw_gp0 gp0 VSSD 10f
 cw_gn0 gn0 VSSD 10f
 cw_gp1 gp1 VSSD 10f
@@ -86,7 +67,8 @@ cw_gp17 gp17 VSSD 10f
 cw_gn17 gn17 VSSD 10f
 cw_gp18 gp18 VSSD 10f
 cw_gn18 gn18 VSSD 10f
-cw_outp OUTP VSSA 100f
-cw_outn OUTN VSSA 100f
+* from the taps of switch_row over driver_row to the load
+cw_outp OUTP VSSA 20f
+cw_outn OUTN VSSA 20f
 .ends dac_core
 

@@ -58,27 +58,8 @@ xswitch_row cs0 cs1 cs2 cs3 cs4 cs5 cs6 cs7 cs8 cs9 cs10 cs11 cs12 cs13 cs14 cs1
 xarray vbp cs0 cs1 cs2 cs3 cs4 cs5 cs6 cs7 cs8 cs9 cs10 cs11 cs12 cs13 cs14 cs15 cs16 cs17 cs18 vdda 0 current_array
 xbias iref 0 vbp vdda 0 bias
 
-* wire estimates of the core
+* the core's estimates of the wiring between blocks
 cw_vbp vbp 0 50f
-cw_cs0 cs0 0 10f
-cw_cs1 cs1 0 10f
-cw_cs2 cs2 0 10f
-cw_cs3 cs3 0 10f
-cw_cs4 cs4 0 10f
-cw_cs5 cs5 0 10f
-cw_cs6 cs6 0 10f
-cw_cs7 cs7 0 10f
-cw_cs8 cs8 0 10f
-cw_cs9 cs9 0 10f
-cw_cs10 cs10 0 10f
-cw_cs11 cs11 0 10f
-cw_cs12 cs12 0 10f
-cw_cs13 cs13 0 10f
-cw_cs14 cs14 0 10f
-cw_cs15 cs15 0 10f
-cw_cs16 cs16 0 10f
-cw_cs17 cs17 0 10f
-cw_cs18 cs18 0 10f
 cw_gp0 gp0 0 10f
 cw_gn0 gn0 0 10f
 cw_gp1 gp1 0 10f
@@ -117,8 +98,9 @@ cw_gp17 gp17 0 10f
 cw_gn17 gn17 0 10f
 cw_gp18 gp18 0 10f
 cw_gn18 gn18 0 10f
-cw_outp outp 0 100f
-cw_outn outn 0 100f
+* from the taps of switch_row over driver_row to the load
+cw_outp outp 0 20f
+cw_outn outn 0 20f
 
 * load and next stage
 xload outp outn 0 load
