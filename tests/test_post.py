@@ -125,14 +125,17 @@ def test_missing_column_fails(column):
         post.inl(waves)
 
 
-def wake_record(recovery):
+def wake_record(recovery, short_recovery=None):
+    """Outputs at mid-code, off from each power-down entry, back along recovery after each release."""
     plan = stimulus.schedule("wake")
-    entry = next(t for t, level in plan.pd_times if level == 1)
-    release = next(t for t, level in plan.pd_times if level == 0)
+    entries = [t for t, level in plan.pd_times if level == 1]
+    releases = [t for t, level in plan.pd_times if level == 0]
+    short_recovery = short_recovery or recovery
     time = np.arange(0.0, plan.stop, STEP)
-    level = np.where(time < entry, 1.0, 0.0)
-    after = time >= release
-    level[after] = recovery(time[after] - release)
+    level = np.where(time < entries[0], 1.0, 0.0)
+    for release, entry, shape in ((releases[0], entries[1], recovery), (releases[1], plan.stop, short_recovery)):
+        after = (time >= release) & (time < entry)
+        level[after] = shape(time[after] - release)
     waves = {"time": time}
     for output, current, full in (("outp", "iload_p", 0.128), ("outn", "iload_n", 0.127)):
         waves[output] = full * level
@@ -140,16 +143,55 @@ def wake_record(recovery):
     return waves
 
 
+def delayed_exponential(delay, tau):
+    return lambda since: np.where(since < delay, 0.0, 1 - np.exp(-np.clip(since - delay, 0, None) / tau))
+
+
 def test_wake_of_a_known_recovery():
     tau, delay = 10e-9, 40e-9
-    recovery = lambda since: np.where(since < delay, 0.0, 1 - np.exp(-np.clip(since - delay, 0, None) / tau))
-    figures = post.wake(wake_record(recovery))
+    figures = post.wake(wake_record(delayed_exponential(delay, tau)))
     # a band of 4 uA times 250 ohm, 1 mV, against 128 mV
     expected = delay + tau * math.log(128) - post.CLOCK_EDGE_HALF
     assert figures["wake_outp_ns"] == pytest.approx(expected * 1e9, rel=0.01)
     assert figures["wake_ns"] == figures["wake_outp_ns"] > figures["wake_outn_ns"]
 
 
+@pytest.mark.parametrize("long_delay, short_delay", [(40e-9, 15e-9), (15e-9, 40e-9)])
+def test_wake_after_the_short_pulse_is_its_own_figure(long_delay, short_delay):
+    tau = 10e-9
+    waves = wake_record(delayed_exponential(long_delay, tau), delayed_exponential(short_delay, tau))
+    figures = post.wake(waves)
+    settle = lambda delay: (delay + tau * math.log(128) - post.CLOCK_EDGE_HALF) * 1e9
+    assert figures["wake_ns"] == pytest.approx(settle(long_delay), rel=0.01)
+    assert figures["wake_short_ns"] == pytest.approx(settle(short_delay), rel=0.01)
+    assert figures["wake_short_ns"] == figures["wake_short_outp_ns"] > figures["wake_short_outn_ns"]
+
+
 def test_wake_that_never_returns_fails():
     with pytest.raises(post.measure.NotSettledError):
         post.wake(wake_record(lambda since: np.zeros_like(since)))
+
+
+def test_wake_still_moving_at_the_short_pulse_fails():
+    # the first wake must be over before the short pulse, so a slow one cannot pass as the record's tail
+    with pytest.raises(post.measure.NotSettledError):
+        post.wake(wake_record(delayed_exponential(100e-9, 30e-9), delayed_exponential(10e-9, 5e-9)))
+
+
+def test_short_pulse_wake_that_never_returns_fails():
+    with pytest.raises(post.measure.NotSettledError):
+        post.wake(wake_record(delayed_exponential(40e-9, 10e-9), lambda since: np.zeros_like(since)))
+
+
+def test_wake_with_a_missing_column_fails():
+    waves = wake_record(delayed_exponential(40e-9, 10e-9))
+    del waves["iload_n"]
+    with pytest.raises(KeyError):
+        post.wake(waves)
+
+
+def test_wake_with_a_garbled_output_fails():
+    waves = wake_record(delayed_exponential(40e-9, 10e-9))
+    waves["outn"][len(waves["outn"]) // 2] = np.nan
+    with pytest.raises(post.measure.MeasurementError):
+        post.wake(waves)

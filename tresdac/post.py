@@ -93,21 +93,27 @@ def step(waves) -> dict:
 
 
 def wake(waves) -> dict:
-    """Each output against its own settled mid-code value before power-down.
+    """Each output against its own settled mid-code value before the first power-down.
 
     The value after release cannot serve: with VBP stuck high the outputs sit at zero from release
-    to the end of the record, which would read as an instant wake."""
+    to the end of the record, which would read as an instant wake. The first wake must be over
+    before the short pulse starts, and the short pulse's wake before the record ends."""
     time = waves["time"]
     plan = stimulus.schedule("wake")
-    entry = next(t for t, level in plan.pd_times if level == 1)
-    release = next(t for t, level in plan.pd_times if level == 0) + CLOCK_EDGE_HALF
-    before = entry - SETTLED_BEFORE_EDGE
+    entries = [t for t, level in plan.pd_times if level == 1]
+    releases = [t + CLOCK_EDGE_HALF for t, level in plan.pd_times if level == 0]
+    windows = {"wake": (releases[0], entries[1]), "wake_short": (releases[1], time[-1])}
+    before = entries[0] - SETTLED_BEFORE_EDGE
     figures = {}
     for output, current in (("outp", "iload_p"), ("outn", "iload_n")):
         final, drawn = measure.settled_values(time, waves[output], [before])[0], measure.settled_values(time, waves[current], [before])[0]
+        # 0.5 LSB is 4 uA times this output's own load
         band = UNIT_CURRENT * final / drawn
-        figures[f"wake_{output}_ns"] = measure.settling_time(time, waves[output], release, final, band) * 1e9
-    figures["wake_ns"] = max(figures.values())
+        for name, (release, end) in windows.items():
+            held = time <= end
+            figures[f"{name}_{output}_ns"] = measure.settling_time(time[held], waves[output][held], release, final, band) * 1e9
+    for name in windows:
+        figures[f"{name}_ns"] = max(figures[f"{name}_outp_ns"], figures[f"{name}_outn_ns"])
     return figures
 
 

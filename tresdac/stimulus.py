@@ -62,12 +62,14 @@ def schedule(bench: str) -> Schedule:
         return Schedule(known + SEGMENT_CODES + [0])
     if bench == "step":
         return Schedule(known + [0, 0, 255, 255, 255, 0, 0, 127, 127, 128, 128])
-    if bench in ("wake", "pd"):
-        codes = known + [128] * 28
-        # power-down held over the idle window; wake releases it again
-        entry, release = rise(6) + 5e-9, rise(12) + 5e-9
-        times = [(entry, 1)] if bench == "pd" else [(entry, 1), (release, 0)]
-        return Schedule(codes, pd_times=times, stop=rise(len(codes)) if bench == "wake" else rise(20))
+    if bench == "pd":
+        # power-down held over the idle window
+        return Schedule(known + [128] * 28, pd_times=[(rise(6) + 5e-9, 1)], stop=rise(20))
+    if bench == "wake":
+        # a long power-down, then a 20 ns pulse once the outputs have settled from its release
+        times = [(rise(6) + 5e-9, 1), (rise(12) + 5e-9, 0), (rise(19) + 5e-9, 1), (rise(20) + 5e-9, 0)]
+        codes = known + [128] * 26
+        return Schedule(codes, pd_times=times, stop=rise(len(codes)))
     if bench == "walk":
         codes, walk, index = list(known), [0] * RESET_CYCLES, [31] * RESET_CYCLES
         codes += [0] * WALK_CELLS

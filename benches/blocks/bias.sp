@@ -1,4 +1,4 @@
-tresdac bias: mirror gain, stack drains and VBP wake with the array at full scale
+tresdac bias: mirror gain, stack drains, and the wake after a long and a short power-down, array at full scale
 
 * bench supplies and reference mirror
 vbench vbench 0 {vdd}
@@ -6,8 +6,8 @@ vdda vdda 0 {vdd}
 vdda_bias vdda_bias 0 {vdd}
 .include benches/reference.sp
 
-* power-down from 20 ns to 500 ns
-vpd pd 0 dc 0 pulse(0 {vdd} 20n 1n 1n 479n 10u)
+* power-down from 20 ns to 500 ns, then a 20 ns pulse from 700 ns once the first wake is over
+vpd pd 0 pwl(0 0 20n 0 21n {vdd} 500n {vdd} 501n 0 700n 0 701n {vdd} 720n {vdd} 721n 0)
 
 * bias on its own supply pin, so its current is the diode's
 xbias iref pd vbp vdda_bias 0 bias
@@ -43,7 +43,7 @@ cnext_n outn 0 0.2p
 .option klu
 * gear integration: trapezoidal ringing on the load current hides the last microamps of the wake
 .option method=gear
-.save v(vbp) v(pd) v(iref) v(outp) v(xbias.ng) v(xbias.ref_mid) v(xbias.sink1_mid) v(xbias.sink2_mid)
+.save v(vbp) v(pd) v(iref) v(outp) v(xbias.ng) v(xbias.wake) v(xbias.lift) v(xbias.ref_mid) v(xbias.sink1_mid) v(xbias.sink2_mid)
 + v(xbias.sink3_mid) v(xbias.sink4_mid) i(vfs) i(vdda) i(vdda_bias) i(viref)
 
 .control
@@ -87,9 +87,10 @@ end
 
 * operating point kept as variables, because the transient is a new plot
 set vbp_final = "$&v(vbp)"
+set ng_final = "$&v(xbias.ng)"
 set fs_final = "$&i(vfs)"
 
-tran 0.5n 1000n 0 2n
+tran 0.1n 1000n 0 0.2n
 
 * power-down current over its last 50 ns, bench mirror included through the pin
 let isupply = -i(vdda) - i(vdda_bias) + i(viref)
@@ -97,22 +98,57 @@ meas tran pd_mean avg isupply from=450n to=500n
 let pd_ua = pd_mean * 1e6
 echo "pd_ua = $&pd_ua"
 
-* wake from the middle of the PD falling edge, at 500.5 ns
-* wake_ns takes 8 uA, the wake bench's 4 uA on one output at mid-code scaled to full scale
-let vbp_dev = abs(v(vbp) - $vbp_final)
-let fs_dev = abs(i(vfs) - $fs_final)
-meas tran vbp_last when vbp_dev=1m cross=last
-meas tran fs_last when fs_dev=8u cross=last
-meas tran fs_fine_last when fs_dev=2u cross=last
-let vbp_wake_ns = (vbp_last - 500.5n) * 1e9
-let wake_ns = (fs_last - 500.5n) * 1e9
-let wake_fine_ns = (fs_fine_last - 500.5n) * 1e9
-echo "vbp_wake_ns = $&vbp_wake_ns"
-echo "wake_ns = $&wake_ns"
-echo "wake_fine_ns = $&wake_fine_ns"
-
 set wr_singlescale
 set wr_vecnames
-wrdata bias_wake.txt v(pd) v(vbp) v(xbias.ng) i(vfs) isupply
+wrdata bias_wake.txt v(pd) v(vbp) v(xbias.ng) v(xbias.lift) v(xbias.wake) i(vfs) isupply
+
+* wake from the middle of each PD falling edge, at 500.5 ns and after the short pulse at 720.5 ns
+* wake_ns takes 8 uA, the wake bench's 4 uA on one output at mid-code scaled to full scale
+* NG is up at 95 % of its final value and settled within 1 mV, about 2 % of the sink current
+* each time is the last sample outside its band before the next PD edge, so the step is held to 0.2 ns
+let ng_dev = abs(v(xbias.ng) - $ng_final)
+let vbp_dev = abs(v(vbp) - $vbp_final)
+let fs_dev = abs(i(vfs) - $fs_final)
+let fs_over = i(vfs) - $fs_final
+let ng_over = v(xbias.ng) - $ng_final
+let failed = 0
+foreach release 500.5e-9 720.5e-9
+  let start = $release
+  let stop = 1000n
+  set tag = "_short"
+  if start < 700n
+    let stop = 700n
+    set tag = ""
+  end
+  let span = (time ge start) and (time le stop)
+  let last = vector(4)
+  let last[0] = vecmax(time * span * (ng_dev gt 1m))
+  let last[1] = vecmax(time * span * (vbp_dev gt 1m))
+  let last[2] = vecmax(time * span * (fs_dev gt 8u))
+  let last[3] = vecmax(time * span * (fs_dev gt 2u))
+  if vecmax(last) ge stop - 1n
+    echo error: a node is still outside its band at {$&stop}
+    let failed = 1
+  end
+  let ng_wake_ns = (last[0] - start) * 1e9
+  let vbp_wake_ns = (last[1] - start) * 1e9
+  let wake_ns = (last[2] - start) * 1e9
+  let wake_fine_ns = (last[3] - start) * 1e9
+  let reached = span and (v(xbias.ng) ge 0.95 * $ng_final)
+  let ng_up_ns = (vecmin(time * reached + (1 - reached)) - start) * 1e9
+  let ng_peak_mv = vecmax(ng_over * span) * 1e3
+  let fs_peak_ua = vecmax(fs_over * span) * 1e6
+  echo "ng_up{$tag}_ns = $&ng_up_ns"
+  echo "ng_wake{$tag}_ns = $&ng_wake_ns"
+  echo "vbp_wake{$tag}_ns = $&vbp_wake_ns"
+  echo "wake{$tag}_ns = $&wake_ns"
+  echo "wake_fine{$tag}_ns = $&wake_fine_ns"
+  echo "ng_peak{$tag}_mv = $&ng_peak_mv"
+  echo "fs_peak{$tag}_ua = $&fs_peak_ua"
+end
+if failed = 1
+  quit 1
+end
+
 .endc
 .end
