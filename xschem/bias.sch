@@ -12,7 +12,7 @@ T {bottom W/L 25.6 and 160 um^2 for a 0.12 V saturation voltage and 0.45 % sigma
 T {diode of 64 unit sources, the unit's own devices with mult 64: the kit scales its corner threshold} 400 -360 0 0 0.2 0.2 {}
 T {shift with the total width, so one device of 64 fingers missed the array by 0.6 % at ss_cold} 400 -340 0 0 0.2 0.2 {}
 T {power-down: IREF path opened, mirror gates to VSSA, VBP to VDDA} -40 320 0 0 0.2 0.2 {}
-T {release window, about 40 ns: 120 um of res_high_po on a 7 x 7 um gate, switched by PD so nothing flows in power-down} -40 420 0 0 0.2 0.2 {}
+T {release window, about 40 ns: 135 um of res_high_po on a 7 x 7 um gate, switched by PD so nothing flows in power-down} -40 420 0 0 0.2 0.2 {}
 T {three inverters square the RC ramp, and IREF is back on NG two gate delays before the copy switch opens, so the pin never floats} -40 440 0 0 0.2 0.2 {}
 T {window: IREF feeds a replica and a follower from VDDA lifts NG to it, bounded by voltage, so a short PD pulse cannot stack charge} -40 720 0 0 0.2 0.2 {}
 T {replica L 0.75 W 30 stands within 2 mV of the L 2.5 stack at every corner with a sixth of its gate area per microamp} -40 740 0 0 0.2 0.2 {}
@@ -115,7 +115,7 @@ C {lab_pin.sym} -20 500 0 0 {name=l69 lab=PDB}
 C {lab_pin.sym} 20 470 0 1 {name=l70 lab=VDDA}
 C {lab_pin.sym} 20 500 0 1 {name=l71 lab=VDDA}
 C {lab_pin.sym} 20 530 0 1 {name=l72 lab=wake_delay}
-C {sky130_fd_pr/res_high_po.sym} 100 500 0 0 {name=Rdelay W=0.35 L=120 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 100 500 0 0 {name=Rdelay W=0.35 L=135 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 100 470 0 1 {name=l73 lab=wake_delay}
 C {lab_pin.sym} 100 530 0 1 {name=l74 lab=wake_delay_r}
 C {lab_pin.sym} 80 500 0 0 {name=l75 lab=VSSA}

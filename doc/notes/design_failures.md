@@ -97,3 +97,40 @@ recorded edge is its own wrap.
 The model read its parameter names into a string and chose with a case statement, which Icarus 13
 rejects at run time (operand width mismatch). The names are now read into a bit vector and compared
 one by one, and an unknown name stops the run.
+
+## Copy switch starved the reference at ss_cold
+
+The first release path steered IREF into its replica through an NMOS switch of 8 um. At ss_cold,
+with its source near 0.8 V, the switch dropped 0.8 V and the pin rose to 1.58 V, 40 mV under the
+bench supply, so the bench mirror fell into triode and the replica ran on a fraction of 64 uA. NG was
+lifted to 60 mV under its operating point and the wake took 123 ns. The copy switch is now the size
+of the IREF switch (32 um in four fingers), and the pin stays at 0.81 V during the window.
+
+## IREF pin floated at the end of the release window
+
+The IREF switch and the copy switch were driven from the same RC edge through one inverter each.
+The NMOS switch into NG needs its gate about 1.3 V high before it carries 64 uA, while the copy
+switch opened as soon as the window signal crossed mid-supply. For about 5 ns neither conducted, the
+pin rose to the bench supply, and its charge landed on NG when the IREF switch closed. The ramp is
+now squared by three inverters, and the copy switch opens two gate delays after the IREF switch
+closes.
+
+## Follower gate charge pulled NG down at the end of the window
+
+The NG follower was first switched off by pulling its gate (LIFT) from 1.3 V to ground. Its gate to
+source capacitance took about 0.13 pC out of NG, a 13 mV dip that the reference stack alone then
+restored with a time constant near 15 ns, and the wake stayed at 100 to 113 ns. The follower is now
+opened at its drain by a PMOS switch, and LIFT is discharged in power-down only.
+
+## NG lifted above its operating point at tt
+
+A follower of nfet_01v8_lvt at L = 0.15 um gave NG 13 mV above its operating point at tt (a
+full-scale overshoot of 23 %) and 9 mV under it at ss_cold. Its drain sits at VDDA and the diode
+that sets LIFT at one gate-source voltage, so drain-induced barrier lowering moved it with the
+supply. The follower and its diode are now L = 0.35 um, where the spread is 10 mV over the corners.
+
+## VBP pull-down overshot the operating point
+
+With a current gain of 80 from the replica shortfall to the pull-down, VBP fell past its operating
+point by 30 mV at tt, because the mirror nodes lag by about 2 ns while the approach took about
+1.4 ns. The gain is now 40.
