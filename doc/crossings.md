@@ -73,12 +73,12 @@ that the run writes. Every block does its job and meets every bound at every cro
 | full_scale (zunit.full_scale_ma, mA) |  | 1.019 | 1.018 | 1.003 | 1.016 | 1.03 |
 | iref (zunit.iref_ua, uA) |  | 63.95 | 63.94 | 63.16 | 63.82 | 64.55 |
 | vbp (zunit.vbp_v, V) |  | 0.6806 | 0.5648 | 0.3208 | 0.5369 | 0.9244 |
-| bias_gain_error (bias.gain_error_pct, %) | at least -2, at most 2 | -0.03231 | -0.07733 | -0.3315 | -0.1014 | 0.1241 |
+| bias_gain_error (bias.gain_error_pct, %) | at least -2, at most 2 | -0.03231 | -0.07833 | -0.3315 | -0.1014 | 0.1241 |
 | bias_margin_sink (bias.margin_sink1_v, V) | at least 0.05 | 0.06876 | 0.07218 | 0.06238 | 0.0523 | 0.07801 |
 | bias_margin_sink_cas (bias.margin_sink1_cas_v, V) | at least 0.05 | 0.4665 | 0.2543 | 0.113 | 0.2443 | 0.6079 |
 | bias_margin_ref (bias.margin_ref_v, V) | at least 0.05 | 0.06954 | 0.07347 | 0.06976 | 0.05463 | 0.07312 |
-| bias_pd (bias.pd_ua, uA) |  | 0.2858 | 0.4635 | 0.2855 | 0.3918 | 0.553 |
-| bias_wake (bias.wake_ns, ns) | at most 300 | 154.1 | 158.8 | 156.1 | 161.8 | 158.6 |
+| bias_pd (bias.pd_ua, uA) |  | 0.292 | 1.782 | 0.2917 | 0.4324 | 3.224 |
+| bias_wake (bias.wake_ns, ns) | at most 300 | 84.62 | 87.19 | 87.42 | 98.58 | 93.15 |
 
 The driver, latch and decoder testbenches contain no kit resistor or capacitor, so their figures at
 the three passive crossings match those at ss_cold, ss_hot and ff_hot. In the zunit and bias decks
@@ -89,6 +89,14 @@ At ff_hot_1v62, ss_hot_rclow and ff_hot_rchigh the switch of a full cell runs in
 (negative margin_switch_v), as at ss_hot and ff_hot, which is harmless because the cascode sets the
 output impedance. The bottom sink and reference devices of the bias keep the least margin, 52 and
 55 mV at ss_hot_rclow, the same as at ss_hot.
+
+The bias rows come from the revision with the release path (see the design note Bias), rerun with
+`make build/crossings/bias/CROSSING.csv`, two at a time. Its release window is an RC of
+res_high_po, so the passive corner moves the wake, which is longest at ss_hot_rclow (98.6 ns). The
+same runs print the wake after a 20 ns power-down pulse (wake_short_ns), 81.1 to 93.3 ns. At
+ff_hot_rchigh full scale runs 725 uA over its final value for about 10 ns after release, as at
+ff_hot. The release devices leak at the fast corner, which raises the bias deck's power-down current
+to 3.2 uA at ff_hot_rchigh.
 
 ## Failures
 

@@ -119,7 +119,7 @@ closes.
 
 The NG follower was first switched off by pulling its gate (LIFT) from 1.3 V to ground. Its gate to
 source capacitance took about 0.13 pC out of NG, a 13 mV dip that the reference stack alone then
-restored with a time constant near 15 ns, and the wake stayed at 100 to 113 ns. The follower is now
+restored with a time constant near 15 ns, and the wake stayed near 100 ns at ss_hot. The follower is now
 opened at its drain by a PMOS switch, and LIFT is discharged in power-down only.
 
 ## NG lifted above its operating point at tt
@@ -127,7 +127,8 @@ opened at its drain by a PMOS switch, and LIFT is discharged in power-down only.
 A follower of nfet_01v8_lvt at L = 0.15 um gave NG 13 mV above its operating point at tt (a
 full-scale overshoot of 23 %) and 9 mV under it at ss_cold. Its drain sits at VDDA and the diode
 that sets LIFT at one gate-source voltage, so drain-induced barrier lowering moved it with the
-supply. The follower and its diode are now L = 0.35 um, where the spread is 10 mV over the corners.
+supply. The follower and its diode are now L = 0.35 um, where NG stays between 6 mV under and
+13 mV over its operating point.
 
 ## VBP pull-down overshot the operating point
 
