@@ -35,7 +35,7 @@ $(ROWS:%=build/cells/%.spice): build/cells/%.spice: spice/%.spice tresdac/netlis
 build/stimulus/%.sp: tresdac/stimulus.py
 	$(PYTHON) -m tresdac.stimulus $* -o $@
 
-DRAWN := current_array
+DRAWN := current_array driver_row
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
 layout: $(LAYOUTS)
