@@ -226,17 +226,18 @@ proc draw_driver {} {
     column clock 4.7
     riser M2 M1 L
     riser M4 M3 R
-    li 3.0 [track clock 2] 3.6 [track clock 2]
-    stack 3.6 [track clock 2]
-    wire metal2 0.2 3.6 [track clock 2] 3.6 [track write 0]
-    via1 2.9 [track clock 4]
-    wire metal2 0.2 2.9 [track clock 4] 2.9 [track hold 0]
+    li 1.6 [track clock 2] 3.0 [track clock 2]
+    stack 1.6 [track clock 2]
+    wire metal2 0.2 1.6 [track clock 2] 1.6 [track write 0]
+    m1 2.78 [track clock 4] 3.35 [track clock 4]
+    via1 3.35 [track clock 4]
+    wire metal2 0.2 3.35 [track clock 4] 3.35 [track hold 0]
     m1 2.78 [track clock 1] 4.2 [track clock 1]
     mcon 4.2 [track clock 1]
     li 4.2 [track clock 1] 4.7 [track clock 1]
-    m1 4.92 [track clock 3] 4.3 [track clock 3]
-    via1 4.3 [track clock 3]
-    wire metal2 0.2 4.3 [track clock 3] 4.3 [track hold 5]
+    m1 4.92 [track clock 3] 3.85 [track clock 3]
+    via1 3.85 [track clock 3]
+    wire metal2 0.2 3.85 [track clock 3] 3.85 [track hold 5]
 
     # master: clocked inverter from D to m1, inverter from m1 to m2
     device M9 $pmos 0.84 master 1.0
@@ -257,10 +258,10 @@ proc draw_driver {} {
     li 1.0 [track master 3] 1.5 [track master 3]
     via1 6.0 [track master 3]
     wire metal2 0.2 6.0 [track master 3] 6.0 [track write 2]
-    stack 4.3 [track master 5]
-    li 4.3 [track master 5] 5.0 [track master 5]
-    stack 2.9 [track master 0]
-    li 2.9 [track master 0] 5.0 [track master 0]
+    stack 3.85 [track master 5]
+    li 3.85 [track master 5] 5.0 [track master 5]
+    stack 3.35 [track master 0]
+    li 3.35 [track master 0] 5.0 [track master 0]
     li 6.2 [track master 1] 6.75 [track master 1]
     stack 6.75 [track master 1]
     rect metal2 6.65 0 6.85 [track master 1]
@@ -275,10 +276,10 @@ proc draw_driver {} {
     riser M13 M12 R
     stack 0.5 [track keeper 2]
     li 0.5 [track keeper 2] 1.0 [track keeper 2]
-    stack 2.9 [track keeper 5]
-    li 2.2 [track keeper 5] 2.9 [track keeper 5]
-    stack 4.3 [track keeper 0]
-    li 2.2 [track keeper 0] 4.3 [track keeper 0]
+    stack 3.35 [track keeper 5]
+    li 2.2 [track keeper 5] 3.35 [track keeper 5]
+    stack 3.85 [track keeper 0]
+    li 2.2 [track keeper 0] 3.85 [track keeper 0]
     m1 2.42 [track keeper 3] 6.0 [track keeper 3]
     via1 6.0 [track keeper 3]
 
@@ -302,9 +303,9 @@ proc draw_driver {} {
     stack 6.0 [track write 2]
     li 6.0 [track write 2] 6.2 [track write 2]
     li 2.18 [track write 5] 5.02 [track write 5]
-    stack 2.9 [track write 5]
-    li 2.18 [track write 0] 5.02 [track write 0]
-    stack 3.6 [track write 0]
+    stack 3.35 [track write 5]
+    li 1.6 [track write 0] 5.02 [track write 0]
+    stack 1.6 [track write 0]
     via1 2.4 [track write 3]
     via1 4.8 [track write 3]
     wire metal2 0.2 2.4 [track write 3] 2.4 [track predrv 2]
@@ -326,36 +327,38 @@ proc draw_driver {} {
     riser M25 M24 R
     riser M29 M28 L
     li 2.18 [track hold 5] 5.02 [track hold 5]
-    stack 4.3 [track hold 5]
+    stack 3.85 [track hold 5]
     li 2.18 [track hold 0] 5.02 [track hold 0]
-    stack 2.9 [track hold 0]
+    stack 3.35 [track hold 0]
     via1 2.4 [track hold 1]
     via1 4.8 [track hold 1]
-    m1 2.4 [track hold 2] 2.85 [track hold 2]
-    mcon 2.85 [track hold 2]
-    li 2.85 [track hold 2] 6.2 [track hold 2]
-    m1 4.8 [track hold 3] 4.35 [track hold 3]
-    mcon 4.35 [track hold 3]
-    li 1.0 [track hold 3] 4.35 [track hold 3]
+    m1 2.4 [track hold 2] 2.65 [track hold 2]
+    mcon 2.65 [track hold 2]
+    li 2.65 [track hold 2] 6.2 [track hold 2]
+    m1 4.8 [track hold 3] 4.55 [track hold 3]
+    mcon 4.55 [track hold 3]
+    li 1.0 [track hold 3] 4.55 [track hold 3]
 
-    # predrivers: a from sn, b from sp
-    device M31 $pmos 2.5 predrv 0.72
-    device M32 $nmos 1.2 predrv 0.72
-    device M33 $pmos 2.5 predrv 6.48
-    device M34 $nmos 1.2 predrv 6.48
+    # predrivers: a from sn, b from sp, with a and b kept 2 um from the neighbours' outputs
+    device M31 $pmos 2.5 predrv 1.3
+    device M32 $nmos 1.2 predrv 1.3
+    device M33 $pmos 2.5 predrv 5.9
+    device M34 $nmos 1.2 predrv 5.9
     straps {M31 R VDDD  M32 R VSSD  M33 L VDDD  M34 L VSSD}
-    column predrv 0.72
-    column predrv 6.48
+    column predrv 1.3
+    column predrv 5.9
     riser M32 M31 L
     riser M34 M33 R
     stack 2.4 [track predrv 2]
-    li 0.72 [track predrv 2] 2.4 [track predrv 2]
+    li 1.3 [track predrv 2] 2.4 [track predrv 2]
     stack 4.8 [track predrv 2]
-    li 4.8 [track predrv 2] 6.48 [track predrv 2]
-    via1 0.5 [track predrv 3]
-    via1 6.7 [track predrv 3]
-    wire metal2 0.2 0.5 [track predrv 3] 0.5 [track output 4]
-    wire metal2 0.2 6.7 [track predrv 3] 6.7 [track output 4]
+    li 4.8 [track predrv 2] 5.9 [track predrv 2]
+    via1 1.08 [track predrv 3]
+    via1 6.12 [track predrv 3]
+    wire metal2 0.2 1.08 [track predrv 3] 1.08 [track output 4]
+    wire metal2 0.2 6.12 [track predrv 3] 6.12 [track output 4]
+    wire metal2 0.2 0.5 [track output 4] 1.08 [track output 4]
+    wire metal2 0.2 6.12 [track output 4] 6.7 [track output 4]
 
     # output stage: cross-coupled nor, GP = nor(a, GN) and GN = nor(b, GP)
     device M35 $pmos 3.0 output 1.0
@@ -391,6 +394,17 @@ proc draw_driver {} {
     li 6.2 [track output 4] 6.7 [track output 4]
     via1 2.4 $gate_track
     via1 4.8 $gate_track
+
+    # supply shields in met2: between the neighbours' predriver outputs, and between sn or sp and the
+    # local clocks, which switch with them at the clock edge and would skew one direction against the other
+    rect metal2 0 [lindex $::rails 5 0] 0.14 [lindex $::rails 7 0]
+    via1 0.16 [lindex $::rails 5 0]
+    via1 0.16 [lindex $::rails 7 0]
+    foreach x {2.9 4.3} {
+        wire metal2 0.2 $x [lindex $::rails 3 0] $x [lindex $::rails 5 0]
+        via1 $x [lindex $::rails 3 0]
+        via1 $x [lindex $::rails 5 0]
+    }
     set top [expr {[lindex $::rails end 0] + 0.8}]
     rect metal2 2.2 $gate_track 2.6 $top
     rect metal2 4.6 $gate_track 5.0 $top
@@ -406,14 +420,17 @@ proc draw_driver {} {
     for {set index 0} {$index < [llength $well_edges] - 1} {incr index 2} {
         rect nwell 0 [lindex $well_edges $index] 7.2 [lindex $well_edges [expr {$index + 1}]]
     }
+    set index 0
     foreach entry $rails {
         lassign $entry y net
+        set stacks [expr {$index == 6 ? {1.75 5.4} : {1.05 5.4}}]
+        incr index
         if {$net eq "VDDD"} {
             rail nsubdiff nsc 0 7.2 $y
         } else {
             rail psubdiff psc 0 7.2 $y
         }
-        foreach x {1.5 5.4} {
+        foreach x $stacks {
             via1 $x $y
             via2 $x $y
         }
@@ -446,7 +463,7 @@ proc draw_row {} {
         label_on metal2 GN$cell [expr {$left + 4.6}] [expr {$top - 0.4}] [expr {$left + 5.0}] $top
         label_on metal2 SEL$cell [expr {$left + 6.65}] 0 [expr {$left + 6.85}] 0.4
 
-        via2 [expr {$left + 3.6}] $spine_y
+        via2 [expr {$left + 1.6}] $spine_y
         incr slot
     }
 
