@@ -11,7 +11,7 @@ STIMULI := $(BENCHES:%=build/stimulus/%.sp)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build cells stimuli layout layout-plot run check test signoff clean crossings crossing-runs mismatch plots
+.PHONY: all build cells stimuli layout layout-plot layout-plot-driver-row run check test signoff clean crossings crossing-runs mismatch plots
 all: run
 
 build: cells stimuli decoder decoder-gates layout
@@ -57,6 +57,9 @@ $(LAYOUTS): build/layout/%.gds: layout/%.tcl
 
 layout-plot: build/layout/current_array.gds
 	$(PLOT_PYTHON) layout/plot_array.py $< -o doc/plots/current_array_layout.png
+
+layout-plot-driver-row: build/layout/driver_row.gds
+	$(PLOT_PYTHON) layout/plot_array.py $< --height 600 -o doc/plots/driver_row_layout.png
 
 include rtl/rules.mk
 

@@ -120,8 +120,9 @@ let half = vsup / 2
 let failed = 0
 let delay = vector(38)
 let level = vector(38)
-let clock = vector(2)
 let index = 0
+* the outputs of a low-crossing driver sit together near VSSD for a while, so the time of
+* each switching is read where its falling output passes mid-swing
 foreach edge 45 65
   let start = ($edge - 1) * 1e-9
   let stop = ($edge + 19) * 1e-9
@@ -131,10 +132,21 @@ foreach edge 45 65
     echo error: no clock edge near $edge ns
     let failed = 1
   end
+  if $edge = 45
+    set even = gp
+    set odd = gn
+  else
+    set even = gn
+    set odd = gp
+  end
   foreach cell 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18
+    set falling = $even
+    if $cell % 2 = 1
+      set falling = $odd
+    end
     let tx = -1
     let vx = -1
-    meas tran tx when v(gp$cell)=v(gn$cell) cross=1 from=$&start to=$&stop
+    meas tran tx when v($falling$cell)=$&half fall=1 from=$&start to=$&stop
     meas tran vx find v(gp$cell) when v(gp$cell)=v(gn$cell) cross=1 from=$&start to=$&stop
     if tx < 0 | vx < -0.5
       echo error: driver $cell did not switch at the $edge ns edge
