@@ -97,3 +97,23 @@ recorded edge is its own wrap.
 The model read its parameter names into a string and chose with a case statement, which Icarus 13
 rejects at run time (operand width mismatch). The names are now read into a bit vector and compared
 one by one, and an unknown name stops the run.
+
+## Driver row skew from the local clocks
+
+The first extraction of the drawn driver row (layout/driver_row.tcl) gave 26.6 ps of skew at tt, read at
+the GP and GN crossing, against 4.1 ps on the schematic. Every driver whose sp fell crossed 15 to 25 ps
+later than one whose sn fell. ckb and ckt ran 0.5 um from sn and sp, and sn coupled 0.81 fF to ckb and sp
+0.96 fF to ckt. Since ckb falls and ckt rises at the clock edge, the coupling sped the fall of sn and
+slowed that of sp. The predriver outputs a and b of neighbouring drivers also coupled 0.94 fF across the
+slot boundary. The clock tracks now run in the middle of the slot with supply shields beside them, and a
+and b leave the predrivers 1.08 um inside the slot with a shield between slots, which brought each of
+these couplings to 0.2 to 0.3 fF and the skew to 8.5 ps at tt.
+
+## Driver row crossing time unstable at ss_cold
+
+With the crossing as the time marker, the extracted row read 280 ps of skew at ss_cold, 8.5 to 17 ps at
+the other corners. Both outputs sit near VSSD together after the falling one arrives, and the output about
+to rise is kicked up to 0.1 V below VSSD by its own pull-down. At one edge the falling output met the kicked
+one on its way down, at the other it met it only when the rising output recovered, 0.25 ns later. The
+testbench now reads each switching where the falling output passes VDDD/2, and keeps the crossing only for
+its voltage.

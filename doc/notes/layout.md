@@ -177,3 +177,146 @@ was coupling to other cell lines, from trunks at a 0.8 um pitch and row tracks p
 the trunks to 2.4 um, placing them by line length and spreading each row's tracks brought the range to 103 to
 132 fF. A wider trunk pitch gained nothing more (3.6 um gave 102 to 129 fF). What remains is set by the
 reach of the plan's rows and by the drain stubs.
+
+# Driver row layout
+
+The driver row is drawn in Magic by layout/driver_row.tcl. The script draws one switch driver once, as the
+cell driver_row_driver, and places it 19 times in the slots of the switch row. `make layout` writes
+build/layout/driver_row.gds, and the configuration signoff/driver_row.toml checks the drawing (DRC, LVS,
+extraction) and runs the clock skew testbench on the extracted row at the four corners.
+
+![driver_row as drawn](../plots/driver_row_layout.png)
+
+The picture is made by `make layout-plot-driver-row` from the GDS, with the same script and layers as the
+array's picture. The SEL pins are at the bottom edge and the GP and GN pins at the top.
+
+## Slots and pins
+
+The row is 136.8 by 49.675 um, with its origin at the lower left corner. Slot s spans x = 7.2 s to
+7.2 (s + 1) and holds the driver of cell k, in the order of the switch row and the array's cell-line pins:
+1, 2, 13, 11, 10, 9, 17, 12, 6, 16, 5, 18, 14, 8, 4, 7, 15, 3, 0. Each driver instance is named xdriverK.
+
+| Pin | Layer | Place |
+|---|---|---|
+| GPk | met2, 0.4 um wide | top edge, centred at x = 7.2 s + 2.4 |
+| GNk | met2, 0.4 um wide | top edge, centred at x = 7.2 s + 4.8 |
+| SELk | met2, 0.2 um wide | bottom edge, centred at x = 7.2 s + 6.75 |
+| CLK | met4, 1.0 um wide | bottom edge, centred at x = 68.4 (the row's centre) |
+| VSSD | met4 strap, 1.2 um wide | x = 0.7 and x = 136.1, full height |
+| VDDD | met4 strap, 1.2 um wide | x = 2.2 and x = 134.6, full height |
+
+GP and GN leave each driver straight up on met2 at the x of the switch pair's gate pins, so every gate
+line of the row has the same length.
+
+## Driver cell
+
+The driver is a tall cell, 7.2 um wide, built from seven bands stacked from SEL at the bottom to GP and GN
+at the top. Every device comes from the kit's generators with `guard 0` and a gate contact in li only
+(`viagate 0`), its gate vertical and its contact facing the band's channel. The bands alternate in
+orientation, so two PMOS rows share each n-well and two NMOS rows share each substrate tap. A tap strip
+under a met1 rail, 0.48 um wide, runs between the bands. Each rail carries a met3 bus, 0.8 um wide, joined
+to it by a via stack twice in every slot, and the met4 straps at both ends of the row join the buses of one
+supply.
+
+| Band (bottom to top) | Devices | Output |
+|---|---|---|
+| local clock | M1 to M4 | ckb, ckt |
+| master | M5 to M10 | m1, m2 |
+| master keeper | M11 to M14 | m1 |
+| slave write | M15 to M22 | sn, sp |
+| slave keepers | M23 to M30 | sn, sp |
+| predrivers | M31 to M34 | a, b |
+| output stage | M35 to M42 | GP, GN |
+
+From the slave write upwards each band is mirrored about the slot's centre line, with the sn, a and GP
+side on the left and the sp, b and GN side on the right. In every band the gates of a PMOS and an NMOS that
+share a net are joined by an li column across the channel, drains cross the channel on met1, and nets
+that pass between bands run on met2. The cross-coupled pairs (slave keepers and output stage) cross in
+the channel on li under the met1 drains.
+
+The output stage is drawn from a table of strip straps in the script, one line for each row of each side:
+a supply strip runs to its rail, an output strip rises to the output track in the channel, and the two
+strips of an inner net (gpp, gnp) are joined by a bar. The stage's wiring, and only the wiring, is set by
+that table.
+
+## Clock spine
+
+clk_int reaches the row at one point, the CLK pin at the row's centre. A met4 stub rises from the pin to
+a met3 spine, 0.8 um wide, which runs the full width of the row over the master keeper band. Each driver
+takes its branch at the same place in its slot (x = 1.6 um) through one via2, and a met2 branch drops to
+the local clock inverter and rises to the slave write NMOS, so every branch is equal. The spine's
+resistance from the centre to an end is about 4 ohm, which with the extracted capacitance adds well under
+1 ps of skew.
+
+## Coupling at the clock edge
+
+At a clock edge sn or sp falls while ckb falls and ckt rises, and a or b rises while the neighbour's b or a
+may move either way. Coupling from these nets sets most of the skew, so the drawing keeps them apart:
+
+- ckb and ckt run at x = 3.35 and 3.85 um, at least 0.95 um from the sn and sp tracks (2.4 and 4.8 um).
+  Supply-tied met2 shields at x = 2.9 and 4.3 um stand between them through the slave bands.
+- a and b leave the predrivers 1.08 um inside the slot, and a supply-tied met2 shield runs on each slot's
+  left side through the predriver and output bands.
+
+## Extracted figures
+
+Figures from `signoff run signoff/driver_row.toml -j 2` on this revision. Extraction is capacitance only.
+
+| Figure | Value |
+|---|---|
+| area_um2 (136.8 by 49.675 um) | 6,795.5 |
+| wiring_fF, all nets | 1,590 |
+| CLK, with the spine and the 19 branches | 114.5 fF |
+| GPk and GNk, each | 4.70 to 4.90 fF |
+| SELk, each | 2.00 to 2.09 fF |
+
+The wiring capacitance of each net was summed from the extracted netlist of that run
+(build/signoff/driver_row/netlists/driver_row.spice), with its coupling to every other net.
+
+## Clock skew testbench
+
+benches/blocks/driver_row.sp drives CLK through the clock_gate schematic from a sky130_fd_sc_hd__buf_2 and
+loads clk_int with 40 fF more for the eight latch clock pins, the decoder's clock pin and the wiring
+outside the row. Each SEL line comes from its own sky130_fd_sc_hd__buf_2 with 100 ps source edges. After
+two clocked known codes, the even cells go from 0 to 1 at the 45 ns edge and back at 65 ns, and the odd
+cells the other way, so all 19 drivers switch at each of the two edges and neighbours switch in both the
+same and the opposite direction. Each GP and GN drives its switch_pair (units of its cell), whose
+common-source node is fed by an ideal source of the cell current and carries the drawn array's cell-line
+capacitance (120 fF unary, 50 fF binary). The outputs are loaded by 250 ohm and 0.2 pF.
+
+| Figure | Meaning |
+|---|---|
+| skew_ps | spread of the 38 delays from CLK at 50 % to the falling output (GP or GN) at VDDD/2, over both edges |
+| delay_ns | the longest of those delays |
+| cross_v | highest voltage at which GP and GN cross, over the 38 switchings |
+
+Both outputs of a driver sit within a few mV of VSSD together for 0.1 to 0.3 ns, and the output about to
+rise is kicked below VSSD by its own pull-down. Whether the falling output meets it before it recovers
+depends on millivolts, so the time of the crossing itself jumps by about 0.25 ns between drivers at
+ss_cold. The falling output's mid-swing is read instead.
+
+| Extracted row | tt | ss_hot | ss_cold | ff_hot |
+|---|---|---|---|---|
+| skew_ps (at most 20) | SKEW_TT | SKEW_SH | SKEW_SC | SKEW_FH |
+| delay_ns | DEL_TT | DEL_SH | DEL_SC | DEL_FH |
+| cross_v (V) | CV_TT | CV_SH | CV_SC | CV_FH |
+
+Most of the skew is the load. A binary cell's switch gates are 1 to 8 um wide against 16 um in a unary
+cell, so the falling output of a binary driver passes mid-swing earlier. The schematic row gives
+15.8 ps at tt (`signoff sim signoff/driver_row.toml skew --corner tt --schematic`). Among the 15 unary
+drivers, which carry equal loads, the extracted spread at ss_hot is 4.4 ps, from the spine and from
+coupling between neighbours, which depends on the code.
+
+With the planted fault driver_crossing applied to the schematic and the drawing together, both still match
+in LVS, and cross_v at tt moves from 0.009 V to 1.72 V. The skew then reads 209 ps. This was a run of
+`signoff sim signoff/driver_row.toml skew --corner tt` on a patched copy built with
+`make -B cells build/layout/driver_row.gds`. The patched schematic against the unpatched drawing fails LVS.
+
+## Design failures
+
+**Notches beside via pads.** A via1 pad placed 0.005 um from a drain riser of its own net, and joined to it by
+a narrower stub, failed met1.2 in both DRC decks. Each such pad now overlaps its riser.
+
+**Row end outside the well.** The n-tap strips reached the slot edges, so at both ends of the row the well
+enclosed them by nothing (diff/tap.10). The tap diffusion now stops 0.2 um inside each slot, and the strips
+of neighbouring slots are joined by their li and met1.
