@@ -242,6 +242,24 @@ record. The largest spur sits at the level of the 8-bit codes' own quantisation.
 
 The drawn current array, from `make layout-plot`, with the cell pins at the bottom edge.
 
+![switch_row as drawn](plots/switch_row_layout.png)
+
+The switch row, 136.8 by 41.8 um, from `make layout-plot-blocks`: 19 switch pairs in 7.2 um slots, each
+in an n-well of its own on its common-source node, in the order of the array's cell-line pins (cells 1,
+2, 13, 11, 10, 9, 17, 12, 6, 16, 5, 18, 14, 8, 4, 7, 15, 3, 0), with the fan-out from those pins at the
+top and the OUTP and OUTN buses across the row.
+
+![driver_row as drawn](plots/driver_row_layout.png)
+
+The driver row, 136.8 by 49.7 um: the 19 switch drivers in the switch row's slots, SEL at the bottom
+edge, GP and GN leaving straight up at the x of their switch pair's gates, and clk_int fed at the centre
+through one spine.
+
+![load as drawn](plots/load_layout.png)
+
+The load, 40.2 by 8.5 um: six res_high_po segments of one width (5.73 um) and length in the order
+dummy, OUTP, OUTN, OUTN, OUTP, dummy, each load two segments in series.
+
 ## Estimates and what is not simulated
 
 The power figure is VDDA times the mean of the VDDA, VDDD and IREF currents over 36 samples of a

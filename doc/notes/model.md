@@ -66,6 +66,31 @@ With the planted fault select_swap (sel[3] and sel[4] crossed in dac_core), the 
 8.0 LSB and the model, whose block runs never pass through dac_core, is unchanged, so the agreement
 is 8.0 LSB (a run of the bench at tt on a patched copy).
 
+## Agreement under mismatch
+
+Without mismatch the model's INL is near zero, so the agreement above cannot tell a model that uses its
+block runs from one with ideal units. The bench agreement (`python3 -m tresdac.model_bench --agreement`,
+row agreement_mismatch, at most 0.1 LSB, five samples at tt) therefore compares the two where mismatch
+makes the INL large. Its one DC deck, benches/model/agreement.sp, holds one instance of the bias, the
+array, switch_row and the loads, so every figure comes from the same draw. It steps the switch_row gates
+through the 21 segment codes with behavioural bench sources and reads the differential output at each.
+At full scale each cell's current is read by a sense source between its array pin and its switch_row
+pin, once as the load sets OUTP and once with OUTP lifted 0.3 V by a bench source in series with its
+load, which gives each cell's current at 0 V and its conductance. The loads are read from the same
+steps. The model is fed these cells and loads and its INL at the segment codes is compared with the
+transistor INL of the deck.
+
+The cells are read at full scale rather than each alone on OUTP because every solve of the array takes
+about 1.3 s, and 19 more solves a sample (38 with the conductance) would cost about 50 CPU s a sample
+in CI and 10 CPU hours in the mismatch campaign.
+
+AGREEMENT_FIGURES
+
+The same bench was run once with the model fed ideal 4 uA units and no conductance, on a patched
+scratch copy of this revision (`signoff sim signoff/tresdac.toml agreement --corner tt --samples 5`,
+switch_row and load as schematics). It fails the row in all five samples, at 0.18 to 0.30 LSB, which
+is the transistor INL of each draw. The run is a check of the row and not a switch in the product.
+
 ## Spectrum
 
 The model bench drives a 4.9 MHz full-scale sine at 50 MS/s: 401 cycles in 4096 samples, a coherent
