@@ -124,16 +124,37 @@ Without mismatch the gain error is -0.05, -0.10, -0.33 and +0.12 % at tt, ss_hot
 ff_hot (bias block bench, schematic). The drawn array's cell lines put about 110 fF on each unary
 common-source node, which halves the common-source swing at a code change against the schematic
 with its 10 fF estimate. The switch of a full cell runs in triode at full scale at ss_hot and ff_hot
-(zunit deck, margin_switch_v of -0.09 and -0.24 V) as planned, because the cascode sets the output
+(an earlier zunit deck read its saturation margin as -0.09 and -0.24 V through a device probe, which the drawn switch row no longer allows; the deck now prints the switch's drain-source voltage, switch_vds_v) as planned, because the cascode sets the output
 impedance. The pd figure runs the external clock through power-down and includes the decoder as
 kit gates on VDDD. The decoder runs in XSPICE in every other bench and draws no current there, so
 the power figure leaves it out, and the flow's estimate stands beside it (above).
 
-The drawn current_array is 84.05 by 186.8 um (15,701 um^2) and carries 4,532 fF of extracted wiring
-capacitance: 820 fF on VBP, 103 to 132 fF on each unary cell line and 31 to 68 fF on the binary
-lines. Its VDDA grid drops 0.72 to 0.94 mV at full scale, which moves a unit by 0.87 % of an LSB.
-`signoff run signoff/current_array.toml` ends in SIGNOFF PASS: no DRC error, an LVS match, and the
-zunit row met at every corner on the extracted array.
+Four blocks are drawn in Magic and extracted (capacitance only), each with a configuration of kind
+analog of its own that runs DRC, LVS, extraction and one row on the block alone. Every bench of
+signoff/tresdac.toml runs on their extracted netlists; the bias, latches, clock gate and decoder are
+still schematics, and the wiring between blocks is an estimate in dac_core (VBP 50 fF, clk_int 100 fF,
+each gp and gn 10 fF, each output 20 fF from the switch row's taps to the load).
+
+| Block | Size (um) | Area (um^2) | Extracted wiring | Own row |
+|---|---|---|---|---|
+| current_array | 84.05 by 186.8 | 15,701 | 4,532 fF: VBP 820 fF, unary cell lines 103 to 132 fF, binary 31 to 68 fF | zunit, at least 16.4 Mohm at every corner |
+| switch_row | 136.8 by 41.8 | 5,724 | 627 fF: OUTP 137.5 fF, OUTN 133.8 fF, 16.3 to 20.5 fF added to each unary cell line (worst line, cell 16, 147.9 fF with the array's part) | output_pole, at most 0.30 ns |
+| driver_row | 136.8 by 49.7 | 6,796 | 1,590 fF: clk_int 114.5 fF, each gp and gn 4.7 to 4.9 fF | clock_skew, at most 20 ps |
+| load | 40.2 by 8.5 | 343 | 14.1 fF | resistance_ohm, 200 to 310 ohm |
+
+| Block row (extracted) | tt | ss_hot | ss_cold | ff_hot |
+|---|---|---|---|---|
+| switch_row output_pole (ns) | 0.125 | 0.209 | 0.108 | 0.294 |
+| driver_row clock_skew (ps) | 16.8 | 20.69, not met | 20.65, not met | 16.4 |
+| load resistance_ohm (ohm) | 249.7 | 291.4 | 277.9 | 222.9 |
+
+The block figures come from `signoff run` on each block's configuration (signoff/switch_row.toml,
+signoff/driver_row.toml, signoff/load.toml) at the revisions that drew them, and the CI run below
+repeats them. The driver row's skew misses 20 ps at the two slow corners by 0.7 ps and stands in
+signoff/pending. It is the drivers' load: the binary cells' switch gates are 1 to 8 um wide against
+16 um in a unary cell, so their gates fall faster, and the 15 unary drivers alone spread 4.4 ps at
+ss_hot (design note Driver row layout). The current array's VDDA grid
+drops 0.72 to 0.94 mV at full scale, which moves a unit by 0.87 % of an LSB.
 
 `make crossings` runs the block benches at the crossings of the supply, temperature and passive
 ranges, outside CI. Every block meets its bounds there; the table is in doc/crossings.md.

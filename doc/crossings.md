@@ -5,6 +5,10 @@ supply, and the passives move with the transistors. The supply (1.62 to 1.98 V) 
 (-40 to 125 C) ranges of the specification also allow the opposite pairings. Each block's shortest
 testbench is run once at these crossings, outside CI, on the schematic and without mismatch.
 
+The bias rows below come from a rerun with the repaired bias and its wake paths. The other rows are
+from the earlier revision, with the switch pairs as leaves and the walk state registered on the
+rising edge, and were not rerun after the signal path was drawn.
+
 | Crossing | Transistors | VDDA and VDDD (V) | Temperature (C) | Resistors and capacitors |
 |---|---|---|---|---|
 | ss_cold_1v98 | ss | 1.98 | -40 | high |
@@ -86,7 +90,7 @@ the passive corner moves only the load resistance: OUTP falls from 0.26 V at ss_
 ss_cold_rclow, while VBP, IREF and the full-scale current stay where they are at ss_cold.
 
 At ff_hot_1v62, ss_hot_rclow and ff_hot_rchigh the switch of a full cell runs in triode at full scale
-(negative margin_switch_v), as at ss_hot and ff_hot, which is harmless because the cascode sets the
+(negative margin_switch_v, a figure of the earlier zunit deck, which the crossings configuration now reads as switch_vds_v), as at ss_hot and ff_hot, which is harmless because the cascode sets the
 output impedance. The bottom sink and reference devices of the bias keep the least margin, 52 and
 55 mV at ss_hot_rclow, the same as at ss_hot.
 

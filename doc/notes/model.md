@@ -102,13 +102,20 @@ the 8-bit codes themselves: the ideal model without parameters gives 67.5 dBc.
 
 ## Mismatch
 
-`make mismatch` runs the DC block deck alone (`--dc-only`) for seeds 1 to 200 at tt and ss_cold,
-feeds each sample's cell currents and conductances to the model and writes doc/mismatch.md with the
-mean, sigma and worst of the model's full-code INL and DNL and the yield against 1.0 LSB. On the
-extracted array every one of the 400 samples meets 1.0 LSB. The worst full-code INL is 0.70 LSB at
-tt and 0.79 LSB at ss_cold (mean 0.33 and 0.38 LSB, sigma 0.10 and 0.12 LSB), and the worst INL at
-the segment codes 0.62 and 0.70 LSB. The inl bench's five transistor samples at tt (0.19 to 0.28 LSB
-at the segment codes) lie inside the model's spread. The 400 runs took about 55 CPU minutes.
+`make mismatch` runs the DC block deck alone (`--dc-only`) for seeds 1 to 200 at tt, ss_cold and ss_hot,
+feeds each sample's cell currents and conductances to the model, and writes doc/mismatch.md with the
+mean, sigma and worst of the model's full-code INL and DNL, its INL at the segment codes and its SFDR,
+with the yields against 1.0 LSB and 50 dBc. For the SFDR each sample's cells are joined with the driver
+delay, time constant and switching charges of the bench's own nominal run at the corner (bench nominal of
+benches/model/mismatch.toml), since the step deck costs about two CPU minutes a run. The campaign of
+doc/mismatch.md ran at revision da74edf, with the array extracted and switch_row and the loads as
+schematics, which at DC hold the same devices as their drawings.
+
+Every one of the 600 samples meets 1.0 LSB. The worst full-code INL is 0.70, 0.79 and 0.59 LSB at tt,
+ss_cold and ss_hot, the same draws as the earlier campaign with the switch pairs as leaves. The worst SFDR
+is 54.1, 53.0 and 55.7 dBc (means 63.8, 63.1 and 65.0 dBc), so every sample meets the stretch goal of
+50 dBc, with about 3 dB of margin in the worst draw. A sample costs about 15 CPU s for the DC run (timed on a two-sample
+trial) and 19 s for the model's sine run in Icarus, about five CPU hours for the 600 samples.
 
 ## Run time
 
