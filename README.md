@@ -42,6 +42,35 @@ sends every cell to OUTN.
 
 ## Results
 
+The signal path is now drawn: switch_row, driver_row and load run extracted in every bench beside the
+current array, and the bias has its wake paths (design note Bias). The whole sign-off of this revision
+runs in `.ci/run`; its figures were not yet collected into the table below, which is still the one of
+the revision before, with only current_array drawn. The runs of this revision made so far, each one
+bench at one corner with `signoff sim signoff/tresdac.toml BENCH --corner CORNER`, gave these figures.
+
+| Run (this revision) | Blocks extracted | Figures |
+|---|---|---|
+| step, ss_hot | all four | settle_ns 4.99, glitch_pvs 6.12, cross_v 0.009 V, cs_excursion 122 mV, cs_rise 25 mV |
+| step, ss_hot | array, switch_row, load | settle_ns 4.77, glitch_pvs 6.78 |
+| step, tt, with the driver_crossing patch | all four | cross_v 1.73 V, settle_ns 6.70, glitch_pvs 15.3 |
+| wake, ss_hot | array, switch_row, load | wake_ns 95.6, wake_short_ns 94.8, loads 291.5 ohm |
+| wake, four corners (bias repair alone) | array | wake_ns 85.6 / 95.6 / 92.4 / 82.1, wake_short_ns 85.2 / 94.8 / 92.2 / 82.4 (tt / ss_hot / ss_cold / ff_hot) |
+| pd, ff_hot (bias repair alone) | array | idd_ua 5.53 |
+| zunit, tt | array, switch_row, load | zunit_mohm 1094, margin_source 0.269 V, margin_cascode 0.825 V |
+| inl, tt, no mismatch | array | inl_lsb 0.0020, full_scale 1.0207 mA, loads 249.5 ohm from the probe step |
+| walk, tt | array | error_lsb 0.00099 |
+| agreement, tt, two samples | array | inl_agreement_lsb 0.0057 and 0.0138, transistor INL 0.27 and 0.30 LSB |
+| model, ss_hot | array | driver delay 1.25 ns, tau 0.260 ns, sfdr 67.6 dBc |
+| flow | | slack 1.453 ns slow, 0.423 ns fast (hold), 0 route violations, 0.0762 mW |
+| logic | | 0 failures in 289 vectors, 0 unknowns after reset on RTL and gates |
+
+Against the architecture's budgets, the mid-code glitch at ss_hot (6.1 pV s with every row drawn)
+and settling at ss_hot (4.99 ns) run over their budgets of 5 pV s and 3.5 ns while staying far inside
+the specification's 30 pV s and 10 ns. The wake now meets its budget of about 100 ns. The power-down
+current rose from 2.85 to 5.53 uA at ff_hot with the wake paths, against the specification's 20 uA.
+
+The figures of the revision before follow.
+
 The figures come from two runs of this revision's circuits in ngspice 45. The first number in each
 cell is from `signoff run signoff/tresdac.toml` (the run inside `.ci/run` below gave the same
 figures), in which current_array is its extracted layout (devices and
@@ -193,6 +222,15 @@ benches in the order of the rows of the locked limits file, so the four walk run
 with the machine loaded) start near the end and run with cores idle beside them, and the faults then
 rerun the step bench at four corners and the model bench at tt.
 
+The revision that draws the signal path adds the block configurations (run beside the macro's in
+`make signoff`), the agreement bench (about 26 CPU s a sample, five samples), the probe clock at the end
+of the inl, wake and walk records (20 ns each) and the extracted rows in every macro run. The driver
+row's skew bench takes 5 to 11 CPU minutes a corner. A clean clone's `.ci/run` of this revision was
+started on a machine shared with other runs and had not finished when these notes were written, so
+its wall and CPU time, and each configuration's share, are not yet measured. Its block configurations
+finished within its first 20 minutes: current_array SIGNOFF PASS, switch_row SIGNOFF PASS, load
+SIGNOFF PASS, driver_row SIGNOFF OPEN with only the pending clock_skew row failing.
+
 ## Measurements
 
 Every bench drives CLK and the inputs through kit standard cells from sources with 100 ps edges,
@@ -216,7 +254,10 @@ waveforms that each deck writes, with the functions of `tresdac/measure.py`.
 | step.cs_rise_mv | highest rise of that node above its value before the edge, in the same window |
 | step.cross_v | highest voltage at which gp and gn of cell 11 cross, over the three edges that switch it |
 | wake.wake_ns | time from PD release until each output stays within 4 uA times its own load (0.5 LSB of the differential output) of its settled mid-code value before power-down, worse of the two |
+| wake.wake_short_ns | the same time after a 20 ns power-down pulse that starts once the outputs have settled from the first release |
+| agreement.inl_agreement_lsb | worst difference at the 21 segment codes between the model's INL and the transistor INL of one DC deck and one mismatch draw, the model fed with that draw's cells read at their lines (design note Real-number model) |
 | pd.idd_ua | mean of the VDDA, VDDD and IREF currents over the last 50 ns of power-down, with the decoder present as kit gates on VDDD |
+| load_p_ohm, load_n_ohm | each load's resistance, from the voltage that a 256 uA bench current stepped into its output adds in one extra clock at the end of the inl, wake and walk records; each load's current is its output voltage over it |
 | walk.error_lsb | worst difference between the OUTP current in cell-walk mode and the normal-mode step of the code pair that switches only that cell, in LSB of the mean unit step |
 | zunit.zunit_mohm | 100 mV over the change in the one-unit cell's current when its common-source node is moved 50 mV either side of the others', with every cell on into OUTP |
 | zunit.margin_cascode_v | how far the line of the one-unit cell (cell 0, held at the common-source voltage of the others at full scale) can rise, in 20 mV steps up to 1.0 V and interpolated, before that cell loses 1 % of its current (the cascode's headroom) |
