@@ -64,9 +64,27 @@ bench at one corner with `signoff sim signoff/tresdac.toml BENCH --corner CORNER
 | flow | | slack 1.453 ns slow, 0.423 ns fast (hold), 0 route violations, 0.0762 mW |
 | logic | | 0 failures in 289 vectors, 0 unknowns after reset on RTL and gates |
 
+The clean clone's `.ci/run` of commit 7b56ee4 (every drawn block extracted) had finished these runs of
+the macro's sign-off when these notes were written; each met its row.
+
+| Row (figure, unit) | tt | ss_hot | ss_cold | ff_hot |
+|---|---|---|---|---|
+| function (error_lsb, LSB) | 0.0040 | 0.011 | 0.0025 | 0.017 |
+| power (function.power_mw, mW) | 2.70 | | | |
+| walk (error_lsb, LSB) | 0.0012 | 0.0037 | 0.0010 | 0.0045 |
+| inl (inl_lsb, LSB, samples finished) | 0.24 to 0.39, five samples | 0.25, sample 1 | | |
+| model_agreement (model.inl_agreement_lsb, LSB) | 0.0022 | | | |
+| sfdr (model.sfdr_dbc, dBc), stretch | 67.6 | 67.6 | | |
+| model driver delay and tau (ns) | 0.98, 0.249 | 1.43, 0.321 | | |
+
+Each mismatch sample of the inl bench now reads its own loads, which differ by up to 4 % between OUTP
+and OUTN in one draw, since each load is two short segments of the kit's res_high_po with their own
+mismatch.
+
 Against the architecture's budgets, the mid-code glitch at ss_hot (6.1 pV s with every row drawn)
 and settling at ss_hot (4.99 ns) run over their budgets of 5 pV s and 3.5 ns while staying far inside
-the specification's 30 pV s and 10 ns. The wake now meets its budget of about 100 ns. The power-down
+the specification's 30 pV s and 10 ns, and the model's fitted output time constant at ss_hot is
+0.321 ns against the 0.30 ns of the output pole budget (P4), with the driver delay at 1.43 ns. The wake now meets its budget of about 100 ns. The power-down
 current rose from 2.85 to 5.53 uA at ff_hot with the wake paths, against the specification's 20 uA.
 
 The figures of the revision before follow.
