@@ -260,7 +260,9 @@ may move either way. Coupling from these nets sets most of the skew, so the draw
 
 ## Extracted figures
 
-Figures from `signoff run signoff/driver_row.toml -j 2` on this revision. Extraction is capacitance only.
+Figures from `signoff run signoff/driver_row.toml -j 1` on this revision, which passed DRC (the kit's KLayout
+deck and Magic's full rules), LVS (798 devices) and extraction, and ended in SIGNOFF FAIL on the
+clock_skew row (below). Extraction is capacitance only.
 
 | Figure | Value |
 |---|---|
@@ -297,11 +299,11 @@ ss_cold. The falling output's mid-swing is read instead.
 
 | Extracted row | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|
-| skew_ps (at most 20) | SKEW_TT | SKEW_SH | SKEW_SC | SKEW_FH |
-| delay_ns | DEL_TT | DEL_SH | DEL_SC | DEL_FH |
-| cross_v (V) | CV_TT | CV_SH | CV_SC | CV_FH |
+| skew_ps (at most 20) | 16.8 | 20.7 | 20.7 | 16.4 |
+| delay_ns | 0.222 | 0.335 | 0.334 | 0.196 |
+| cross_v (V) | 0.009 | 0.009 | 0.008 | 0.016 |
 
-Most of the skew is the load. A binary cell's switch gates are 1 to 8 um wide against 16 um in a unary
+The clock_skew row is not met at ss_hot and ss_cold, by 0.7 ps. Most of the skew is the load. A binary cell's switch gates are 1 to 8 um wide against 16 um in a unary
 cell, so the falling output of a binary driver passes mid-swing earlier. The schematic row gives
 15.8 ps at tt (`signoff sim signoff/driver_row.toml skew --corner tt --schematic`). Among the 15 unary
 drivers, which carry equal loads, the extracted spread at ss_hot is 4.4 ps, from the spine and from
