@@ -395,7 +395,9 @@ may move either way. Coupling from these nets sets most of the skew, so the draw
 
 ## Extracted figures
 
-Figures from `signoff run signoff/driver_row.toml -j 2` on this revision. Extraction is capacitance only.
+Figures from `signoff run signoff/driver_row.toml -j 1` on the revision that drew the row, which passed DRC
+(the kit's KLayout deck and Magic's full rules), LVS (798 devices) and extraction, and missed the clock_skew
+row (below), now listed in signoff/pending. Extraction is capacitance only.
 
 | Figure | Value |
 |---|---|
