@@ -43,10 +43,8 @@ sends every cell to OUTN.
 ## Results
 
 The signal path is now drawn: switch_row, driver_row and load run extracted in every bench beside the
-current array, and the bias has its wake paths (design note Bias). The whole sign-off of this revision
-runs in `.ci/run`; its figures were not yet collected into the table below, which is still the one of
-the revision before, with only current_array drawn. The runs of this revision made so far, each one
-bench at one corner with `signoff sim signoff/tresdac.toml BENCH --corner CORNER`, gave these figures.
+current array, and the bias has its wake paths (design note Bias). The runs of this revision made while designing, each one bench at one corner with `signoff sim
+signoff/tresdac.toml BENCH --corner CORNER`, gave these figures. The sign-off figures follow them.
 
 | Run (this revision) | Blocks extracted | Figures |
 |---|---|---|
@@ -64,18 +62,40 @@ bench at one corner with `signoff sim signoff/tresdac.toml BENCH --corner CORNER
 | flow | | slack 1.453 ns slow, 0.423 ns fast (hold), 0 route violations, 0.0762 mW |
 | logic | | 0 failures in 289 vectors, 0 unknowns after reset on RTL and gates |
 
-The clean clone's `.ci/run` of commit 7b56ee4 (every drawn block extracted) had finished these runs of
-the macro's sign-off when these notes were written; each met its row.
+The macro's sign-off inside the clean clone's `.ci/run` of commit 7b56ee4 (current_array, switch_row,
+driver_row and load extracted; bias, latches and clock gate schematic; decoder in XSPICE) passed all
+29 spec items in 2,922 s. Rows with samples give the worst of five fixed-seed samples, or the range.
 
-| Row (figure, unit) | tt | ss_hot | ss_cold | ff_hot |
-|---|---|---|---|---|
-| function (error_lsb, LSB) | 0.0040 | 0.011 | 0.0025 | 0.017 |
-| power (function.power_mw, mW) | 2.70 | | | |
-| walk (error_lsb, LSB) | 0.0012 | 0.0037 | 0.0010 | 0.0045 |
-| inl (inl_lsb, LSB, samples finished) | 0.24 to 0.39, five samples | 0.25, sample 1 | | |
-| model_agreement (model.inl_agreement_lsb, LSB) | 0.0022 | | | |
-| sfdr (model.sfdr_dbc, dBc), stretch | 67.6 | 67.6 | | |
-| model driver delay and tau (ns) | 0.98, 0.249 | 1.43, 0.321 | | |
+| Row (figure, unit) | Limit | tt | ss_hot | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| function (error_lsb, LSB) | at most 1.0 | 0.0040 | 0.011 | 0.0025 | 0.017 |
+| inl (inl_lsb, LSB, 5 samples) | at most 1.0 | 0.39 | 0.33 | 0.44 | 0.34 |
+| settle (settle_ns, ns) | at most 10 | 3.96 | 4.99 | 4.52 | 4.35 |
+| glitch (glitch_pvs, pV s) | at most 30 | 4.35 | 6.12 | 5.83 | 3.86 |
+| wake (wake_ns, ns) | at most 300 | 85.4 | 95.6 | 92.4 | 82.1 |
+| wake_fast (wake.wake_ns, ns), own row | at most 100 | 85.4 | 95.6 | 92.4 | 82.1 |
+| wake_short (wake.wake_short_ns, ns), own row | at most 100 | 85.2 | 94.8 | 92.2 | 82.4 |
+| pd_current (idd_ua, uA) | at most 20, at ff_hot | | | | 5.52 |
+| power (power_mw, mW) | at most 5, at tt | 2.70 | | | |
+| walk (error_lsb, LSB) | at most 0.1 | 0.0012 | 0.0037 | 0.0010 | 0.0045 |
+| zunit (zunit_mohm, Mohm) | at least 16.4, at ss_hot | | 677 | | |
+| full_scale (inl.full_scale_ma, mA, 5 samples) | 0.969 to 1.071 | 1.010 to 1.043 | 1.009 to 1.037 | 0.994 to 1.032 | 1.023 to 1.052 |
+| gain_error (inl.gain_error_pct, %, 5 samples) | -2 to 2 | -0.21 to 0.29 | -0.22 to 0.17 | -0.54 to 0.06 | 0.01 to 0.40 |
+| driver_crossing (step.cross_v, V) | at most 0.45 | 0.010 | 0.009 | 0.005 | 0.015 |
+| cs_excursion (step.cs_excursion_mv, mV) | at most 400 | 153 | 122 | 122 | 179 |
+| cs_rise (step.cs_rise_mv, mV) | at most 80 | 31 | 25 | 30 | 33 |
+| margin_source (zunit.margin_source_v, V) | at least 0.05 | 0.27 | 0.23 | 0.12 | 0.41 |
+| margin_cascode (zunit.margin_cascode_v, V) | at least 0.05 | 0.82 | 0.65 | 0.59 | 0.98 |
+| model_agreement (model.inl_agreement_lsb, LSB) | at most 0.3, at tt | 0.0022 | | | |
+| agreement_mismatch (agreement.inl_agreement_lsb, LSB, 5 samples), own row | at most 0.1, at tt | 4.1e-5 to 7.1e-5 | | | |
+| sfdr (model.sfdr_dbc, dBc), stretch | at least 50, at ss_hot | | 67.6 | | |
+
+The logic and flow rows of that run: logic_bench 0 failures, logic_vectors 289, logic_reset 0,
+flow_violations 0, flow_slack_slow 1.453 ns, flow_slack_fast 0.423 ns, flow_derate 5 %,
+decoder_power 0.0762 mW, and the goal macro_power_mw 2.70 + 0.076 = 2.78 mW against 5 mW. The model
+bench of that run fitted a driver delay and time constant of 0.98 and 0.249 ns at tt and 1.43 and
+0.321 ns at ss_hot. In the agreement bench the transistor INL of the five draws is 0.18 to 0.30 LSB,
+and the model fed with each draw's cells predicts it within 7.1e-5 LSB.
 
 Each mismatch sample of the inl bench now reads its own loads, which differ by up to 4 % between OUTP
 and OUTN in one draw, since each load is two short segments of the kit's res_high_po with their own
@@ -87,7 +107,7 @@ the specification's 30 pV s and 10 ns, and the model's fitted output time consta
 0.321 ns against the 0.30 ns of the output pole budget (P4), with the driver delay at 1.43 ns. The wake now meets its budget of about 100 ns. The power-down
 current rose from 2.85 to 5.53 uA at ff_hot with the wake paths, against the specification's 20 uA.
 
-The figures of the revision before follow.
+The figures of the revision before, with only current_array drawn, follow.
 
 The figures come from two runs of this revision's circuits in ngspice 45. The first number in each
 cell is from `signoff run signoff/tresdac.toml` (the run inside `.ci/run` below gave the same

@@ -84,7 +84,10 @@ The cells are read at full scale rather than each alone on OUTP because every so
 about 1.3 s, and 19 more solves a sample (38 with the conductance) would cost about 50 CPU s a sample
 in CI and 10 CPU hours in the mismatch campaign.
 
-AGREEMENT_FIGURES
+In the sign-off run inside the clean clone's `.ci/run` of commit 7b56ee4 (array, switch_row and
+load extracted), the transistor INL at the segment codes of the five draws is 0.18 to 0.30 LSB and the
+model predicts it within 4.1e-5 to 7.1e-5 LSB. A run of two samples with switch_row and the loads as
+schematics, before they were drawn, gave 0.006 and 0.014 LSB.
 
 The same bench was run once with the model fed ideal 4 uA units and no conductance, on a patched
 scratch copy of this revision (`signoff sim signoff/tresdac.toml agreement --corner tt --samples 5`,
