@@ -263,11 +263,15 @@ rerun the step bench at four corners and the model bench at tt.
 The revision that draws the signal path adds the block configurations (run beside the macro's in
 `make signoff`), the agreement bench (about 26 CPU s a sample, five samples), the probe clock at the end
 of the inl, wake and walk records (20 ns each) and the extracted rows in every macro run. The driver
-row's skew bench takes 5 to 11 CPU minutes a corner. A clean clone's `.ci/run` of this revision was
-started on a machine shared with other runs and had not finished when these notes were written, so
-its wall and CPU time, and each configuration's share, are not yet measured. Its block configurations
-finished within its first 20 minutes: current_array SIGNOFF PASS, switch_row SIGNOFF PASS, load
-SIGNOFF PASS, driver_row SIGNOFF OPEN with only the pending clock_skew row failing.
+row's skew bench takes 5 to 11 CPU minutes a corner. A clean clone's `.ci/run` of commit 7b56ee4 with an empty HOME ended
+with exit 0: SIGNOFF PASS for tresdac (29 of 29 spec items, the goal, 3 of 3 faults), current_array,
+switch_row and load, and SIGNOFF OPEN for driver_row with only the pending clock_skew row failing. It
+took 55.6 minutes of wall time and 385 CPU minutes on the eight cores, which it shared in its first
+half hour with a mismatch campaign of three jobs and two design runs, so part of that is contention.
+The macro's spec check took 2,922 s and its three faults 328 s; the block configurations ran beside it
+and finished within its first 20 minutes. This is over the specification's aim of 30 minutes and over
+the 200 CPU minutes that a two-core machine allows within CI's 120 minutes. The driver row's skew
+bench (5 to 11 CPU minutes a corner) and the extracted rows in every macro run are the new cost.
 
 ## Measurements
 
