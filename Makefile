@@ -6,7 +6,7 @@ LEAVES := switch_pair switch_driver input_latch clock_gate bias load
 # drawn blocks one level above a leaf, whose file holds the leaf too
 ROWS := current_array switch_row driver_row
 CELL_NETLISTS := $(LEAVES:%=build/cells/%.spice) $(ROWS:%=build/cells/%.spice)
-BENCHES := function inl step wake pd walk
+BENCHES := function inl step wake pd walk walk_mode segments
 STIMULI := $(BENCHES:%=build/stimulus/%.sp)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))

@@ -1,22 +1,21 @@
-tresdac inl: the 21 segment codes, one clock each
+tresdac inl: the 21 segment codes at DC on the analog path
 
-.include spice/tresdac.spice
-.include spice/dac_core.spice
-.include spice/decoder.spice
-.include benches/harness.sp
+.include benches/dc_path.sp
 .include build/stimulus/inl.sp
 
-.save v(outp) v(outn) v(vdda) i(vdda) i(vddd) i(viref)
-.tran 0.1n {tstop} 0 0.5n
-
+.option num_threads=1
+.option klu
 .control
-run
-let vsupply = v(vdda)
-let isupply = -i(vdda) - i(vddd) + i(viref)
+dc vstate 0 20 1
 let iref = i(viref)
-
 set wr_singlescale
 set wr_vecnames
-wrdata inl.txt outp outn vsupply isupply iref
+wrdata inl_states.txt state outp outn iref
+
+* full scale again with the bench current in both loads
+alter iprobe_p dc = 256u
+alter iprobe_n dc = 256u
+dc vstate 20 20 1
+wrdata inl_probe.txt state outp outn
 .endc
 .end

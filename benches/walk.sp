@@ -1,21 +1,20 @@
-tresdac walk: 19 cell-walk states and the 19 code pairs
+tresdac walk: the 19 cell-walk states and the 19 code pairs at DC on the analog path
 
-.include spice/tresdac.spice
-.include spice/dac_core.spice
-.include spice/decoder.spice
-.include benches/harness.sp
+.include benches/dc_path.sp
 .include build/stimulus/walk.sp
 
-.save v(outp) v(outn) v(vdda) i(vdda) i(vddd) i(viref)
-.tran 0.1n {tstop} 0 0.5n
-
+.option num_threads=1
+.option klu
 .control
-run
-let vsupply = v(vdda)
-let isupply = -i(vdda) - i(vddd) + i(viref)
-
+dc vstate 0 42 1
 set wr_singlescale
 set wr_vecnames
-wrdata walk.txt outp outn vsupply isupply
+wrdata walk_states.txt state outp outn
+
+* the last pair again with the bench current in both loads
+alter iprobe_p dc = 256u
+alter iprobe_n dc = 256u
+dc vstate 42 42 1
+wrdata walk_probe.txt state outp outn
 .endc
 .end

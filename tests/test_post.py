@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from tresdac import post, stimulus
+from tresdac.waves import WaveformError
 from tresdac.stimulus import PERIOD, rise
 
 STEP = 20e-12
@@ -33,28 +34,86 @@ def waves_from(codes, transfer, stop, current=lambda code: code * 4e-6, referenc
             "vsupply": np.full_like(time, 1.8), "isupply": np.full_like(time, 1e-3), "iref": np.full_like(time, reference)}
 
 
+def dc_record(transfer_p, transfer_n=lambda code: 0.0, codes=None, reference=64e-6, load_p=250.0, load_n=250.0):
+    """States of the inl sweep as post reads them: each output's voltage and the reference current."""
+    codes = stimulus.SEGMENT_CODES if codes is None else codes
+    outp = np.array([transfer_p(code) for code in codes])
+    outn = np.array([transfer_n(code) for code in codes])
+    states = {"state": np.arange(len(codes), dtype=float), "outp": outp, "outn": outn,
+              "iref": np.full(len(codes), reference)}
+    states["iload_p"], states["iload_n"] = outp / load_p, outn / load_n
+    return states
+
+
 def test_inl_finds_a_known_bow():
-    plan = stimulus.schedule("inl")
-    bow = lambda code: 2e-3 * (code + 0.5 * 4 * (code / 255) * (1 - code / 255))
-    figures = post.inl(waves_from(plan.codes, bow, plan.stop))
+    # 4 uA a code into 250 ohm, with a bow of half an LSB at mid-scale
+    bow = lambda code: 1e-3 * (code + 0.5 * 4 * (code / 255) * (1 - code / 255))
+    figures = post.inl(dc_record(bow))
     assert figures["inl_lsb"] == pytest.approx(0.5, abs=1e-3)
     assert figures["inl_code"] == 128
-    assert figures["lsb_mv"] == pytest.approx(2.0, rel=1e-3)
+    assert figures["lsb_mv"] == pytest.approx(1.0, rel=1e-3)
     assert figures["full_scale_ma"] == pytest.approx(1.020, rel=1e-6)
     assert figures["gain_error_pct"] == pytest.approx(0.0, abs=1e-6)
 
 
 @pytest.mark.parametrize("unit, reference, expected", [(4.2e-6, 64e-6, 5.0), (4e-6, 80e-6, -20.0), (2e-6, 64e-6, -50.0)])
 def test_gain_error_against_the_reference(unit, reference, expected):
-    plan = stimulus.schedule("inl")
-    waves = waves_from(plan.codes, lambda code: 2e-3 * code, plan.stop, current=lambda code: code * unit, reference=reference)
-    assert post.inl(waves)["gain_error_pct"] == pytest.approx(expected, rel=1e-6)
+    states = dc_record(lambda code: 250.0 * unit * code, reference=reference)
+    assert post.inl(states)["gain_error_pct"] == pytest.approx(expected, rel=1e-6)
 
 
 def test_inl_sign_of_the_bow_does_not_matter():
-    plan = stimulus.schedule("inl")
     sag = lambda code: 2e-3 * (code - 0.3 * 4 * (code / 255) * (1 - code / 255))
-    assert post.inl(waves_from(plan.codes, sag, plan.stop))["inl_lsb"] == pytest.approx(0.3, abs=1e-3)
+    assert post.inl(dc_record(sag))["inl_lsb"] == pytest.approx(0.3, abs=1e-3)
+
+
+def test_full_scale_adds_both_loads():
+    # full scale split over the two outputs, each with its own load
+    states = dc_record(lambda code: 300.0 * 3e-6 * code, lambda code: 200.0 * 1e-6 * code, load_p=300.0, load_n=200.0)
+    assert post.inl(states)["full_scale_ma"] == pytest.approx(1.020, rel=1e-9)
+
+
+def write_dc_run(folder, bench, states, probe_lift=(0.064, 0.0655), columns=()):
+    rows = ["v-sweep state outp outn " + " ".join(columns)]
+    for index, state in enumerate(states):
+        rows.append(" ".join(f"{value:.9e}" for value in [index, index, *state]))
+    (folder / f"{bench}_states.txt").write_text("\n".join(rows) + "\n")
+    last = len(states) - 1
+    lifted = [states[-1][0] + probe_lift[0], states[-1][1] + probe_lift[1]]
+    (folder / f"{bench}_probe.txt").write_text(f"v-sweep state outp outn\n{last} {last} {lifted[0]:.9e} {lifted[1]:.9e}\n")
+
+
+def inl_states(unit=4e-6, load=250.0):
+    return [(load * unit * code, load * unit * (255 - code), 64e-6) for code in stimulus.SEGMENT_CODES]
+
+
+def test_dc_run_reads_its_loads(tmp_path):
+    write_dc_run(tmp_path, "inl", inl_states(), probe_lift=(0.064, 0.0655), columns=["iref"])
+    states, loads = post.dc_states(tmp_path, "inl", ["iref"])
+    assert loads["load_p_ohm"] == pytest.approx(250.0, rel=1e-6)
+    assert loads["load_n_ohm"] == pytest.approx(255.859, rel=1e-4)
+    assert post.inl(states)["full_scale_ma"] == pytest.approx(1.020, rel=1e-6)
+
+
+@pytest.mark.parametrize("trouble", ["short", "order", "probe_down", "garbled", "missing"])
+def test_broken_dc_run_fails(tmp_path, trouble):
+    states = inl_states()
+    lift = (0.064, 0.064)
+    if trouble == "short":
+        states = states[:-1]
+    if trouble == "probe_down":
+        lift = (0.064, -0.001)
+    write_dc_run(tmp_path, "inl", states, probe_lift=lift, columns=["iref"])
+    text = (tmp_path / "inl_states.txt").read_text().splitlines()
+    if trouble == "order":
+        text[3], text[4] = text[4], text[3]
+    if trouble == "garbled":
+        text[5] = text[5].replace("e", "x", 1)
+    (tmp_path / "inl_states.txt").write_text("\n".join(text) + "\n")
+    if trouble == "missing":
+        (tmp_path / "inl_probe.txt").unlink()
+    with pytest.raises((post.measure.MeasurementError, WaveformError)):
+        post.dc_states(tmp_path, "inl", ["iref"])
 
 
 def test_function_error_and_power():
@@ -65,8 +124,38 @@ def test_function_error_and_power():
     assert figures["power_mw"] == pytest.approx(1.8, rel=1e-6)
 
 
-def test_walk_compares_the_right_codes():
-    plan = stimulus.schedule("walk")
+def walk_states(cell_error=None, error=0.05):
+    """OUTP currents of the walk sweep: every walk state, then every pair code."""
+    current = [(high - low) * 4e-6 for low, high in stimulus.cell_pairs()]
+    if cell_error is not None:
+        current[cell_error] *= 1 + error
+    current += [code * 4e-6 for code in stimulus.pair_codes()]
+    return {"iload_p": np.array(current)}
+
+
+@pytest.mark.parametrize("cell, error", [(7, 0.05), (2, -0.5), (18, 0.02)])
+def test_walk_compares_the_right_states(cell, error):
+    low, high = stimulus.cell_pairs()[cell]
+    figures = post.walk(walk_states(cell, error))
+    assert figures["worst_cell"] == cell
+    assert figures["error_lsb"] == pytest.approx((high - low) * abs(error), rel=1e-9)
+    assert figures["walk_lsb_ua"] == pytest.approx(4.0, rel=1e-9)
+
+
+def test_walk_picks_the_worst_in_both_orders():
+    for first, second in ((3, 12), (12, 3)):
+        states = walk_states()
+        states["iload_p"][first] += 0.2 * 4e-6
+        states["iload_p"][second] -= 0.4 * 4e-6
+        assert post.walk(states)["worst_cell"] == second
+
+
+def test_walk_states_match_the_sweep():
+    assert len(walk_states()["iload_p"]) == len(stimulus.dc_states("walk"))
+
+
+def test_walk_mode_compares_the_right_codes():
+    plan = stimulus.schedule("walk_mode")
     time = np.arange(0.0, plan.stop, STEP)
     # a walk state reaches the output two clocks after its launch, a code one clock after
     levels = []
@@ -78,7 +167,7 @@ def test_walk_compares_the_right_codes():
         else:
             levels.append(plan.codes[cycle - 1] * 4e-6)
     _, current = staircase(levels, plan.stop)
-    figures = post.walk({"time": time, "iload_p": current})
+    figures = post.walk_mode({"time": time, "iload_p": current})
     assert figures["worst_cell"] == 7
     assert figures["error_lsb"] == pytest.approx(16 * 0.05, rel=0.01)
 
@@ -116,13 +205,12 @@ def test_step_settling_of_a_known_exponential():
     assert figures["cs_excursion_mv"] == pytest.approx(0.0, abs=1e-9)
 
 
-@pytest.mark.parametrize("column", ["iload", "iref"])
+@pytest.mark.parametrize("column", ["iload_n", "iref"])
 def test_missing_column_fails(column):
-    plan = stimulus.schedule("inl")
-    waves = waves_from(plan.codes, lambda code: 2e-3 * code, plan.stop)
-    del waves[column]
+    states = dc_record(lambda code: 2e-3 * code)
+    del states[column]
     with pytest.raises(KeyError):
-        post.inl(waves)
+        post.inl(states)
 
 
 def wake_record(recovery, short_recovery=None):
@@ -185,41 +273,40 @@ def probed_record(bench, transfer_p, transfer_n, load_p=250.0, load_n=260.0):
 
 
 def test_load_currents_from_the_probe():
-    waves = probed_record("inl", lambda code: 250.0 * 4e-6 * code, lambda code: 260.0 * 4e-6 * (255 - code))
-    record, loads = post.with_load_currents(waves, "inl")
+    waves = probed_record("walk_mode", lambda code: 250.0 * 4e-6 * code, lambda code: 260.0 * 4e-6 * (255 - code))
+    record, loads = post.with_load_currents(waves, "walk_mode")
     assert loads["load_p_ohm"] == pytest.approx(250.0, rel=1e-9)
     assert loads["load_n_ohm"] == pytest.approx(260.0, rel=1e-9)
-    assert record["time"][-1] < stimulus.probe_start(stimulus.schedule("inl"))
-    figures = post.inl(record)
-    assert figures["full_scale_ma"] == pytest.approx(1.020, rel=1e-9)
-    assert figures["gain_error_pct"] == pytest.approx(0.0, abs=1e-6)
+    assert record["time"][-1] < stimulus.probe_start(stimulus.schedule("walk_mode"))
+    assert np.max(record["iload"]) == pytest.approx(1.020e-3, rel=1e-9)
 
 
 def test_loads_in_both_orders():
-    waves = probed_record("inl", lambda code: 0.0, lambda code: 0.0, load_p=300.0, load_n=200.0)
-    _, loads = post.with_load_currents(waves, "inl")
+    waves = probed_record("wake", lambda code: 0.0, lambda code: 0.0, load_p=300.0, load_n=200.0)
+    _, loads = post.with_load_currents(waves, "wake")
     assert (loads["load_p_ohm"], loads["load_n_ohm"]) == (pytest.approx(300.0), pytest.approx(200.0))
 
 
 def test_record_without_the_probe_fails():
-    waves = probed_record("inl", lambda code: 2e-3 * code, lambda code: 0.0)
-    cut = waves["time"] < stimulus.probe_start(stimulus.schedule("inl"))
+    waves = probed_record("walk_mode", lambda code: 2e-3 * code, lambda code: 0.0)
+    cut = waves["time"] < stimulus.probe_start(stimulus.schedule("walk_mode"))
     with pytest.raises(post.measure.MeasurementError):
-        post.with_load_currents({name: values[cut] for name, values in waves.items()}, "inl")
+        post.with_load_currents({name: values[cut] for name, values in waves.items()}, "walk_mode")
 
 
 def test_probe_of_the_wrong_sign_fails():
-    waves = probed_record("walk", lambda code: 0.0, lambda code: 0.0, load_p=-250.0)
+    waves = probed_record("walk_mode", lambda code: 0.0, lambda code: 0.0, load_p=-250.0)
     with pytest.raises(post.measure.MeasurementError):
-        post.with_load_currents(waves, "walk")
+        post.with_load_currents(waves, "walk_mode")
 
 
 def test_probe_in_the_stimulus():
-    text = stimulus.include("inl")
-    plan = stimulus.schedule("inl")
+    text = stimulus.include("walk_mode")
+    plan = stimulus.schedule("walk_mode")
     assert f".param tstop={stimulus.probe_end(plan) * 1e9:.1f}n" in text
     assert text.count("iprobe_") == 2
     assert "iprobe_" not in stimulus.include("step")
+    assert "iprobe_" not in stimulus.include("segments")
 
 def test_wake_still_moving_at_the_short_pulse_fails():
     # the first wake must be over before the short pulse, so a slow one cannot pass as the record's tail

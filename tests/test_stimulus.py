@@ -5,9 +5,9 @@ from tresdac import stimulus
 
 def test_sine_spans_full_scale():
     codes = stimulus.sine_codes()
-    assert len(codes) == 36
-    assert min(codes) >= 0 and max(codes) <= 255
-    assert max(codes) - min(codes) > 240
+    assert len(codes) == 24
+    assert min(codes) == 0 and max(codes) == 255
+    assert min(stimulus.sine_codes(len(codes) - 1)) > 0 or max(stimulus.sine_codes(len(codes) - 1)) < 255
 
 
 def test_segment_codes():
@@ -33,7 +33,7 @@ def test_pwl_edges_follow_the_launch():
 
 
 def test_walk_schedule_length():
-    plan = stimulus.schedule("walk")
+    plan = stimulus.schedule("walk_mode")
     assert len(plan.codes) == len(plan.walk) == len(plan.index) == 50
     assert plan.stop == pytest.approx(1.03e-6)
 
@@ -41,3 +41,25 @@ def test_walk_schedule_length():
 def test_unknown_bench_fails():
     with pytest.raises(ValueError):
         stimulus.schedule("nobench")
+
+
+def test_dc_states_follow_the_decoder():
+    inl = stimulus.dc_states("inl")
+    assert [sum(units for units, on in zip([1, 2, 4, 8] + [16] * 15, state) if on) for state in inl] == stimulus.SEGMENT_CODES
+    walk = stimulus.dc_states("walk")
+    assert len(walk) == 19 + len(stimulus.pair_codes())
+    assert all(sum(state) == 1 and state[cell] == 1 for cell, state in enumerate(walk[:19]))
+
+
+def test_state_windows_cover_the_listed_points():
+    assert stimulus.state_windows([0, 1, 1, 0, 1]) == \
+        "((v(state) > 0.5) && (v(state) < 2.5)) || ((v(state) > 3.5) && (v(state) < 4.5))"
+    assert stimulus.state_windows([0, 0]) == "0"
+
+
+def test_dc_include_drives_every_cell():
+    text = stimulus.dc_include("inl")
+    assert text.count("bsel") == 2 * 19
+    assert "vstate state 0 0" in text
+    with pytest.raises(ValueError):
+        stimulus.dc_states("step")

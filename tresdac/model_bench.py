@@ -268,7 +268,7 @@ def full_code(folder, values):
 
 def transistor_inl(run):
     run.wait()
-    codes, values = post.segment_values(read_wrdata(run.folder / "inl.txt"))
+    codes, values = post.segment_values(read_wrdata(run.folder / "segments.txt"))
     result = measure.lsb_and_inl(codes, values)
     rows = ["code value_v inl_lsb"]
     rows += [f"{code} {value:.9e} {error:.6f}" for code, value, error in zip(codes, values, result.inl)]
@@ -308,7 +308,7 @@ def main() -> None:
     transistor = None
     try:
         if corner in args.transistor_corners.split(","):
-            transistor = Run("transistor", "benches/inl.sp", folder, includes, ["inl.txt"])
+            transistor = Run("transistor", "benches/model/segments.sp", folder, includes, ["segments.txt"])
         parameters = cell_parameters(folder, includes)
         if not args.dc_only:
             parameters.update(step_parameters(folder, includes, parameters))

@@ -8,7 +8,7 @@ import numpy as np
 
 from tresdac import measure, stimulus
 from tresdac.stimulus import PERIOD, RESET_CYCLES, rise
-from tresdac.waves import read_wrdata
+from tresdac.waves import read_table, read_wrdata
 
 CLOCK_EDGE_HALF = 50e-12
 SETTLED_BEFORE_EDGE = 1e-9
@@ -73,18 +73,36 @@ def function(waves) -> dict:
 
 
 def segment_values(waves):
-    """Settled differential output at each segment code of the inl schedule."""
+    """Settled differential output at each segment code of the segments schedule."""
     codes = stimulus.SEGMENT_CODES
     times = [rise(RESET_CYCLES + k + 2) - SETTLED_BEFORE_EDGE for k in range(len(codes))]
     return codes, measure.settled_values(waves["time"], differential(waves), times)
 
 
-def inl(waves) -> dict:
-    codes, values = segment_values(waves)
-    times = [rise(RESET_CYCLES + k + 2) - SETTLED_BEFORE_EDGE for k in range(len(codes))]
-    result = measure.lsb_and_inl(codes, values)
-    full_scale = measure.settled_values(waves["time"], waves["iload"], [times[-1]])[0]
-    reference = measure.settled_values(waves["time"], waves["iref"], [times[-1]])[0]
+def dc_states(folder: Path, bench: str, columns: list[str]):
+    """The states of a DC bench, in sweep order, and each load read from the bench current that
+    the last sweep point adds to it."""
+    count = len(stimulus.dc_states(bench))
+    states = read_table(folder / f"{bench}_states.txt", ["state", "outp", "outn"] + columns, rows=count)
+    probe = read_table(folder / f"{bench}_probe.txt", ["state", "outp", "outn"], rows=1)
+    if np.any(np.abs(states["state"] - np.arange(count)) > 1e-6) or abs(probe["state"][0] - (count - 1)) > 1e-6:
+        raise measure.MeasurementError(f"the {bench} run did not sweep its {count} states in order")
+    loads = {}
+    for output in ("outp", "outn"):
+        load = (probe[output][0] - states[output][-1]) / stimulus.PROBE_CURRENT
+        if not load > 0:
+            raise measure.MeasurementError(f"the bench current did not lift {output} in the {bench} run")
+        loads[output] = load
+    states["iload_p"] = states["outp"] / loads["outp"]
+    states["iload_n"] = states["outn"] / loads["outn"]
+    return states, {"load_p_ohm": loads["outp"], "load_n_ohm": loads["outn"]}
+
+
+def inl(states) -> dict:
+    codes = stimulus.SEGMENT_CODES
+    result = measure.lsb_and_inl(codes, states["outp"] - states["outn"])
+    full_scale = states["iload_p"][-1] + states["iload_n"][-1]
+    reference = states["iref"][-1]
     gain_error = full_scale / (FULL_SCALE_UNITS / REFERENCE_UNITS * reference) - 1
     return {"inl_lsb": result.worst, "inl_code": result.worst_code, "lsb_mv": result.lsb * 1e3,
             "full_scale_ma": full_scale * 1e3, "gain_error_pct": gain_error * 100}
@@ -150,9 +168,31 @@ def pd(waves) -> dict:
     return {"idd_ua": current * 1e6}
 
 
-def walk(waves) -> dict:
+def walk_errors(walk_current: dict, step_current: dict) -> dict:
+    lsb = sum(step_current.values()) / 255
+    errors = {f"cell{cell}": (walk_current[cell] - step_current[cell]) / lsb for cell in walk_current}
+    name, error = measure.worst(errors)
+    return {"error_lsb": abs(error), "worst_cell": int(name[4:]), "walk_lsb_ua": lsb * 1e6}
+
+
+def walk(states) -> dict:
+    """Each walk state's OUTP current against the step of the code pair that switches only its cell."""
+    current = states["iload_p"]
+    pairs_start = stimulus.WALK_CELLS
+    codes = stimulus.pair_codes()
+    walk_current, step_current = {}, {}
+    for cell, (low, high) in enumerate(stimulus.cell_pairs()):
+        walk_current[cell] = current[cell]
+        point = pairs_start + max(index for index, code in enumerate(codes) if code == high)
+        assert codes[point - pairs_start - 1] == low
+        step_current[cell] = current[point] - current[point - 1]
+    return walk_errors(walk_current, step_current)
+
+
+def walk_mode(waves) -> dict:
+    """The same comparison through the decoder and drivers, each state read before the clock that ends it."""
     first = RESET_CYCLES
-    plan = stimulus.schedule("walk")
+    plan = stimulus.schedule("walk_mode")
     walk_current, step_current = {}, {}
     for cell in range(stimulus.WALK_CELLS):
         launch = first + cell
@@ -164,19 +204,20 @@ def walk(waves) -> dict:
         launch = launches[high]
         assert plan.codes[launch - 1] == low and plan.codes[launch] == high and not plan.walk[launch - 1]
         step_current[cell] = sample_end(waves, launch + 1, "iload_p") - sample_end(waves, launch, "iload_p")
-    lsb = sum(step_current.values()) / 255
-    errors = {f"cell{cell}": (walk_current[cell] - step_current[cell]) / lsb for cell in walk_current}
-    name, error = measure.worst(errors)
-    return {"error_lsb": abs(error), "worst_cell": int(name[4:]), "walk_lsb_ua": lsb * 1e6}
+    return walk_errors(walk_current, step_current)
 
 
-BENCHES = {"function": function, "inl": inl, "step": step, "wake": wake, "pd": pd, "walk": walk}
+BENCHES = {"function": function, "inl": inl, "step": step, "wake": wake, "pd": pd, "walk": walk, "walk_mode": walk_mode}
+DC_COLUMNS = {"inl": ["iref"], "walk": []}
 
 
 def main() -> None:
     bench = sys.argv[1]
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    waves, figures = read_waves(folder, bench)
+    if bench in stimulus.DC_BENCHES:
+        waves, figures = dc_states(folder, bench, DC_COLUMNS[bench])
+    else:
+        waves, figures = read_waves(folder, bench)
     figures.update(BENCHES[bench](waves))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -110,7 +110,8 @@ cnext_n outn 0 0.2p
 .option num_threads=1
 .option klu
 .save v(outp) v(outn) v(clk_src)
-.tran 0.01n 130n 0 0.02n
+* a 50 ps step limit moves the fitted delay and time constant by under 0.5 % against 20 ps, at half the cost
+.tran 0.01n 130n 0 0.05n
 
 .control
 run
