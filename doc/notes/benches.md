@@ -1,0 +1,80 @@
+# Testbenches
+
+Every bench of signoff/tresdac.toml is chosen by what its figure needs. Settled currents come from DC
+decks of the analog path. Whatever depends on the clock, the latches, the decoder or the drivers comes
+from transients of the whole macro, each no longer than its figure needs.
+
+| Bench | Deck | Runs | What it holds |
+|---|---|---|---|
+| function | benches/function.sp, transient, 590 ns | 4 corners | 24 samples of a 4.9 MHz full-scale sine, the shortest record of that sine that reaches both code 0 and code 255, and the supply current over them |
+| inl | benches/inl.sp, DC | 4 corners, 5 samples each | the 21 segment codes on bias, current_array, switch_row and load |
+| step | benches/step.sp, transient, 290 ns | 4 corners | the full-scale step both ways and the mid-code transition, with cell 11's common-source node and gate drive |
+| wake | benches/wake.sp, transient, 590 ns | 4 corners | a long power-down, then a 20 ns pulse, at mid-code |
+| pd | benches/pd.sp, transient, 410 ns | ff_hot | power-down current with the clock running |
+| walk | benches/walk.sp, DC | 4 corners | the 19 cell-walk states and the 24 codes of the 19 code pairs on the analog path |
+| walk_mode | benches/walk_mode.sp, transient, 1.05 us | tt | cell-walk mode through the synchroniser, decoder and drivers, then the code pairs |
+| zunit | benches/zunit.sp, DC | ss_hot | the unit's output impedance (the array's own configuration runs the same deck at every corner, with the headroom rows) |
+| model | command, block decks and benches/model/segments.sp | tt, ss_hot | block runs into the real-number model, and at tt its own transient of the segment codes through the whole macro |
+| agreement | command, benches/model/agreement.sp, DC | tt, 5 samples | the model against the transistors of one draw of the array |
+
+## DC decks of the analog path
+
+benches/dc_path.sp holds bias, current_array, switch_row and load as the core and the macro connect
+them, fed from the bench's reference mirror. Each switch gate is driven by a kit inverter
+(sky130_fd_sc_hd__inv_1) on VDDD, so gp and gn sit at the rails that the drivers give them, and no
+ideal source stands between the blocks. The inverters' inputs come from behavioural sources that a
+swept voltage steps through the states. tresdac/stimulus.py writes those sources from the decoder's
+function (binary weights of the low nibble, a thermometer of the high one, or the indexed cell alone
+in cell-walk mode), and the logic bench checks the decoder against the same function at every code and
+walk index.
+
+A DC deck is faithful here because the switch gates carry no DC current, the bias's release window is
+closed at DC, and every figure is a settled current. After the states, a bench current of 256 uA is
+stepped into each output at the last state, and each load is read from the voltage it adds. A load's
+current is then its output voltage over that resistance, which holds because the kit's res_high_po has
+no voltage coefficient.
+
+The inl bench sweeps the 21 segment codes. It gives the INL against the endpoint line, the full-scale
+current in the two loads and the gain error against the measured IREF. The walk bench sweeps the 19
+walk states and then the codes 0, 1, 0, 2, 0, 4, 0, 8 and 0 to 240 in steps of 16, so each code pair
+that switches only one cell sits on adjacent sweep points.
+
+The DC decks were checked against the transients that they replace at tt without mismatch
+(`signoff sim signoff/tresdac.toml inl --corner tt --samples 0` on this revision and on the revision
+before, whose inl bench was the transient of the whole macro, with current_array, switch_row, driver_row
+and load extracted). The mismatch samples of the two decks cannot be compared one by one, because the
+draw follows the order of the devices in the netlist, and the whole macro has many more devices ahead
+of the array.
+
+| Figure at tt, no mismatch | Transient of the whole macro | DC deck |
+|---|---|---|
+| inl_lsb (LSB) | 0.0022 | 0.00004 |
+| full_scale_ma (mA) | 1.0207 | 1.0208 |
+| gain_error_pct (%) | 0.223 | 0.228 |
+| load_p_ohm, load_n_ohm (ohm) | 249.74, 249.67 | 249.73, 249.74 |
+| CPU time of one run (s) | 308 | 41 |
+
+| Figure at tt | walk_mode, transient | walk, DC deck |
+|---|---|---|
+| error_lsb (LSB) | 0.0012 | 0.00024 |
+| worst cell | 18 | 18 |
+| CPU time of one run (s) | 625 | 70 |
+
+The transient's INL of 0.002 LSB is the settling that remains 1 ns before each clock edge, which the
+model does not carry either. With five mismatch samples at tt the DC deck gives 0.18 to 0.42 LSB of
+INL, against 0.18 to 0.39 LSB from the transient's own five samples in the previous sign-off run.
+
+## Transients
+
+Every transient bench drives CLK and the inputs through kit standard cells from sources with 100 ps
+edges, feeds IREF from the bench's kit mirror, loads each output with 0.2 pF and starts with two
+cycles of reset at code 0, with a step limit of 0.5 ns. The wake and walk_mode records end with one
+more clock in which the 256 uA bench current steps into each output, and the loads are read from it.
+
+The function record was cut from 36 to 24 sine samples, the shortest that still reaches codes 0 and
+255. At tt the worst settled error is 0.0040 LSB with either record, and the power 2.708 mW against
+2.704 mW (`signoff sim signoff/tresdac.toml function --corner tt`).
+
+The model bench's step deck runs at a 50 ps step limit instead of 20 ps. At tt the fitted delay moves
+from 0.970 and 0.994 ns (join, leave) to 0.974 and 0.999 ns, and the time constant from 0.265 and
+0.233 ns to 0.264 and 0.232 ns, while the run's CPU time falls from 242 to 126 s.
