@@ -100,14 +100,27 @@ proc draw {} {
     set first_contact 7.485
 
     set units [dict create 0 1 1 2 2 4 3 8]
+    # every pair's gp and gn each carry a unary pair's 16 um of gate: a binary pair of k units has a dummy
+    # column of 32 - 2k fingers above it, source, drain and body on its own cell line, in its own well
+    set column_fingers 32
     set masters [dict create]
     foreach cell $order {
         set fingers [expr {2 * ([dict exists $units $cell] ? [dict get $units $cell] : 16)}]
-        if {![dict exists $masters $fingers]} {
-            load switch_row_scratch
-            dict set masters $fingers [pair_device $fingers]
+        foreach count [list $fingers [expr {$column_fingers - $fingers}]] {
+            if {$count > 0 && ![dict exists $masters $count]} {
+                load switch_row_scratch
+                dict set masters $count [pair_device $count]
+            }
         }
     }
+
+    # a binary slot's column is the pair, a diffusion break and the dummy, as tall between its taps as a
+    # unary column between its own: the break costs 0.58 um (diffusion 0.29 apart), which comes from taps
+    # 0.28 um from the diffusion instead of 0.5 um, and a lower tap 0.14 um lower; the upper tap and well
+    # edge, and so the row's height and fan-out, are those of a unary slot
+    set break_pitch 0.58
+    set unary_last [expr {$first_contact + $column_fingers * $finger_pitch}]
+    set binary_tap_gap 0.425
 
     load switch_row
     box values 0 0 0 0
@@ -120,17 +133,32 @@ proc draw {} {
         set cell [lindex $order $slot]
         set left [expr {$slot * $slot_width}]
         set fingers [expr {2 * ([dict exists $units $cell] ? [dict get $units $cell] : 16)}]
-        set centre_y [expr {$first_contact + $fingers / 2 * $finger_pitch}]
+        set dummies [expr {$column_fingers - $fingers}]
+        if {$dummies > 0} {
+            set column_top [expr {$unary_last + 0.22}]
+            set dummy_first [expr {$column_top - $dummies * $finger_pitch}]
+            set pair_first [expr {$dummy_first - $break_pitch - $fingers * $finger_pitch}]
+            set tap_gap $binary_tap_gap
+        } else {
+            set column_top $unary_last
+            set pair_first $first_contact
+            set tap_gap 0.645
+        }
         set x [expr {$left + $channel_x - 0.18}]
-        box values [um $x] [um $centre_y] [um $x] [um $centre_y]
-        getcell [dict get $masters $fingers] 270 child 0 0 parent [um $x] [um $centre_y]
-        identify [format "xpair_s%02d" $slot]
+        set parts [list xpair $pair_first $fingers]
+        if {$dummies > 0} {lappend parts xdummy $dummy_first $dummies}
+        foreach {part part_first count} $parts {
+            set centre_y [expr {$part_first + $count / 2 * $finger_pitch}]
+            box values [um $x] [um $centre_y] [um $x] [um $centre_y]
+            getcell [dict get $masters $count] 270 child 0 0 parent [um $x] [um $centre_y]
+            identify [format "%s_s%02d" $part $slot]
 
-        # flattened, so the well can be cut back to the diffusion: the generator's well also covers the
-        # gate contacts, and every square micron of well adds to the cell line
-        select cell [format "xpair_s%02d" $slot]
-        flatten -doinplace [format "xpair_s%02d" $slot]
-        select clear
+            # flattened, so the well can be cut back to the diffusion: the generator's well also covers the
+            # gate contacts, and every square micron of well adds to the cell line
+            select cell [format "%s_s%02d" $part $slot]
+            flatten -doinplace [format "%s_s%02d" $part $slot]
+            select clear
+        }
 
         # drains alternate OUTP and OUTN between sources; the end drains and the nearer drain line swap
         # side from slot to slot, so both outputs carry the same drain area and wiring over the row
@@ -138,7 +166,7 @@ proc draw {} {
         set second [expr {$slot % 2 ? "outp" : "outn"}]
         set line_x [dict create $first $near_x cs $cs_x $second $far_x]
         for {set k 0} {$k <= $fingers} {incr k} {
-            set y [expr {$first_contact + $k * $finger_pitch}]
+            set y [expr {$pair_first + $k * $finger_pitch}]
             if {$k % 2} {
                 set net cs
             } elseif {$k % 4 == 0} {
@@ -155,9 +183,18 @@ proc draw {} {
 
         # gates: met1 from each pad to its gate line on the left; GN crosses under GP to its pin near the bottom edge
         set top_gate [dict create outp 0.0 outn 0.0]
+        set gates {}
         for {set f 0} {$f < $fingers} {incr f} {
-            set y [expr {$first_contact + ($f + 0.5) * $finger_pitch}]
-            set side [expr {(($f + 1) / 2) % 2 ? $second : $first}]
+            lappend gates [expr {$pair_first + ($f + 0.5) * $finger_pitch}] [expr {(($f + 1) / 2) % 2 ? $second : $first}]
+        }
+        # the dummy's sources and drains all go to the cell line, its gates to GP and GN in the pairs' order
+        for {set d 0} {$d < $dummies} {incr d} {
+            set y [expr {$dummy_first + $d * $finger_pitch}]
+            stack [expr {$left + $cs_x}] $y
+            lappend gates [expr {$y + 0.5 * $finger_pitch}] [expr {(($d + 1) / 2) % 2 ? $second : $first}]
+        }
+        if {$dummies > 0} {stack [expr {$left + $cs_x}] $column_top}
+        foreach {y side} $gates {
             set gate_x [expr {$left + ($side eq "outp" ? $gp_x : $gn_column_x)}]
             rect metal1 [expr {$gate_x - 0.16}] [expr {$y - 0.155}] [expr {$left + $pad_x + 0.115}] [expr {$y + 0.155}]
             via1 $gate_x $y
@@ -173,9 +210,9 @@ proc draw {} {
         label_on metal2 GN$cell [expr {$left + $gn_x - 0.2}] 0 [expr {$left + $gn_x + 0.2}] 0.5
 
         # n-taps below and above the column, tied to the sources; the upper one also feeds the riser
-        set last [expr {$first_contact + $fingers * $finger_pitch}]
+        set last [expr {$pair_first + $fingers * $finger_pitch}]
         set cs [expr {$left + [dict get $line_x cs]}]
-        foreach tap_low [list [expr {$first_contact - 1.065}] [expr {$last + 0.645}]] {
+        foreach tap_low [list [expr {$pair_first - $tap_gap - 0.42}] [expr {$column_top + $tap_gap}]] {
             set tap_high [expr {$tap_low + 0.42}]
             set tap_y [expr {($tap_low + $tap_high) / 2.0}]
             tap nsubdiff nsc [expr {$left + $channel_x - 0.5}] $tap_low [expr {$left + $channel_x + 0.5}] $tap_high
@@ -183,9 +220,10 @@ proc draw {} {
             lappend tap_ys $tap_y
         }
         dict set ntap_y $slot $tap_y
-        box values [um [expr {$left + $channel_x - 1.2}]] [um [expr {$first_contact - 1.5}]] [um [expr {$left + $channel_x + 1.2}]] [um [expr {$tap_high + 0.5}]]
+        set well_low [expr {$pair_first - $tap_gap - 0.6}]
+        box values [um [expr {$left + $channel_x - 1.2}]] [um [expr {$well_low - 0.3}]] [um [expr {$left + $channel_x + 1.2}]] [um [expr {$tap_high + 0.5}]]
         erase nwell
-        rect nwell [expr {$left + $channel_x - 0.68}] [expr {$first_contact - 1.245}] [expr {$left + $channel_x + 0.68}] [expr {$tap_high + 0.18}]
+        rect nwell [expr {$left + $channel_x - 0.68}] $well_low [expr {$left + $channel_x + 0.68}] [expr {$tap_high + 0.18}]
         set tallest [expr {max($tallest, $tap_high + 0.18)}]
 
         # column lines: sources on met3 from the lower tap up into the fan-out, drains down to their buses

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from tresdac import post, stimulus
+from tresdac import measure, post, stimulus
 from tresdac.stimulus import PERIOD, rise
 
 STEP = 20e-12
@@ -244,3 +244,39 @@ def test_wake_with_a_garbled_output_fails():
     waves["outn"][len(waves["outn"]) // 2] = np.nan
     with pytest.raises(post.measure.MeasurementError):
         post.wake(waves)
+
+
+
+def skew_waves(level_of):
+    """Every driver's gp and gn swapping over 0.2 ns, 1 ns after each skew edge, meeting at
+    level_of(cell) volts; the rising output is shifted in time to set the level."""
+    ramp = 0.2e-9
+    time = np.arange(44e-9, 68e-9, 2e-12)
+    first, second = (edge + 1e-9 for edge in post.SKEW_EDGES)
+    waves = {"time": time}
+    for cell in range(post.SKEW_CELLS):
+        shift = ramp * (1 - level_of(cell) / 0.9)
+        # gp falls at the first edge and gn at the second, the other output rising `shift` later
+        waves[f"gp{cell}"] = np.interp(time, [first, first + ramp, second + shift, second + shift + ramp],
+                                       [1.8, 0.0, 0.0, 1.8])
+        waves[f"gn{cell}"] = np.interp(time, [first + shift, first + shift + ramp, second, second + ramp],
+                                       [0.0, 1.8, 1.8, 0.0])
+    return waves
+
+
+def test_skew_reads_the_highest_crossing_of_any_driver():
+    waves = skew_waves(lambda cell: 1.6 if cell == 7 else 0.01)
+    assert post.skew(waves)["cross_v"] == pytest.approx(1.6, abs=0.01)
+
+
+def test_skew_of_low_crossings():
+    waves = skew_waves(lambda cell: 0.01 + 0.001 * cell)
+    assert post.skew(waves)["cross_v"] == pytest.approx(0.028, abs=0.002)
+
+
+def test_skew_without_a_crossing_fails():
+    waves = skew_waves(lambda cell: 0.01)
+    waves["gn5"] = np.zeros_like(waves["time"])
+    waves["gp5"] = np.full_like(waves["time"], 1.8)
+    with pytest.raises(measure.MeasurementError):
+        post.skew(waves)

@@ -170,7 +170,25 @@ def walk(waves) -> dict:
     return {"error_lsb": abs(error), "worst_cell": int(name[4:]), "walk_lsb_ua": lsb * 1e6}
 
 
-BENCHES = {"function": function, "inl": inl, "step": step, "wake": wake, "pd": pd, "walk": walk}
+# driver_row's skew bench (benches/blocks/driver_row.sp): its two switching clock edges, and how long
+# after each its record is read
+SKEW_EDGES = (45e-9, 65e-9)
+SKEW_WINDOW = (0.35e-9, 3.0e-9)
+SKEW_CELLS = 19
+
+
+def skew(waves) -> dict:
+    """Highest voltage at which any driver's gp and gn cross, over the two edges that switch every driver."""
+    time = waves["time"]
+    crossings = []
+    for edge in SKEW_EDGES:
+        inside = (time >= edge + SKEW_WINDOW[0]) & (time <= edge + SKEW_WINDOW[1])
+        for cell in range(SKEW_CELLS):
+            crossings += measure.crossing_level(time[inside], waves[f"gp{cell}"][inside], waves[f"gn{cell}"][inside])
+    return {"cross_v": max(crossings)}
+
+
+BENCHES = {"function": function, "inl": inl, "step": step, "wake": wake, "pd": pd, "walk": walk, "skew": skew}
 
 
 def main() -> None:

@@ -1,7 +1,7 @@
-driver row clock skew: 19 drivers switching at one clock edge on their switch pairs
+driver row clock skew: 19 drivers switching at one clock edge on the switch row
 
 .include build/cells/clock_gate.spice
-.include build/cells/switch_pair.spice
+.include build/cells/switch_row.spice
 
 * supplies
 vbench vb 0 {vdd}
@@ -47,26 +47,12 @@ xdut sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 s
 + gn0 gn1 gn2 gn3 gn4 gn5 gn6 gn7 gn8 gn9 gn10 gn11 gn12 gn13 gn14 gn15 gn16 gn17 gn18
 + vddd 0 driver_row
 
-* switch pairs with their cell currents, and the drawn array's cell lines
-xpair0 gp0 gn0 cs0 outp outn switch_pair units=1
-xpair1 gp1 gn1 cs1 outp outn switch_pair units=2
-xpair2 gp2 gn2 cs2 outp outn switch_pair units=4
-xpair3 gp3 gn3 cs3 outp outn switch_pair units=8
-xpair4 gp4 gn4 cs4 outp outn switch_pair units=16
-xpair5 gp5 gn5 cs5 outp outn switch_pair units=16
-xpair6 gp6 gn6 cs6 outp outn switch_pair units=16
-xpair7 gp7 gn7 cs7 outp outn switch_pair units=16
-xpair8 gp8 gn8 cs8 outp outn switch_pair units=16
-xpair9 gp9 gn9 cs9 outp outn switch_pair units=16
-xpair10 gp10 gn10 cs10 outp outn switch_pair units=16
-xpair11 gp11 gn11 cs11 outp outn switch_pair units=16
-xpair12 gp12 gn12 cs12 outp outn switch_pair units=16
-xpair13 gp13 gn13 cs13 outp outn switch_pair units=16
-xpair14 gp14 gn14 cs14 outp outn switch_pair units=16
-xpair15 gp15 gn15 cs15 outp outn switch_pair units=16
-xpair16 gp16 gn16 cs16 outp outn switch_pair units=16
-xpair17 gp17 gn17 cs17 outp outn switch_pair units=16
-xpair18 gp18 gn18 cs18 outp outn switch_pair units=16
+* the switch row, dummy gates beside the binary pairs included, with its cell currents and the drawn
+* array's cell lines on each pair's common-source node
+xrow cs0 cs1 cs2 cs3 cs4 cs5 cs6 cs7 cs8 cs9 cs10 cs11 cs12 cs13 cs14 cs15 cs16 cs17 cs18
++ gp0 gp1 gp2 gp3 gp4 gp5 gp6 gp7 gp8 gp9 gp10 gp11 gp12 gp13 gp14 gp15 gp16 gp17 gp18
++ gn0 gn1 gn2 gn3 gn4 gn5 gn6 gn7 gn8 gn9 gn10 gn11 gn12 gn13 gn14 gn15 gn16 gn17 gn18
++ outp outn 0 switch_row
 itail0 va cs0 4u
 itail1 va cs1 8u
 itail2 va cs2 16u
@@ -110,22 +96,67 @@ rload_n outn 0 250
 cout_p outp 0 0.2p
 cout_n outn 0 0.2p
 
+* fine steps only around the two clock edges that the figures read: every vertex of this source is a
+* breakpoint, and ngspice cuts its step after a breakpoint to a tenth of the spacing and lets it grow at
+* most twofold, so from 45.35 to 46.8 ns and from 65.35 to 66.8 ns (vertices every 8 ps) the steps are
+* about 1.3 ps and none is over 4.2 ps; elsewhere the step is free up to 100 ps. Every switching of a
+* sound row (falling output at mid-swing, gp and gn crossing) lies in these windows at every corner; the
+* record runs on to 3 ns after each edge, so that a slow or faulty driver still gives its figures
+vfine fine 0 pwl(45.350n 0 45.358n 0 45.366n 0 45.374n 0 45.382n 0 45.390n 0 45.398n 0 45.406n 0 45.414n 0 45.422n 0
++ 45.430n 0 45.438n 0 45.446n 0 45.454n 0 45.462n 0 45.470n 0 45.478n 0 45.486n 0 45.494n 0 45.502n 0
++ 45.510n 0 45.518n 0 45.526n 0 45.534n 0 45.542n 0 45.550n 0 45.558n 0 45.566n 0 45.574n 0 45.582n 0
++ 45.590n 0 45.598n 0 45.606n 0 45.614n 0 45.622n 0 45.630n 0 45.638n 0 45.646n 0 45.654n 0 45.662n 0
++ 45.670n 0 45.678n 0 45.686n 0 45.694n 0 45.702n 0 45.710n 0 45.718n 0 45.726n 0 45.734n 0 45.742n 0
++ 45.750n 0 45.758n 0 45.766n 0 45.774n 0 45.782n 0 45.790n 0 45.798n 0 45.806n 0 45.814n 0 45.822n 0
++ 45.830n 0 45.838n 0 45.846n 0 45.854n 0 45.862n 0 45.870n 0 45.878n 0 45.886n 0 45.894n 0 45.902n 0
++ 45.910n 0 45.918n 0 45.926n 0 45.934n 0 45.942n 0 45.950n 0 45.958n 0 45.966n 0 45.974n 0 45.982n 0
++ 45.990n 0 45.998n 0 46.006n 0 46.014n 0 46.022n 0 46.030n 0 46.038n 0 46.046n 0 46.054n 0 46.062n 0
++ 46.070n 0 46.078n 0 46.086n 0 46.094n 0 46.102n 0 46.110n 0 46.118n 0 46.126n 0 46.134n 0 46.142n 0
++ 46.150n 0 46.158n 0 46.166n 0 46.174n 0 46.182n 0 46.190n 0 46.198n 0 46.206n 0 46.214n 0 46.222n 0
++ 46.230n 0 46.238n 0 46.246n 0 46.254n 0 46.262n 0 46.270n 0 46.278n 0 46.286n 0 46.294n 0 46.302n 0
++ 46.310n 0 46.318n 0 46.326n 0 46.334n 0 46.342n 0 46.350n 0 46.358n 0 46.366n 0 46.374n 0 46.382n 0
++ 46.390n 0 46.398n 0 46.406n 0 46.414n 0 46.422n 0 46.430n 0 46.438n 0 46.446n 0 46.454n 0 46.462n 0
++ 46.470n 0 46.478n 0 46.486n 0 46.494n 0 46.502n 0 46.510n 0 46.518n 0 46.526n 0 46.534n 0 46.542n 0
++ 46.550n 0 46.558n 0 46.566n 0 46.574n 0 46.582n 0 46.590n 0 46.598n 0 46.606n 0 46.614n 0 46.622n 0
++ 46.630n 0 46.638n 0 46.646n 0 46.654n 0 46.662n 0 46.670n 0 46.678n 0 46.686n 0 46.694n 0 46.702n 0
++ 46.710n 0 46.718n 0 46.726n 0 46.734n 0 46.742n 0 46.750n 0 46.758n 0 46.766n 0 46.774n 0 46.782n 0
++ 46.790n 0 46.798n 0 65.350n 0 65.358n 0 65.366n 0 65.374n 0 65.382n 0 65.390n 0 65.398n 0 65.406n 0
++ 65.414n 0 65.422n 0 65.430n 0 65.438n 0 65.446n 0 65.454n 0 65.462n 0 65.470n 0 65.478n 0 65.486n 0
++ 65.494n 0 65.502n 0 65.510n 0 65.518n 0 65.526n 0 65.534n 0 65.542n 0 65.550n 0 65.558n 0 65.566n 0
++ 65.574n 0 65.582n 0 65.590n 0 65.598n 0 65.606n 0 65.614n 0 65.622n 0 65.630n 0 65.638n 0 65.646n 0
++ 65.654n 0 65.662n 0 65.670n 0 65.678n 0 65.686n 0 65.694n 0 65.702n 0 65.710n 0 65.718n 0 65.726n 0
++ 65.734n 0 65.742n 0 65.750n 0 65.758n 0 65.766n 0 65.774n 0 65.782n 0 65.790n 0 65.798n 0 65.806n 0
++ 65.814n 0 65.822n 0 65.830n 0 65.838n 0 65.846n 0 65.854n 0 65.862n 0 65.870n 0 65.878n 0 65.886n 0
++ 65.894n 0 65.902n 0 65.910n 0 65.918n 0 65.926n 0 65.934n 0 65.942n 0 65.950n 0 65.958n 0 65.966n 0
++ 65.974n 0 65.982n 0 65.990n 0 65.998n 0 66.006n 0 66.014n 0 66.022n 0 66.030n 0 66.038n 0 66.046n 0
++ 66.054n 0 66.062n 0 66.070n 0 66.078n 0 66.086n 0 66.094n 0 66.102n 0 66.110n 0 66.118n 0 66.126n 0
++ 66.134n 0 66.142n 0 66.150n 0 66.158n 0 66.166n 0 66.174n 0 66.182n 0 66.190n 0 66.198n 0 66.206n 0
++ 66.214n 0 66.222n 0 66.230n 0 66.238n 0 66.246n 0 66.254n 0 66.262n 0 66.270n 0 66.278n 0 66.286n 0
++ 66.294n 0 66.302n 0 66.310n 0 66.318n 0 66.326n 0 66.334n 0 66.342n 0 66.350n 0 66.358n 0 66.366n 0
++ 66.374n 0 66.382n 0 66.390n 0 66.398n 0 66.406n 0 66.414n 0 66.422n 0 66.430n 0 66.438n 0 66.446n 0
++ 66.454n 0 66.462n 0 66.470n 0 66.478n 0 66.486n 0 66.494n 0 66.502n 0 66.510n 0 66.518n 0 66.526n 0
++ 66.534n 0 66.542n 0 66.550n 0 66.558n 0 66.566n 0 66.574n 0 66.582n 0 66.590n 0 66.598n 0 66.606n 0
++ 66.614n 0 66.622n 0 66.630n 0 66.638n 0 66.646n 0 66.654n 0 66.662n 0 66.670n 0 66.678n 0 66.686n 0
++ 66.694n 0 66.702n 0 66.710n 0 66.718n 0 66.726n 0 66.734n 0 66.742n 0 66.750n 0 66.758n 0 66.766n 0
++ 66.774n 0 66.782n 0 66.790n 0 66.798n 0)
+rfine fine 0 1meg
+
 .control
 set num_threads=1
 save vddd clki gp0 gp1 gp2 gp3 gp4 gp5 gp6 gp7 gp8 gp9 gp10 gp11 gp12 gp13 gp14 gp15 gp16 gp17 gp18 gn0 gn1 gn2 gn3 gn4 gn5 gn6 gn7 gn8 gn9 gn10 gn11 gn12 gn13 gn14 gn15 gn16 gn17 gn18
-tran 2p 80n 30n
+tran 1p 68n 45.35n 100p
 
-meas tran vsup find v(vddd) at=31n
+meas tran vsup find v(vddd) at=45.35n
 let half = vsup / 2
 let failed = 0
 let delay = vector(38)
-let level = vector(38)
 let index = 0
 * the outputs of a low-crossing driver sit together near VSSD for a while, so the time of
 * each switching is read where its falling output passes mid-swing
 foreach edge 45 65
-  let start = ($edge - 1) * 1e-9
-  let stop = ($edge + 19) * 1e-9
+  let start = ($edge + 0.35) * 1e-9
+  let stop = ($edge + 3) * 1e-9
+  let fine_end = ($edge + 1.8) * 1e-9
   let tck = -1
   meas tran tck when v(clki)=$&half rise=1 from=$&start to=$&stop
   if tck < 0
@@ -152,8 +183,10 @@ foreach edge 45 65
       echo error: driver $cell did not switch at the $edge ns edge
       let failed = 1
     end
+    if tx > fine_end
+      echo note: driver $cell fell after the fine steps of the $edge ns edge, so its time is coarse
+    end
     let delay[index] = tx - tck
-    let level[index] = vx
     let index = index + 1
   end
 end
@@ -163,10 +196,13 @@ end
 
 let skew_ps = (vecmax(delay) - vecmin(delay)) * 1e12
 let delay_ns = vecmax(delay) * 1e9
-let cross_v = vecmax(level)
 echo "skew_ps = $&skew_ps"
 echo "delay_ns = $&delay_ns"
-echo "cross_v = $&cross_v"
+
+* the record of the two windows, for the crossing voltages that the post script reads
+set wr_singlescale
+set wr_vecnames
+wrdata skew.txt clki gp0 gp1 gp2 gp3 gp4 gp5 gp6 gp7 gp8 gp9 gp10 gp11 gp12 gp13 gp14 gp15 gp16 gp17 gp18 gn0 gn1 gn2 gn3 gn4 gn5 gn6 gn7 gn8 gn9 gn10 gn11 gn12 gn13 gn14 gn15 gn16 gn17 gn18
 .endc
 
 .end

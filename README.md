@@ -205,22 +205,30 @@ each gp and gn 10 fF, each output 20 fF from the switch row's taps to the load).
 | Block | Size (um) | Area (um^2) | Extracted wiring | Own row |
 |---|---|---|---|---|
 | current_array | 84.05 by 186.8 | 15,701 | 4,532 fF: VBP 820 fF, unary cell lines 103 to 132 fF, binary 31 to 68 fF | zunit, at least 16.4 Mohm at every corner |
-| switch_row | 136.8 by 41.8 | 5,724 | 627 fF: OUTP 137.5 fF, OUTN 133.8 fF, 16.3 to 20.5 fF added to each unary cell line (worst line, cell 16, 147.9 fF with the array's part) | output_pole, at most 0.30 ns |
-| driver_row | 136.8 by 49.7 | 6,796 | 1,590 fF: clk_int 114.5 fF, each gp and gn 4.7 to 4.9 fF | clock_skew, at most 20 ps |
+| switch_row | 136.8 by 41.8 | 5,724 | 681 fF: OUTP 137.4 fF, OUTN 133.8 fF, 16.3 to 20.5 fF added to each unary cell line and 17.0 to 19.1 fF to each binary one (worst line, cell 16, 147.9 fF with the array's part) | output_pole, at most 0.30 ns |
+| driver_row | 136.8 by 49.7 | 6,796 | 1,590 fF: clk_int 114.5 fF, each gp and gn 4.7 to 4.9 fF | clock_skew, at most 20 ps; driver_crossing, at most 0.45 V |
 | load | 40.2 by 8.5 | 343 | 14.1 fF | resistance_ohm, 200 to 310 ohm |
 
 | Block row (extracted) | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|
-| switch_row output_pole (ns) | 0.125 | 0.209 | 0.108 | 0.294 |
-| driver_row clock_skew (ps) | 16.8 | 20.69, not met | 20.65, not met | 16.4 |
+| switch_row output_pole (ns) | 0.126 | 0.214 | 0.109 | 0.306, not met |
+| driver_row clock_skew (ps) | 5.49 | 7.31 | 7.47 | 4.96 |
+| driver_row driver_crossing (V) | 0.010 | 0.012 | 0.006 | 0.018 |
 | load resistance_ohm (ohm) | 249.7 | 291.4 | 277.9 | 222.9 |
 
 The block figures come from `signoff run` on each block's configuration (signoff/switch_row.toml,
 signoff/driver_row.toml, signoff/load.toml) at the revisions that drew them, and the CI run below
-repeats them. The driver row's skew misses 20 ps at the two slow corners by 0.7 ps and stands in
-signoff/pending. It is the drivers' load: the binary cells' switch gates are 1 to 8 um wide against
-16 um in a unary cell, so their gates fall faster, and the 15 unary drivers alone spread 4.4 ps at
-ss_hot (design note Driver row layout). The current array's VDDA grid
+repeats them, except the switch_row and driver_row figures, which come from branch equal-loads. Every
+driver now drives a unary pair's 16 um of switch gate: the binary pairs carry dummy gate beside them in
+switch_row, on their own cell lines, and the skew bench runs on switch_row. That meets the driver row's skew
+(it read 16.8, 20.69, 20.65 and 16.4 ps with the binary drivers on 1 to 8 um), but the binary cell lines
+now carry a unary cell's gate capacitance, which each binary switch, on and in triode, puts on OUTP: the
+switch row's output pole misses 0.30 ns at ff_hot by 6.4 ps and stands in signoff/pending (design note
+Switch row layout, Extracted figures). The mid-code glitch at ss_hot rose from 6.12 to 8.95 pV s and the
+settling from 4.99 to 5.35 ns with it. The skew bench also prints the highest GP and GN crossing of any
+driver, which driver_row's own row driver_crossing bounds at 0.45 V; the planted fault driver_crossing now
+runs on that row (1.58 to 1.87 V patched), four runs of about 40 CPU s in place of four runs of the step
+bench, whose own driver_crossing row stays. The current array's VDDA grid
 drops 0.72 to 0.94 mV at full scale, which moves a unit by 0.87 % of an LSB.
 
 `make crossings` runs the block benches at the crossings of the supply, temperature and passive
@@ -263,7 +271,8 @@ rerun the step bench at four corners and the model bench at tt.
 The revision that draws the signal path adds the block configurations (run beside the macro's in
 `make signoff`), the agreement bench (about 26 CPU s a sample, five samples), the probe clock at the end
 of the inl, wake and walk records (20 ns each) and the extracted rows in every macro run. The driver
-row's skew bench takes 5 to 11 CPU minutes a corner. A clean clone's `.ci/run` of commit 7b56ee4 with an empty HOME ended
+row's skew bench took 5 to 11 CPU minutes a corner; it now runs fine steps only around the two edges
+it reads and takes about 40 CPU s a corner (design note Driver row layout, Clock skew testbench). A clean clone's `.ci/run` of commit 7b56ee4 with an empty HOME ended
 with exit 0: SIGNOFF PASS for tresdac (29 of 29 spec items, the goal, 3 of 3 faults), current_array,
 switch_row and load, and SIGNOFF OPEN for driver_row with only the pending clock_skew row failing. It
 took 55.6 minutes of wall time and 385 CPU minutes on the eight cores, which it shared in its first

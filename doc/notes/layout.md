@@ -196,8 +196,20 @@ The row is 19 slots of 7.2 um, slot s spanning x = 7.2 s to 7.2 (s + 1) from the
 The slots hold cells 1, 2, 13, 11, 10, 9, 17, 12, 6, 16, 5, 18, 14, 8, 4, 7, 15, 3, 0 from left to right,
 the order of the array's cell-line pins. Each pair is one column of 1 um pfet_01v8_lvt fingers (L 0.35 um)
 from the kit's generator, turned so that the gates run across the slot with their contacts on the left.
-A unary pair has 32 fingers, 16 a side, and a binary pair of k units has 2 k. Every column starts at the
-same height.
+A unary pair has 32 fingers, 16 a side, and a binary pair of k units has 2 k. Every unary column starts at
+the same height.
+
+Every driver drives the same load, a unary pair's 16 um of switch gate on each of GP and GN. A binary slot
+therefore holds a column of 32 - 2 k dummy fingers (30, 28, 24 and 16 for cells 0 to 3) above its pair, drawn
+by the same generator with the same 1 um fingers at L 0.35 um, whose sources and drains all go to the cell
+line and whose gates go to GP and GN in the pairs' order (P N N P), half each. The dummy column sits in the
+pair's own n-well, so its body is the cell line as well, and it touches neither drain line: OUTP and OUTN
+gain no drain or wiring. spice/switch_row.spice holds it as the subcircuit switch_dummy, 16 - k fingers on
+GP and 16 - k on GN of cell k. The pair ends on a drain, so the dummy column starts after a diffusion break
+of 0.58 um (diffusion 0.29 um apart). That break is taken from the taps: in a binary slot each n-tap sits
+0.28 um from the diffusion instead of 0.5 um and the pair starts 0.36 um lower, so the upper tap and the
+top of the well are those of a unary slot, and the row's height, its buses and its fan-out are unchanged.
+The GP and GN lines of a binary slot now reach the top of the column, as in a unary slot.
 
 Drains and sources alternate up the column. The drains take OUTP and OUTN in turn, so the fingers run
 P N N P P N N P, and the two switches of a pair share every source. The column ends on a drain, and the
@@ -240,23 +252,27 @@ The buses are met3, 0.6 um wide and 136.8 um long, at y = 1.2 um (OUTP) and 3.8 
 
 ## Extracted figures
 
-From `signoff run signoff/switch_row.toml -j 2` on this revision, which ended in SIGNOFF PASS (no DRC
-error in either deck, LVS with 38 merged devices and 60 ports, the output pole row at four corners).
-Extraction is capacitance only. The capacitance of each net was summed from
+From `signoff run signoff/switch_row.toml -j 4` on the revision that adds the dummy columns (branch
+equal-loads): no DRC error in either deck, LVS matched uniquely (106 devices on each side, the dummy
+fingers unmerged, 60 nets), extraction, and the output pole row missed at ff_hot (below). Extraction is
+capacitance only. The capacitance of each net was summed from
 build/signoff/switch_row/netlists/switch_row.spice and includes the coupling to every other net, the
-n-well of each pair and the intrinsic fringes of the generator's contacts.
+n-well of each pair and the intrinsic fringes of the generator's contacts. The revision before the dummies
+gave the figures in parentheses.
 
 | Figure | Value |
 |---|---|
-| area_um2 (136.8 by 41.8 um) | 5,724 |
-| wiring_fF, all nets | 627 |
-| OUTP | 137.5 fF (36.1 to VSSA, 23.1 to OUTN, 51.5 to the cell lines) |
-| OUTN | 133.8 fF |
-| cell line added, unary | 16.3 (cell 16) to 20.5 fF (cells 13 and 15) |
-| cell line added, binary | 9.8 (cell 0) to 15.2 fF (cell 3) |
+| area_um2 (136.8 by 41.8 um) | 5,724 (5,724) |
+| wiring_fF, all nets | 681 (627) |
+| OUTP | 137.4 fF (137.5 fF: 36.1 to VSSA, 23.1 to OUTN, 51.5 to the cell lines) |
+| OUTN | 133.8 fF (133.8 fF) |
+| GPk and GNk, each | 11.1 to 11.9 fF in every slot, binary and unary alike |
+| cell line added, unary | 16.3 (cell 16) to 20.5 fF (cells 13 and 15), as before |
+| cell line added, binary | 17.0 (cell 0) to 19.1 fF (cell 3) (9.8 to 15.2 fF) |
 
-With the array's extracted lines, the worst cell line is cell 16 at 131.6 + 16.3 = 147.9 fF. The next are
-cell 6 (141.1 fF) and cell 12 (140.7 fF).
+With the array's extracted lines, the worst cell line is still cell 16 at 131.6 + 16.3 = 147.9 fF; the binary
+lines, 31 to 68 fF in the array, stay under 90 fF with the row's share. The wiring added to the binary
+lines is the dummies' via stacks and the taller well.
 
 The output pole bench (benches/blocks/switch_row_pole.sp) feeds each cell line from a bench current source
 of 4 uA a unit, holds every GP at 0 V and every GN at the supply, loads each output with the load schematic
@@ -266,8 +282,10 @@ prints the worst cell line that the row adds, read from the netlist of the run.
 
 | pole bench | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|
-| tau_ns (at most 0.30), extracted | 0.125 | 0.209 | 0.108 | 0.294 |
-| tau_ns, schematic | 0.096 | 0.175 | 0.081 | 0.239 |
+| tau_ns (at most 0.30), extracted, with the dummies | 0.126 | 0.214 | 0.109 | 0.306, missed |
+| tau_ns, extracted, before the dummies | 0.125 | 0.209 | 0.108 | 0.294 |
+| tau_ns, schematic, with the dummies | 0.097 | 0.181 | 0.082 | 0.250 |
+| tau_ns, schematic, before the dummies | 0.096 | 0.175 | 0.081 | 0.239 |
 | r_out_ohm | 249.7 | 291.4 | 277.9 | 222.9 |
 | common-source voltage, V | 0.551 | 0.539 | 0.740 | 0.391 |
 | common-source spread over 19 cells, mV, extracted | 0.0001 | 0.0006 | 0.0000 | 0.0002 |
@@ -279,8 +297,19 @@ while the schematic's single device of 16 fingers runs a few mV from that of 1 f
 
 The time constant is longest at ff_hot, although the load is lowest there. Every switch that is on runs deep
 in triode, so half of its gate capacitance and the whole common-source node (well, taps, cell line) load
-OUTP. The schematic alone reaches 0.239 ns, and the drawn row leaves 2 % of margin against 0.30 ns. Of the
+OUTP. The schematic alone reached 0.239 ns, and the drawn row left 2 % of margin against 0.30 ns. Of the
 drawn row's share, the wells weigh most.
+
+The dummies add no drain or wiring to OUTP and OUTN, but they do load them: a binary cell's common-source
+node now carries a unary cell's gate capacitance (16 - k um on GP in inversion and 16 - k um on GN in
+accumulation, both to the cell line), and the binary pair's own switch, on and in triode, puts that node on
+OUTP through its channel. The schematic shows the same 11.5 ps as the drawing (12.3 ps), so it is the
+devices, not the wiring. Dummies on one binary cell at a time add, on the schematic at ff_hot, 0.6 ps
+(cell 0), 1.9 ps (cell 1), 3.3 ps (cell 2) and 4.4 ps (cell 3): the wider the pair, the lower its channel's
+resistance and the more of the dummy it shows to OUTP. The output pole row therefore misses 0.30 ns at
+ff_hot by 6.4 ps and stands in signoff/pending. The reviewed plan took the dummies on the cell line to add
+nothing to the buses (design review Q3); that holds for their drains and wiring, not for the gate
+capacitance behind a switch that is on.
 
 # Load layout
 
@@ -397,7 +426,8 @@ may move either way. Coupling from these nets sets most of the skew, so the draw
 
 Figures from `signoff run signoff/driver_row.toml -j 1` on the revision that drew the row, which passed DRC
 (the kit's KLayout deck and Magic's full rules), LVS (798 devices) and extraction, and missed the clock_skew
-row (below), now listed in signoff/pending. Extraction is capacitance only.
+row (below) by 0.7 ps. The drawing is unchanged since; the skew row is met now that every driver drives the
+same load (third attempt, below). Extraction is capacitance only.
 
 | Figure | Value |
 |---|---|
@@ -417,37 +447,96 @@ loads clk_int with 40 fF more for the eight latch clock pins, the decoder's cloc
 outside the row. Each SEL line comes from its own sky130_fd_sc_hd__buf_2 with 100 ps source edges. After
 two clocked known codes, the even cells go from 0 to 1 at the 45 ns edge and back at 65 ns, and the odd
 cells the other way, so all 19 drivers switch at each of the two edges and neighbours switch in both the
-same and the opposite direction. Each GP and GN drives its switch_pair (units of its cell), whose
-common-source node is fed by an ideal source of the cell current and carries the drawn array's cell-line
-capacitance (120 fF unary, 50 fF binary). The outputs are loaded by 250 ohm and 0.2 pF.
+same and the opposite direction. GP and GN drive one instance of switch_row (build/cells/switch_row.spice,
+its schematic, dummy gates included), whose cell lines are fed by ideal sources of the cell currents and
+carry the drawn array's cell-line capacitance (120 fF unary, 50 fF binary). The outputs are loaded by
+250 ohm and 0.2 pF. Until the third attempt the deck instantiated the 19 switch_pair leaves, so it would
+not have seen a dummy in switch_row (design review Q3).
 
 | Figure | Meaning |
 |---|---|
-| skew_ps | spread of the 38 delays from CLK at 50 % to the falling output (GP or GN) at VDDD/2, over both edges |
+| skew_ps | spread of the 38 delays from clk_int at 50 % to the falling output (GP or GN) at VDDD/2, over both edges |
 | delay_ns | the longest of those delays |
-| cross_v | highest voltage at which GP and GN cross, over the 38 switchings |
+| cross_v | highest voltage at which GP and GN of any driver cross, over both edges (all crossings, from the record, by tresdac/post.py with measure.crossing_level) |
 
 Both outputs of a driver sit within a few mV of VSSD together for 0.1 to 0.3 ns, and the output about to
 rise is kicked below VSSD by its own pull-down. Whether the falling output meets it before it recovers
 depends on millivolts, so the time of the crossing itself jumps by about 0.25 ns between drivers at
-ss_cold. The falling output's mid-swing is read instead.
+ss_cold. The falling output's mid-swing is read instead, and the crossing only for its voltage. A crossing
+of the kicked output can lie a few mV below VSSD, so the bench lists cross_v in as_printed.
 
-| Extracted row | tt | ss_hot | ss_cold | ff_hot |
+**Step schedule.** The deck ran 80 ns at a 2 ps step limit (`tran 2p 80n 30n`, whose default limit is the
+2 ps step from time zero), 40,000 steps and more, and cost 5 to 11 CPU minutes a corner. It now reads the
+same two edges with fine steps only around them. A PWL source with a vertex every 8 ps from 0.35 to 1.8 ns
+after each clock edge (45.35 to 46.8 ns and 65.35 to 66.8 ns) sets a breakpoint at each vertex; ngspice
+cuts its step after a breakpoint to a tenth of the spacing and lets it grow at most twofold, so the steps
+there are about 1.3 ps (median) and none is over 4.2 ps. Elsewhere the limit is 100 ps
+(`tran 1p 68n 45.35n 100p`), and the record starts at 45.35 ns and holds only clk_int, GP and GN. Every
+switching of the sound row lies in the windows at every corner: clk_int crosses mid-swing 0.58 ns (ff_hot)
+to 1.00 ns (ss_cold) after the bench clock's edge, and the last GP and GN crossing comes 1.63 ns after it
+(ss_cold). The record runs on to 3 ns after each edge with coarse steps, so that a slow or faulty driver
+still gives figures: a falling output read after the fine window prints a note saying its time is coarse,
+which no sound run prints. ngspice 45 has no step-limit schedule of its own, and a later `tran` with
+`tstart` restarts from time zero, so breakpoints are the means. A PULSE source of the same period sets
+breakpoints a pulse width apart as well and took four to six times the steps in a small test.
+
+Check at ss_hot on the extracted row with the equal loads, each run `/usr/bin/time signoff sim
+signoff/driver_row.toml skew --corner ss_hot -j 1` (the 80 ns deck through a scratch configuration):
+
+| Deck | skew_ps | delay_ns | CPU time |
+|---|---|---|---|
+| 80 ns at 2 ps, switch_row with the dummies | 7.300 | 0.33632 | 585 s |
+| windows of 8 ps vertices, this deck | 7.310 | 0.33620 | 38 s |
+| 80 ns at 2 ps, the 19 switch_pair leaves (the deck before, unequal loads) | 20.690 | 0.33452 | 498 s |
+
+The windowed deck reads the skew 0.01 ps from the 80 ns run. clk_int itself crosses mid-swing 11 ps later
+than in the 80 ns run, because the bench buffer and clock gate switch before the window with coarse steps,
+but every delay is read from clk_int, so the skew and the delays agree. At tt the windowed deck takes 43
+CPU s, and at ff_hot an earlier cut of it with 1.65 ns windows 57 s. These CPU times are of the whole
+`signoff sim` run, the row's extraction included.
+
+GP and GN of all 19 drivers around both edges were plotted from the records at ss_hot, ff_hot and ss_cold
+(with matplotlib, outside the repository), and every edge was looked at. At each edge every driver switches
+once: the falling output rises about 40 mV above VDDD as clk_int rises, then falls with the others within
+the spread above; the rising output is pulled about 50 mV below VSSD and starts to rise only once the
+falling one sits at VSSD, 0.1 to 0.25 ns later. At ss_cold the rising outputs are still rising when the
+fine window ends, with every crossing inside it.
+
+| Extracted row, equal loads | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|
-| skew_ps (at most 20) | 16.8 | 20.69 | 20.65 | 16.4 |
-| delay_ns | 0.222 | 0.335 | 0.334 | 0.196 |
-| cross_v (V) | 0.009 | 0.009 | 0.008 | 0.016 |
+| skew_ps (at most 20) | 5.49 | 7.31 | 7.47 | 4.96 |
+| delay_ns | 0.224 | 0.336 | 0.336 | 0.196 |
+| cross_v (V, at most 0.45) | 0.010 | 0.012 | 0.006 | 0.018 |
 
-The row is not met at ss_hot and ss_cold, by 0.7 ps, and stands in signoff/pending with these figures. Most of the skew is the load. A binary cell's switch gates are 1 to 8 um wide against 16 um in a unary
-cell, so the falling output of a binary driver passes mid-swing earlier. The schematic row gives
-15.8 ps at tt (`signoff sim signoff/driver_row.toml skew --corner tt --schematic`). Among the 15 unary
-drivers, which carry equal loads, the extracted spread at ss_hot is 4.4 ps, from the spine and from
-coupling between neighbours, which depends on the code.
+From `signoff run signoff/driver_row.toml -j 4` on branch equal-loads, which ended in SIGNOFF PASS (DRC, LVS,
+extraction, the clock_skew and driver_crossing rows at four corners, and the driver_crossing fault caught).
+The same row before the dummies read 16.8, 20.69, 20.65 and 16.4 ps, with cross_v 0.009, 0.009, 0.008 and
+0.016 V (then only the first crossing of each driver).
 
-With the planted fault driver_crossing applied to the schematic and the drawing together, both still match
-in LVS, and cross_v at tt moves from 0.009 V to 1.72 V. The skew then reads 209 ps. This was a run of
-`signoff sim signoff/driver_row.toml skew --corner tt` on a patched copy built with
-`make -B cells build/layout/driver_row.gds`. The patched schematic against the unpatched drawing fails LVS.
+The planted fault driver_crossing (schematic and drawing together, both still matching in LVS) now runs on
+this bench, through driver_row's own row driver_crossing (skew.cross_v, at most 0.45 V). Patched, cross_v
+reads 1.73 V at tt, 1.59 V at ss_hot, 1.58 V at ss_cold and 1.87 V at ff_hot, so the row fails at every
+corner, at four runs of about a minute instead of four runs of the macro's step bench. The patched drivers'
+falling outputs pass mid-swing after the fine window at ss_hot and ss_cold, which the coarse tail of the
+record still reads. The patched schematic against the unpatched drawing fails LVS.
+
+## Skew attempts
+
+| Attempt | Change | skew_ps, extracted |
+|---|---|---|
+| 1, the first drawing | clock tracks 0.5 um from sn and sp, predriver outputs at the slot edge | 26.6 at tt, read at the GP and GN crossing (design failure note Driver row skew from the local clocks) |
+| 2 | clock tracks in the middle of the slot between supply shields, predriver outputs 1.08 um inside the slot, shield between slots | 8.5 at tt by the crossing; read at the falling output's mid-swing, 16.8 / 20.69 / 20.65 / 16.4 (tt / ss_hot / ss_cold / ff_hot), missed by 0.7 ps; binary drivers on 1 to 8 um of gate, the 15 unary drivers alone 4.4 ps at ss_hot |
+| 3, branch equal-loads | every driver on a unary pair's 16 um of gate: dummy columns beside the binary pairs in switch_row, on their own cell lines; the bench on switch_row | 5.49 / 7.31 / 7.47 / 4.96, met at every corner with 12.5 ps to spare |
+
+The third attempt costs the switch row's output pole its margin at ff_hot (0.294 to 0.306 ns against
+0.30 ns; switch row layout note, Extracted figures), and the macro's mid-code glitch at ss_hot rises from
+6.12 to 8.95 pV s (limit 30) and its settling from 4.99 to 5.35 ns (limit 10), from `signoff sim
+signoff/tresdac.toml step --corner ss_hot -j 1` with switch_row and driver_row extracted. Two other loads
+were tried on the schematic, at ss_hot on this bench: the dummies of cells 0 and 1 alone (cells 2 and 3 left
+at 4 and 8 um) give 19.54 ps, and the full dummies with source, drain and body on VSSA instead of the cell
+line give 19.01 ps, because a gate over an n-well at ground stays in accumulation through the whole swing and
+makes the binary drivers slower than the unary ones. Only a dummy on the cell line gives the unary pair's
+load.
 
 ## Design failures
 
