@@ -510,6 +510,7 @@ fine window ends, with every crossing inside it.
 
 From `signoff run signoff/driver_row.toml -j 4` on branch equal-loads, which ended in SIGNOFF PASS (DRC, LVS,
 extraction, the clock_skew and driver_crossing rows at four corners, and the driver_crossing fault caught).
+The whole configuration, fault and its rebuild included, took 138 s of wall time and 500 CPU s.
 The same row before the dummies read 16.8, 20.69, 20.65 and 16.4 ps, with cross_v 0.009, 0.009, 0.008 and
 0.016 V (then only the first crossing of each driver).
 
