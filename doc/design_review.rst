@@ -313,3 +313,77 @@ pins is drawn inside switch_row; the model bench's block decks named the leaves 
 rows; a row with samples on a command bench reruns the whole command for every sample, so the
 agreement under mismatch has a bench of its own; and the array's layout rule removed every drawing, so
 each drawing now runs in a build folder of its own.
+
+Review of the drawn signal path and of the plan for every block drawn
+---------------------------------------------------------------------
+
+The revision with switch_row, driver_row and load drawn was read again with a clean clone's CI run
+timed on a quiet machine (D1 to D3), and the plan for the bias and the latch row was read by one
+reviewer who had no part in it, by reading and arithmetic (Q1 to Q4, Q5 belongs to the drawing of the
+bias and the latch row). Each case was checked against the landed files before it was taken into the
+work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - CI took 50.3 minutes and 353 CPU minutes on a quiet 8-core machine, about three hours on the
+       2-core machine that CI may get against its 120 minutes. The 20 inl transients, the skew bench
+       at a 2 ps step limit over 80 ns, walk and function took most of it.
+     - serious
+     - INL, full scale, gain error and the cell-walk currents from DC decks of the extracted analog
+       path, a skew bench with fine steps only around the edges it reads, the headroom rows in the
+       array's own configuration, driver_crossing aimed at the driver row's skew bench, the sine
+       record cut to the 24 samples that reach both ends of the code range, the model's step deck at a
+       50 ps step limit. No row lost a corner, a sample or a limit.
+     - the clean clone's `.ci/run`, with the CPU time of every bench in the README.
+   * - D2
+     - driver_row's skew row read 20.69 ps at ss_hot and 20.65 ps at ss_cold against 20 ps, because
+       the binary drivers drove 1 to 8 um of switch gate against 16 um for a unary driver.
+     - minor
+     - Dummy switch gate beside each binary pair in switch_row, on the pair's own common-source node
+       inside its well, in the schematic and the drawing (the skew row's third recorded attempt).
+     - driver_row's clock_skew row at the four corners, switch_row's output_pole row, step's glitch.
+   * - D3
+     - Each output overshot its settled mid-code value after a wake, 66 % at ff_hot, because the NG
+       lift followed the supply.
+     - minor
+     - A lift level that tracks the reference over the corners (design note Bias).
+     - a row of the project's own on the peak of either output after each release, at most 110 % at
+       every corner, with wake_fast and wake_short.
+   * - Q1
+     - Rewriting benches/inl.sp as a DC deck would have broken the model bench, whose own transistor
+       run it was, and would have lost select_swap, whose crossed lines sit in dac_core.
+     - serious
+     - The DC deck is a new file under the bench name inl with the switch gates driven by kit
+       inverters on VDDD. The transient of the segment codes moved to benches/model/segments.sp as the
+       model bench's own run.
+     - model_agreement and the select_swap fault; inl, full_scale and gain_error on the DC deck.
+   * - Q2
+     - The named levers alone did not reach 150 CPU minutes, and the per-bench figures were wall
+       times on a loaded machine.
+     - serious
+     - The cell-walk currents from a DC deck at every corner, with one transient of cell-walk mode at
+       tt under a row of its own; zunit's headroom rows computed once; faults on their shortest bench;
+       CPU time per process.
+     - the clean clone's `.ci/run` and its CPU table in the README.
+   * - Q3
+     - The skew deck instantiated the switch_pair leaf 19 times, so dummies in switch_row would never
+       have reached the skew row, and dummies on OUTP or OUTN would have cost the output pole.
+     - serious
+     - The skew deck instantiates switch_row, and each dummy sits on its own pair's common-source
+       node.
+     - driver_row's clock_skew row, switch_row's output_pole row, step's glitch.
+   * - Q4
+     - An overshoot figure taken as the rise above the settled value is negative where the outputs
+       approach from below, and signoff fails a figure that meets a lone maximum by being negative.
+     - serious
+     - The figure is the peak in percent of the settled value, 100 % when approached from below, read
+       in each release's window up to the next power-down edge and before the probe step.
+     - the overshoot row at every corner.
