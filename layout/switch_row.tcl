@@ -51,11 +51,11 @@ proc label_on {layer name x1 y1 x2 y2} {
     port make
 }
 
-# one pair as a single column of 1 um fingers, gate contacts on the left; turned by 270 degrees
+# one column of 1 um fingers, gate contacts on the left; turned by 270 degrees
 # the generator centres its drawing with one gate contact, so the channel sits 0.18 um right of the origin
-proc pair_device {fingers} {
-    set name switch_row_pair$fingers
-    set params [sky130::sky130_fd_pr__pfet_01v8_lvt_defaults]
+proc column_device {device fingers} {
+    set name switch_row_${device}_$fingers
+    set params [sky130::sky130_fd_pr__${device}_defaults]
     dict set params w 1
     dict set params l 0.35
     dict set params nf $fingers
@@ -63,7 +63,7 @@ proc pair_device {fingers} {
     dict set params topc 1
     dict set params botc 0
     box values 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__pfet_01v8_lvt $name {*}$params
+    magic::gencell sky130::sky130_fd_pr__$device $name {*}$params
     set master [instance list celldef $name]
     select cell $name
     delete
@@ -100,27 +100,26 @@ proc draw {} {
     set first_contact 7.485
 
     set units [dict create 0 1 1 2 2 4 3 8]
-    # every pair's gp and gn each carry a unary pair's 16 um of gate: a binary pair of k units has a dummy
-    # column of 32 - 2k fingers above it, source, drain and body on its own cell line, in its own well
-    set column_fingers 32
+    # nfet dummy fingers on each of gp and gn of a binary cell, sized so that its driver's falling output
+    # keeps pace with a unary driver's (spice/switch_row.spice)
+    set dummy_fingers [dict create 0 5 1 4 2 5 3 3]
     set masters [dict create]
     foreach cell $order {
         set fingers [expr {2 * ([dict exists $units $cell] ? [dict get $units $cell] : 16)}]
-        foreach count [list $fingers [expr {$column_fingers - $fingers}]] {
-            if {$count > 0 && ![dict exists $masters $count]} {
+        set parts [list pfet_01v8_lvt $fingers]
+        if {[dict exists $dummy_fingers $cell]} {lappend parts nfet_01v8 [expr {2 * [dict get $dummy_fingers $cell]}]}
+        foreach {device count} $parts {
+            if {![dict exists $masters $device$count]} {
                 load switch_row_scratch
-                dict set masters $count [pair_device $count]
+                dict set masters $device$count [column_device $device $count]
             }
         }
     }
 
-    # a binary slot's column is the pair, a diffusion break and the dummy, as tall between its taps as a
-    # unary column between its own: the break costs 0.58 um (diffusion 0.29 apart), which comes from taps
-    # 0.28 um from the diffusion instead of 0.5 um, and a lower tap 0.14 um lower; the upper tap and well
-    # edge, and so the row's height and fan-out, are those of a unary slot
-    set break_pitch 0.58
-    set unary_last [expr {$first_contact + $column_fingers * $finger_pitch}]
-    set binary_tap_gap 0.425
+    # the dummy column starts 1.8 um above the pair's last contact: its diffusion then clears the pair's
+    # well, which ends 1.245 um above that contact, by 0.41 um
+    set dummy_gap 1.8
+    set tap_gap 0.645
 
     load switch_row
     box values 0 0 0 0
@@ -133,24 +132,17 @@ proc draw {} {
         set cell [lindex $order $slot]
         set left [expr {$slot * $slot_width}]
         set fingers [expr {2 * ([dict exists $units $cell] ? [dict get $units $cell] : 16)}]
-        set dummies [expr {$column_fingers - $fingers}]
-        if {$dummies > 0} {
-            set column_top [expr {$unary_last + 0.22}]
-            set dummy_first [expr {$column_top - $dummies * $finger_pitch}]
-            set pair_first [expr {$dummy_first - $break_pitch - $fingers * $finger_pitch}]
-            set tap_gap $binary_tap_gap
-        } else {
-            set column_top $unary_last
-            set pair_first $first_contact
-            set tap_gap 0.645
-        }
+        set dummies [expr {[dict exists $dummy_fingers $cell] ? 2 * [dict get $dummy_fingers $cell] : 0}]
+        set pair_first $first_contact
+        set last [expr {$pair_first + $fingers * $finger_pitch}]
+        set dummy_first [expr {$last + $dummy_gap}]
         set x [expr {$left + $channel_x - 0.18}]
-        set parts [list xpair $pair_first $fingers]
-        if {$dummies > 0} {lappend parts xdummy $dummy_first $dummies}
-        foreach {part part_first count} $parts {
+        set parts [list xpair pfet_01v8_lvt $pair_first $fingers]
+        if {$dummies > 0} {lappend parts xdummy nfet_01v8 $dummy_first $dummies}
+        foreach {part device part_first count} $parts {
             set centre_y [expr {$part_first + $count / 2 * $finger_pitch}]
             box values [um $x] [um $centre_y] [um $x] [um $centre_y]
-            getcell [dict get $masters $count] 270 child 0 0 parent [um $x] [um $centre_y]
+            getcell [dict get $masters $device$count] 270 child 0 0 parent [um $x] [um $centre_y]
             identify [format "%s_s%02d" $part $slot]
 
             # flattened, so the well can be cut back to the diffusion: the generator's well also covers the
@@ -182,23 +174,27 @@ proc draw {} {
         }
 
         # gates: met1 from each pad to its gate line on the left; GN crosses under GP to its pin near the bottom edge
-        set top_gate [dict create outp 0.0 outn 0.0]
+        # every GP and GN line runs as far up as a unary slot's, which keeps the binary lines' wiring near the unary
+        set top_gate [dict create $first [expr {$first_contact + 31.5 * $finger_pitch}] $second [expr {$first_contact + 30.5 * $finger_pitch}]]
         set gates {}
         for {set f 0} {$f < $fingers} {incr f} {
             lappend gates [expr {$pair_first + ($f + 0.5) * $finger_pitch}] [expr {(($f + 1) / 2) % 2 ? $second : $first}]
         }
-        # the dummy's sources and drains all go to the cell line, its gates to GP and GN in the pairs' order
-        for {set d 0} {$d < $dummies} {incr d} {
-            set y [expr {$dummy_first + $d * $finger_pitch}]
-            stack [expr {$left + $cs_x}] $y
-            lappend gates [expr {$y + 0.5 * $finger_pitch}] [expr {(($d + 1) / 2) % 2 ? $second : $first}]
+        # the dummy's sources and drains run on met1 to the VSSA strip at the slot's right edge, its gates
+        # go to GP and GN in the pairs' order
+        if {$dummies > 0} {
+            for {set d 0} {$d <= $dummies} {incr d} {
+                set y [expr {$dummy_first + $d * $finger_pitch}]
+                rect metal1 [expr {$left + $channel_x + 0.4}] [expr {$y - 0.115}] [expr {$left + $slot_width - 0.2}] [expr {$y + 0.115}]
+            }
+            for {set d 0} {$d < $dummies} {incr d} {
+                lappend gates [expr {$dummy_first + ($d + 0.5) * $finger_pitch}] [expr {(($d + 1) / 2) % 2 ? $second : $first}]
+            }
         }
-        if {$dummies > 0} {stack [expr {$left + $cs_x}] $column_top}
         foreach {y side} $gates {
             set gate_x [expr {$left + ($side eq "outp" ? $gp_x : $gn_column_x)}]
             rect metal1 [expr {$gate_x - 0.16}] [expr {$y - 0.155}] [expr {$left + $pad_x + 0.115}] [expr {$y + 0.155}]
             via1 $gate_x $y
-            dict set top_gate $side $y
         }
         rect metal2 [expr {$left + $gp_x - 0.2}] 0 [expr {$left + $gp_x + 0.2}] [expr {[dict get $top_gate outp] + 0.2}]
         rect metal2 [expr {$left + $gn_column_x - 0.2}] 0.35 [expr {$left + $gn_column_x + 0.2}] [expr {[dict get $top_gate outn] + 0.2}]
@@ -210,9 +206,8 @@ proc draw {} {
         label_on metal2 GN$cell [expr {$left + $gn_x - 0.2}] 0 [expr {$left + $gn_x + 0.2}] 0.5
 
         # n-taps below and above the column, tied to the sources; the upper one also feeds the riser
-        set last [expr {$pair_first + $fingers * $finger_pitch}]
         set cs [expr {$left + [dict get $line_x cs]}]
-        foreach tap_low [list [expr {$pair_first - $tap_gap - 0.42}] [expr {$column_top + $tap_gap}]] {
+        foreach tap_low [list [expr {$pair_first - $tap_gap - 0.42}] [expr {$last + $tap_gap}]] {
             set tap_high [expr {$tap_low + 0.42}]
             set tap_y [expr {($tap_low + $tap_high) / 2.0}]
             tap nsubdiff nsc [expr {$left + $channel_x - 0.5}] $tap_low [expr {$left + $channel_x + 0.5}] $tap_high

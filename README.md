@@ -205,30 +205,32 @@ each gp and gn 10 fF, each output 20 fF from the switch row's taps to the load).
 | Block | Size (um) | Area (um^2) | Extracted wiring | Own row |
 |---|---|---|---|---|
 | current_array | 84.05 by 186.8 | 15,701 | 4,532 fF: VBP 820 fF, unary cell lines 103 to 132 fF, binary 31 to 68 fF | zunit, at least 16.4 Mohm at every corner |
-| switch_row | 136.8 by 41.8 | 5,724 | 681 fF: OUTP 137.4 fF, OUTN 133.8 fF, 16.3 to 20.5 fF added to each unary cell line and 17.0 to 19.1 fF to each binary one (worst line, cell 16, 147.9 fF with the array's part) | output_pole, at most 0.30 ns |
+| switch_row | 136.8 by 41.8 | 5,724 | 651 fF: OUTP 137.5 fF, OUTN 133.8 fF, 16.3 to 20.5 fF added to each unary cell line and 10.3 to 15.5 fF to each binary one (worst line, cell 16, 147.9 fF with the array's part) | output_pole, at most 0.30 ns |
 | driver_row | 136.8 by 49.7 | 6,796 | 1,590 fF: clk_int 114.5 fF, each gp and gn 4.7 to 4.9 fF | clock_skew, at most 20 ps; driver_crossing, at most 0.45 V |
 | load | 40.2 by 8.5 | 343 | 14.1 fF | resistance_ohm, 200 to 310 ohm |
 
 | Block row (extracted) | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|
-| switch_row output_pole (ns) | 0.126 | 0.214 | 0.109 | 0.306, not met |
-| driver_row clock_skew (ps) | 5.49 | 7.31 | 7.47 | 4.96 |
-| driver_row driver_crossing (V) | 0.010 | 0.012 | 0.006 | 0.018 |
+| switch_row output_pole (ns) | 0.125 | 0.209 | 0.108 | 0.294 |
+| driver_row clock_skew (ps) | 5.96 | 6.59 | 6.76 | 5.89 |
+| driver_row driver_crossing (V) | 0.009 | 0.009 | 0.007 | 0.016 |
 | load resistance_ohm (ohm) | 249.7 | 291.4 | 277.9 | 222.9 |
 
 The block figures come from `signoff run` on each block's configuration (signoff/switch_row.toml,
 signoff/driver_row.toml, signoff/load.toml) at the revisions that drew them, and the CI run below
-repeats them, except the switch_row and driver_row figures, which come from branch equal-loads. Every
-driver now drives a unary pair's 16 um of switch gate: the binary pairs carry dummy gate beside them in
-switch_row, on their own cell lines, and the skew bench runs on switch_row. That meets the driver row's skew
-(it read 16.8, 20.69, 20.65 and 16.4 ps with the binary drivers on 1 to 8 um), but the binary cell lines
-now carry a unary cell's gate capacitance, which each binary switch, on and in triode, puts on OUTP: the
-switch row's output pole misses 0.30 ns at ff_hot by 6.4 ps and stands in signoff/pending (design note
-Switch row layout, Extracted figures). The mid-code glitch at ss_hot rose from 6.12 to 8.95 pV s and the
-settling from 4.99 to 5.35 ns with it. The skew bench also prints the highest GP and GN crossing of any
-driver, which driver_row's own row driver_crossing bounds at 0.45 V; the planted fault driver_crossing now
-runs on that row (1.58 to 1.87 V patched), four runs of about 40 CPU s in place of four runs of the step
-bench, whose own driver_crossing row stays. The current array's VDDA grid
+repeats them, except the switch_row and driver_row figures, which come from the revision that gives
+the binary drivers dummy load. Every driver's falling output now keeps pace with a unary driver's: beside
+each binary pair, switch_row carries nfet_01v8 dummy gate on its GP and GN with source, drain and body on
+VSSA, sized by gate charge, and the skew bench runs on switch_row. That meets the driver row's skew (it
+read 16.8, 20.69, 20.65 and 16.4 ps with the binary drivers on 1 to 8 um of gate) and leaves the switch
+row's output pole as it was before any dummy, because the dummy touches neither the cell lines nor the
+outputs. A first form of the dummy, pfet on the cell lines, pushed the output pole to 0.306 ns at ff_hot
+(design note Switch row layout, Pole attempts). With both rows extracted, the step bench at ss_hot
+(`signoff sim signoff/tresdac.toml step --corner ss_hot -j 1`) gives a mid-code glitch of 4.60 pV s and a
+settling time of 5.04 ns (6.12 pV s and 4.99 ns before any dummy). The skew bench also prints the highest
+GP and GN crossing of any driver, which driver_row's own row driver_crossing bounds at 0.45 V; the planted
+fault driver_crossing now runs on that row (1.57 to 1.85 V patched), four runs of about 40 CPU s in place
+of four runs of the step bench, whose own driver_crossing row stays. The current array's VDDA grid
 drops 0.72 to 0.94 mV at full scale, which moves a unit by 0.87 % of an LSB.
 
 `make crossings` runs the block benches at the crossings of the supply, temperature and passive

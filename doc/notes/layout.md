@@ -196,20 +196,27 @@ The row is 19 slots of 7.2 um, slot s spanning x = 7.2 s to 7.2 (s + 1) from the
 The slots hold cells 1, 2, 13, 11, 10, 9, 17, 12, 6, 16, 5, 18, 14, 8, 4, 7, 15, 3, 0 from left to right,
 the order of the array's cell-line pins. Each pair is one column of 1 um pfet_01v8_lvt fingers (L 0.35 um)
 from the kit's generator, turned so that the gates run across the slot with their contacts on the left.
-A unary pair has 32 fingers, 16 a side, and a binary pair of k units has 2 k. Every unary column starts at
-the same height.
+A unary pair has 32 fingers, 16 a side, and a binary pair of k units has 2 k. Every column starts at the
+same height.
 
-Every driver drives the same load, a unary pair's 16 um of switch gate on each of GP and GN. A binary slot
-therefore holds a column of 32 - 2 k dummy fingers (30, 28, 24 and 16 for cells 0 to 3) above its pair, drawn
-by the same generator with the same 1 um fingers at L 0.35 um, whose sources and drains all go to the cell
-line and whose gates go to GP and GN in the pairs' order (P N N P), half each. The dummy column sits in the
-pair's own n-well, so its body is the cell line as well, and it touches neither drain line: OUTP and OUTN
-gain no drain or wiring. spice/switch_row.spice holds it as the subcircuit switch_dummy, 16 - k fingers on
-GP and 16 - k on GN of cell k. The pair ends on a drain, so the dummy column starts after a diffusion break
-of 0.58 um (diffusion 0.29 um apart). That break is taken from the taps: in a binary slot each n-tap sits
-0.28 um from the diffusion instead of 0.5 um and the pair starts 0.36 um lower, so the upper tap and the
-top of the well are those of a unary slot, and the row's height, its buses and its fan-out are unchanged.
-The GP and GN lines of a binary slot now reach the top of the column, as in a unary slot.
+Every driver must see the load of a unary pair, or the binary drivers switch early (driver row layout note,
+Skew attempts). A binary slot therefore holds a column of dummy gate above its pair's well: 1 um fingers of
+nfet_01v8 at L 0.35 um from the same generator, whose sources and drains run on met1 to the VSSA strip at
+the slot's right edge and whose gates go to GP and GN in the pairs' order (P N N P), half each. The dummy
+sits in the substrate, so neither the cell line nor OUTP and OUTN carries any of it. spice/switch_row.spice
+holds it as the subcircuit switch_dummy.
+
+| Cell | Pair fingers | Dummy fingers on each of GP and GN |
+|---|---|---|
+| 0 | 2 | 5 |
+| 1 | 4 | 4 |
+| 2 | 8 | 5 |
+| 3 | 16 | 3 |
+
+The counts were set on the skew bench at ss_hot so that each binary driver falls with the unary ones, and
+they hold at the other corners (Pole attempts below). The column starts 1.8 um above the pair's last
+contact, which keeps its diffusion 0.41 um clear of the pair's well. The GP and GN lines of every slot run
+as high as those of a unary slot.
 
 Drains and sources alternate up the column. The drains take OUTP and OUTN in turn, so the fingers run
 P N N P P N N P, and the two switches of a pair share every source. The column ends on a drain, and the
@@ -252,27 +259,26 @@ The buses are met3, 0.6 um wide and 136.8 um long, at y = 1.2 um (OUTP) and 3.8 
 
 ## Extracted figures
 
-From `signoff run signoff/switch_row.toml -j 4` on the revision that adds the dummy columns (branch
-equal-loads): no DRC error in either deck, LVS matched uniquely (106 devices on each side, the dummy
-fingers unmerged, 60 nets), extraction, and the output pole row missed at ff_hot (below). Extraction is
-capacitance only. The capacitance of each net was summed from
-build/signoff/switch_row/netlists/switch_row.spice and includes the coupling to every other net, the
-n-well of each pair and the intrinsic fringes of the generator's contacts. The revision before the dummies
-gave the figures in parentheses.
+From `signoff run signoff/switch_row.toml -j 1` on the revision with the nfet dummies, which ended in
+SIGNOFF PASS: no DRC error in either deck, LVS matched uniquely (106 devices on each side, 60 nets),
+extraction, and the output pole row met at four corners. Extraction is capacitance only. The capacitance
+of each net was summed from build/signoff/switch_row/netlists/switch_row.spice and includes the coupling to
+every other net, the n-well of each pair and the intrinsic fringes of the generator's contacts.
 
 | Figure | Value |
 |---|---|
-| area_um2 (136.8 by 41.8 um) | 5,724 (5,724) |
-| wiring_fF, all nets | 681 (627) |
-| OUTP | 137.4 fF (137.5 fF: 36.1 to VSSA, 23.1 to OUTN, 51.5 to the cell lines) |
-| OUTN | 133.8 fF (133.8 fF) |
-| GPk and GNk, each | 11.1 to 11.9 fF in every slot, binary and unary alike |
-| cell line added, unary | 16.3 (cell 16) to 20.5 fF (cells 13 and 15), as before |
-| cell line added, binary | 17.0 (cell 0) to 19.1 fF (cell 3) (9.8 to 15.2 fF) |
+| area_um2 (136.8 by 41.8 um) | 5,724 |
+| wiring_fF, all nets | 651 |
+| OUTP | 137.5 fF (35.9 to VSSA, 23.1 to OUTN, 53.8 to the cell lines) |
+| OUTN | 133.8 fF |
+| GPk and GNk, unary slots | 11.1 to 11.9 fF |
+| GPk and GNk, binary slots | 7.2 (cells 0 and 1) to 9.8 fF (cell 3) |
+| cell line added, unary | 16.3 (cell 16) to 20.5 fF (cells 13 and 15) |
+| cell line added, binary | 10.3 (cell 0) to 15.5 fF (cell 3) |
 
-With the array's extracted lines, the worst cell line is still cell 16 at 131.6 + 16.3 = 147.9 fF; the binary
-lines, 31 to 68 fF in the array, stay under 90 fF with the row's share. The wiring added to the binary
-lines is the dummies' via stacks and the taller well.
+With the array's extracted lines, the worst cell line is cell 16 at 131.6 + 16.3 = 147.9 fF. The next are
+cell 6 (141.1 fF) and cell 12 (140.7 fF). A binary slot's GP and GN lines carry fewer gate contacts than a
+unary slot's, so they stay 2 to 4 fF lighter even though they run as high.
 
 The output pole bench (benches/blocks/switch_row_pole.sp) feeds each cell line from a bench current source
 of 4 uA a unit, holds every GP at 0 V and every GN at the supply, loads each output with the load schematic
@@ -282,34 +288,74 @@ prints the worst cell line that the row adds, read from the netlist of the run.
 
 | pole bench | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|
-| tau_ns (at most 0.30), extracted, with the dummies | 0.126 | 0.214 | 0.109 | 0.306, missed |
-| tau_ns, extracted, before the dummies | 0.125 | 0.209 | 0.108 | 0.294 |
-| tau_ns, schematic, with the dummies | 0.097 | 0.181 | 0.082 | 0.250 |
-| tau_ns, schematic, before the dummies | 0.096 | 0.175 | 0.081 | 0.239 |
+| tau_ns (at most 0.30), extracted | 0.125 | 0.209 | 0.108 | 0.294 |
+| tau_ns, schematic | 0.096 | 0.175 | 0.081 | 0.239 |
 | r_out_ohm | 249.7 | 291.4 | 277.9 | 222.9 |
 | common-source voltage, V | 0.551 | 0.539 | 0.740 | 0.391 |
 | common-source spread over 19 cells, mV, extracted | 0.0001 | 0.0006 | 0.0000 | 0.0002 |
 | common-source spread, mV, schematic | 0.00003 | 7.5 | 11.1 | 4.2 |
 
 The schematic rows come from `signoff sim signoff/switch_row.toml pole --corner tt,ss_hot,ss_cold,ff_hot
---schematic`. The extracted row has every finger as its own 1 um device, so the 19 cells sit at one voltage,
-while the schematic's single device of 16 fingers runs a few mV from that of 1 finger at the slow corners.
+--schematic` on this revision and equal those of the row before any dummy, because the nfet dummies
+touch neither OUTP nor a cell line. The extracted row has every finger as its own 1 um device, so the
+19 cells sit at one voltage, while the schematic's single device of 16 fingers runs a few mV from that of
+1 finger at the slow corners.
 
-The time constant is longest at ff_hot, although the load is lowest there. Every switch that is on runs deep
-in triode, so half of its gate capacitance and the whole common-source node (well, taps, cell line) load
-OUTP. The schematic alone reached 0.239 ns, and the drawn row left 2 % of margin against 0.30 ns. Of the
-drawn row's share, the wells weigh most.
+The time constant is longest at ff_hot, although the load is lowest there. Every switch that is on runs in
+triode, so part of its gate capacitance and the whole common-source node (well, taps, cell line, and any
+gate tied to it) load OUTP through its channel. The drawn row leaves 2 % of margin against 0.30 ns. On
+the extracted netlist at ff_hot, removing the cell lines' capacitance to VSSA (124 fF, mostly the wells)
+would take 17.5 ps off the time constant, the buses' capacitance to VSSA 7.7 ps, OUTP to OUTN 5.4 ps and
+OUTP to the cell lines 4.8 ps.
 
-The dummies add no drain or wiring to OUTP and OUTN, but they do load them: a binary cell's common-source
-node now carries a unary cell's gate capacitance (16 - k um on GP in inversion and 16 - k um on GN in
-accumulation, both to the cell line), and the binary pair's own switch, on and in triode, puts that node on
-OUTP through its channel. The schematic shows the same 11.5 ps as the drawing (12.3 ps), so it is the
-devices, not the wiring. Dummies on one binary cell at a time add, on the schematic at ff_hot, 0.6 ps
-(cell 0), 1.9 ps (cell 1), 3.3 ps (cell 2) and 4.4 ps (cell 3): the wider the pair, the lower its channel's
-resistance and the more of the dummy it shows to OUTP. The output pole row therefore misses 0.30 ns at
-ff_hot by 6.4 ps and stands in signoff/pending. The reviewed plan took the dummies on the cell line to add
-nothing to the buses (design review Q3); that holds for their drains and wiring, not for the gate
-capacitance behind a switch that is on.
+## Pole attempts
+
+The first dummies, pfet_01v8_lvt on the cell line, put a unary cell's gate capacitance on each binary
+cell's common-source node, and the binary pair's switch, on at full scale, shows it to OUTP. The wider the
+pair, the lower its channel's resistance and the more of the dummy OUTP sees, so cell 3's 8 fingers a side
+cost more than cell 0's 15 (4.4 against 0.6 ps on the schematic at ff_hot).
+
+| Attempt | Change | tau_ns at ff_hot (at most 0.30) | skew_ps at ss_hot (at most 20) |
+|---|---|---|---|
+| 1 | 16 - k fingers of pfet_01v8_lvt on each of GP and GN of cell k, source, drain and body on the cell line, in the pair's well | 0.306, extracted, missed | 7.31 |
+| 2 | the same dummies trimmed to leave each binary driver 8 um short of a unary pair's gate (7, 6, 4 and 0 fingers a side for cells 0 to 3), buses 0.3 um wide | 0.2997 with the trim and 0.6 ps less with the narrow buses, met by under 1 ps | 13.13 |
+| 3 | nfet_01v8 on VSSA above the pair's well (5, 4, 5 and 3 fingers a side), the pair's well as before any dummy | 0.294, extracted | 6.59 |
+
+The skew figures come from `signoff sim signoff/driver_row.toml skew --corner ss_hot -j 1` (driver row
+extracted, switch row schematic). The time constant of the first and third attempts comes from `signoff run
+signoff/switch_row.toml`. That of the second was not drawn: its trim was read from the deck that `signoff
+sim signoff/switch_row.toml pole --corner ff_hot` wrote for the first attempt, with the removed fingers
+deleted from its extracted netlist (0.3037 ns for a 4 um shortfall, 0.2997 ns for 8 um), and the narrow
+buses from a drawn and extracted variant of the first attempt. Trimming the dummy cannot win the pole
+back without giving up most of the skew, because the dummies that cost the pole most (cells 2 and 3) are
+the ones that set the skew. The wiring changes tried gave under 1 ps: 0.6 ps for buses 0.3 um wide, and
+0.15 ps for far drain lines moved 0.75 um towards the column, which turned most of their capacitance to
+VSSA into coupling to the other output.
+
+The third attempt moves the dummy's charge off the cell line. Its gate's C(V) differs from a switch's, so
+its size is set by charge rather than by area. The table gives the gate charge of one 1 um finger at
+L 0.35 um over each half of the driver's swing, from an AC sweep of the gate at 1 MHz in ngspice at the
+kit's corner models, with the switch's source and body at the cell line's full-scale voltage and its
+drain at OUTP's (0.23 to 0.25 V).
+
+| Gate charge of one finger, fC | ff_hot, upper half | ss_hot, upper half | ss_cold, upper half | ff_hot, lower half | ss_hot, lower half | ss_cold, lower half |
+|---|---|---|---|---|---|---|
+| switch, pfet_01v8_lvt on the cell line | 1.40 | 0.93 | 1.07 | 1.19 | 0.90 | 0.74 |
+| pfet_01v8_lvt, source, drain and body on VSSA | 2.01 | 1.62 | 2.06 | 0.95 | 0.77 | 0.99 |
+| nfet_01v8, source, drain and body on VSSA | 3.02 | 2.38 | 2.42 | 2.16 | 1.54 | 1.35 |
+
+The driver's falling output is timed at mid-swing, so the upper half counts most. There a switch's gate is
+in weak accumulation or depletion, a pfet on VSSA is in accumulation, and an nfet is in inversion. The
+nfet's charge is 2.2 to 2.6 times a switch finger's over the three corners, the pfet's on VSSA 1.4 to 1.9
+times, so the nfet tracks the switch more closely and needs fewer fingers. A pfet dummy of full size on
+VSSA gave 19.01 ps at ss_hot, since it carried 1.7 times the switch's charge. With the nfet dummies the
+mid-code glitch at ss_hot is 4.60 pV s and the settling 5.04 ns (driver row layout note, Skew attempts).
+
+## Design failures
+
+**Output pole lost to dummy gate on the cell line.** Dummy gate tied to a binary cell's common-source node
+reaches OUTP through that pair's switch, which is on at full scale, and took the time constant at ff_hot
+to 0.306 ns. The dummy now sits in the substrate on VSSA (Pole attempts).
 
 # Load layout
 
@@ -426,8 +472,8 @@ may move either way. Coupling from these nets sets most of the skew, so the draw
 
 Figures from `signoff run signoff/driver_row.toml -j 1` on the revision that drew the row, which passed DRC
 (the kit's KLayout deck and Magic's full rules), LVS (798 devices) and extraction, and missed the clock_skew
-row (below) by 0.7 ps. The drawing is unchanged since; the skew row is met now that every driver drives the
-same load (third attempt, below). Extraction is capacitance only.
+row (below) by 0.7 ps. The drawing is unchanged since, and the skew row is met now that the binary drivers
+carry dummy gate in the switch row (third attempt, below). Extraction is capacitance only.
 
 | Figure | Value |
 |---|---|
@@ -451,7 +497,9 @@ same and the opposite direction. GP and GN drive one instance of switch_row (bui
 its schematic, dummy gates included), whose cell lines are fed by ideal sources of the cell currents and
 carry the drawn array's cell-line capacitance (120 fF unary, 50 fF binary). The outputs are loaded by
 250 ohm and 0.2 pF. Until the third attempt the deck instantiated the 19 switch_pair leaves, so it would
-not have seen a dummy in switch_row (design review Q3).
+not have seen a dummy in switch_row (design review Q3). The switch row enters as its schematic even though
+it is drawn, so its own GP and GN wiring is not in the figures. That wiring is 11.1 to 11.9 fF a line in
+the unary slots and 7.2 to 9.8 fF in the binary slots (switch row layout note, Extracted figures).
 
 | Figure | Meaning |
 |---|---|
@@ -480,8 +528,9 @@ which no sound run prints. ngspice 45 has no step-limit schedule of its own, and
 `tstart` restarts from time zero, so breakpoints are the means. A PULSE source of the same period sets
 breakpoints a pulse width apart as well and took four to six times the steps in a small test.
 
-Check at ss_hot on the extracted row with the equal loads, each run `/usr/bin/time signoff sim
-signoff/driver_row.toml skew --corner ss_hot -j 1` (the 80 ns deck through a scratch configuration):
+Check at ss_hot on the extracted row with the first dummies (pfet on the cell lines), each run
+`/usr/bin/time signoff sim signoff/driver_row.toml skew --corner ss_hot -j 1` (the 80 ns deck through a
+scratch configuration):
 
 | Deck | skew_ps | delay_ns | CPU time |
 |---|---|---|---|
@@ -500,23 +549,34 @@ GP and GN of all 19 drivers around both edges were plotted from the records at s
 once: the falling output rises about 40 mV above VDDD as clk_int rises, then falls with the others within
 the spread above; the rising output is pulled about 50 mV below VSSD and starts to rise only once the
 falling one sits at VSSD, 0.1 to 0.25 ns later. At ss_cold the rising outputs are still rising when the
-fine window ends, with every crossing inside it.
+fine window ends, with every crossing inside it. The same plots with the nfet dummies show the same
+edges. The falling outputs of all 19 drivers lie within the skew below. The rising outputs of the binary
+drivers pass mid-swing before the unary ones, cell 1 by 24.9 ps at ss_hot and 27.9 ps at ss_cold against
+17.6 ps at ss_hot (cell 2) with the first dummies, because over the lower half of the swing an nfet finger
+carries only 1.7 to 1.8 times a switch finger's charge. All the rises start together, and the switch turns
+off within the first few hundred millivolts of its gate's rise.
 
-| Extracted row, equal loads | tt | ss_hot | ss_cold | ff_hot |
+| Extracted row, nfet dummies | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|
-| skew_ps (at most 20) | 5.49 | 7.31 | 7.47 | 4.96 |
-| delay_ns | 0.224 | 0.336 | 0.336 | 0.196 |
-| cross_v (V, at most 0.45) | 0.010 | 0.012 | 0.006 | 0.018 |
+| skew_ps (at most 20) | 5.96 | 6.59 | 6.76 | 5.89 |
+| delay_ns | 0.222 | 0.336 | 0.334 | 0.195 |
+| cross_v (V, at most 0.45) | 0.009 | 0.009 | 0.007 | 0.016 |
 
-From `signoff run signoff/driver_row.toml -j 4` on branch equal-loads, which ended in SIGNOFF PASS (DRC, LVS,
-extraction, the clock_skew and driver_crossing rows at four corners, and the driver_crossing fault caught).
-The whole configuration, fault and its rebuild included, took 138 s of wall time and 500 CPU s.
-The same row before the dummies read 16.8, 20.69, 20.65 and 16.4 ps, with cross_v 0.009, 0.009, 0.008 and
-0.016 V (then only the first crossing of each driver).
+From `signoff run signoff/driver_row.toml -j 1` with the nfet dummies in the switch row, which ended in
+SIGNOFF PASS (DRC, LVS, extraction, the clock_skew and driver_crossing rows at four corners, and the
+driver_crossing fault caught). The whole configuration, fault and its rebuild included, took 408 s of wall
+time and 409 CPU s at -j 1. With the first dummies (pfet on the cell lines) the row read 5.49, 7.31, 7.47
+and 4.96 ps, with cross_v 0.010, 0.012, 0.006 and 0.018 V. Before any dummy it read 16.8, 20.69, 20.65 and
+16.4 ps, with cross_v 0.009, 0.009, 0.008 and 0.016 V (then only the first crossing of each driver).
+
+A scratch copy of the deck that includes the switch row's extracted netlist in place of its schematic
+(both rows extracted) reads 8.49 ps at ss_hot. Against the unary drivers, the binary ones fall 1.4 to
+3.3 ps earlier there than on the row's own bench, because their GP and GN lines in the switch row are 2 to
+4 fF lighter.
 
 The planted fault driver_crossing (schematic and drawing together, both still matching in LVS) now runs on
 this bench, through driver_row's own row driver_crossing (skew.cross_v, at most 0.45 V). Patched, cross_v
-reads 1.73 V at tt, 1.59 V at ss_hot, 1.58 V at ss_cold and 1.87 V at ff_hot, so the row fails at every
+reads 1.72 V at tt, 1.58 V at ss_hot, 1.57 V at ss_cold and 1.85 V at ff_hot, so the row fails at every
 corner, at four runs of about a minute instead of four runs of the macro's step bench. The patched drivers'
 falling outputs pass mid-swing after the fine window at ss_hot and ss_cold, which the coarse tail of the
 record still reads. The patched schematic against the unpatched drawing fails LVS.
@@ -527,17 +587,22 @@ record still reads. The patched schematic against the unpatched drawing fails LV
 |---|---|---|
 | 1, the first drawing | clock tracks 0.5 um from sn and sp, predriver outputs at the slot edge | 26.6 at tt, read at the GP and GN crossing (design failure note Driver row skew from the local clocks) |
 | 2 | clock tracks in the middle of the slot between supply shields, predriver outputs 1.08 um inside the slot, shield between slots | 8.5 at tt by the crossing; read at the falling output's mid-swing, 16.8 / 20.69 / 20.65 / 16.4 (tt / ss_hot / ss_cold / ff_hot), missed by 0.7 ps; binary drivers on 1 to 8 um of gate, the 15 unary drivers alone 4.4 ps at ss_hot |
-| 3, branch equal-loads | every driver on a unary pair's 16 um of gate: dummy columns beside the binary pairs in switch_row, on their own cell lines; the bench on switch_row | 5.49 / 7.31 / 7.47 / 4.96, met at every corner with 12.5 ps to spare |
+| 3 | every driver on a unary pair's gate load: dummy gate beside the binary pairs in switch_row; the bench on switch_row | 5.49 / 7.31 / 7.47 / 4.96 with pfet dummies on the cell lines; 5.96 / 6.59 / 6.76 / 5.89 with the nfet dummies on VSSA that replaced them, met at every corner with 13.2 ps to spare |
 
-The third attempt costs the switch row's output pole its margin at ff_hot (0.294 to 0.306 ns against
-0.30 ns; switch row layout note, Extracted figures), and the macro's mid-code glitch at ss_hot rises from
-6.12 to 8.95 pV s (limit 30) and its settling from 4.99 to 5.35 ns (limit 10), from `signoff sim
-signoff/tresdac.toml step --corner ss_hot -j 1` with switch_row and driver_row extracted. Two other loads
-were tried on the schematic, at ss_hot on this bench: the dummies of cells 0 and 1 alone (cells 2 and 3 left
-at 4 and 8 um) give 19.54 ps, and the full dummies with source, drain and body on VSSA instead of the cell
-line give 19.01 ps, because a gate over an n-well at ground stays in accumulation through the whole swing and
-makes the binary drivers slower than the unary ones. Only a dummy on the cell line gives the unary pair's
-load.
+The third attempt's first dummies, pfet on the cell lines, cost the switch row's output pole its margin
+at ff_hot (0.294 to 0.306 ns against 0.30 ns), and the macro's mid-code glitch at ss_hot rose from 6.12 to
+8.95 pV s (limit 30) and its settling from 4.99 to 5.35 ns (limit 10). The dummies are now nfet_01v8 on
+VSSA, sized by their gate charge (switch row layout note, Pole attempts), which restores the pole to
+0.294 ns. With them the mid-code glitch at ss_hot is 4.60 pV s and the settling 5.04 ns (6.12 pV s and
+4.99 ns before any dummy), from `signoff sim signoff/tresdac.toml step --corner ss_hot -j 1` with
+switch_row and driver_row extracted.
+
+Two other loads were tried on the schematic, at ss_hot on this bench: the pfet dummies of cells 0 and 1
+alone (cells 2 and 3 left at 4 and 8 um) give 19.54 ps, and the full pfet dummies with source, drain and
+body on VSSA instead of the cell line give 19.01 ps. A pfet over an n-well at ground carries 1.4 to 1.9
+times a switch's gate charge over the upper half of the swing, so those binary drivers fall later than the
+unary ones. The pfet dummies trimmed to leave each binary driver 8 um short (7, 6, 4 and 0 fingers a side)
+give 13.13 ps.
 
 ## Design failures
 
