@@ -347,8 +347,12 @@ work.
      - driver_row's skew row read 20.69 ps at ss_hot and 20.65 ps at ss_cold against 20 ps, because
        the binary drivers drove 1 to 8 um of switch gate against 16 um for a unary driver.
      - minor
-     - Dummy switch gate beside each binary pair in switch_row, on the pair's own common-source node
-       inside its well, in the schematic and the drawing (the skew row's third recorded attempt).
+     - Dummy gate beside each binary pair in switch_row, in the schematic and the drawing (the skew
+       row's third recorded attempt). Dummies of the switch's own device on the pair's common-source
+       node met the skew but put their gate charge on the cell line, which the binary switch shows to
+       OUTP, so the output pole missed 0.30 ns at ff_hot (0.306 ns) and the glitch at ss_hot rose to
+       8.95 pV s. The dummies kept are nfet_01v8 fingers on VSSA, which load neither a cell line nor
+       an output bus (switch row layout note, Pole attempts).
      - driver_row's clock_skew row at the four corners, switch_row's output_pole row, step's glitch.
    * - D3
      - Each output overshot its settled mid-code value after a wake, 66 % at ff_hot, because the NG
@@ -377,8 +381,8 @@ work.
      - The skew deck instantiated the switch_pair leaf 19 times, so dummies in switch_row would never
        have reached the skew row, and dummies on OUTP or OUTN would have cost the output pole.
      - serious
-     - The skew deck instantiates switch_row, and each dummy sits on its own pair's common-source
-       node.
+     - The skew deck instantiates switch_row, and no dummy touches OUTP or OUTN (see D2 for where
+       they were tied in the end).
      - driver_row's clock_skew row, switch_row's output_pole row, step's glitch.
    * - Q4
      - An overshoot figure taken as the rise above the settled value is negative where the outputs
