@@ -16,6 +16,7 @@ from tresdac.measure import (
     fit_line_error,
     glitch_area,
     lsb_and_inl,
+    peak_percent,
     settled_values,
     settling_time,
     sfdr_dbc,
@@ -419,3 +420,65 @@ def test_probed_resistance_refuses_bad_input(current, before, after):
     voltage = np.where(time > 5e-9, 0.064, 0.0)
     with pytest.raises(measure.MeasurementError):
         measure.probed_resistance(time, voltage, before, after, current)
+
+
+# peak in percent of the settled value
+
+def bumped(final, bumps, stop=100e-9, points=10001):
+    """final plus Gaussian bumps of 2 ns width, each given as (time, height in percent of final)."""
+    time = np.linspace(0, stop, points)
+    signal = np.full_like(time, final)
+    for centre, height in bumps:
+        signal += final * height / 100 * np.exp(-(((time - centre) / 2e-9) ** 2))
+    return time, signal
+
+
+def test_peak_of_a_known_overshoot():
+    time, signal = bumped(0.128, [(40e-9, 30)])
+    assert close(peak_percent(time, signal, 20e-9, 80e-9, 0.128), 130, 0.01)
+    time, signal = bumped(0.05, [(40e-9, 66)])
+    assert close(peak_percent(time, signal, 20e-9, 80e-9, 0.05), 166, 0.01)
+
+
+def test_peak_from_below_is_100():
+    time = np.linspace(0, 100e-9, 1001)
+    rising = 0.128 * (1 - np.exp(-time / 10e-9))
+    assert peak_percent(time, rising, 0, 100e-9, 0.128) == 100
+    dip = 0.128 * (1 - 0.5 * np.exp(-(((time - 50e-9) / 5e-9) ** 2)))
+    assert peak_percent(time, dip, 0, 100e-9, 0.128) == 100
+
+
+def test_peak_only_inside_its_window():
+    time, signal = bumped(0.128, [(10e-9, 50), (50e-9, 20), (90e-9, 40)])
+    assert close(peak_percent(time, signal, 30e-9, 70e-9, 0.128), 120, 0.01)
+    assert close(peak_percent(time, signal, 0, 30e-9, 0.128), 150, 0.01)
+    assert close(peak_percent(time, signal, 70e-9, 100e-9, 0.128), 140, 0.01)
+
+
+def test_peak_picks_the_higher_bump_in_both_orders():
+    time, signal = bumped(0.128, [(30e-9, 20), (60e-9, 45)])
+    assert close(peak_percent(time, signal, 0, 100e-9, 0.128), 145, 0.01)
+    time, signal = bumped(0.128, [(30e-9, 45), (60e-9, 20)])
+    assert close(peak_percent(time, signal, 0, 100e-9, 0.128), 145, 0.01)
+
+
+def test_peak_rejects():
+    time, signal = bumped(0.128, [(40e-9, 30)])
+    with pytest.raises(MeasurementError, match="not positive"):
+        peak_percent(time, signal, 20e-9, 80e-9, 0)
+    with pytest.raises(MeasurementError, match="not positive"):
+        peak_percent(time, -signal, 20e-9, 80e-9, -0.128)
+    with pytest.raises(MeasurementError, match="final"):
+        peak_percent(time, signal, 20e-9, 80e-9, math.nan)
+    with pytest.raises(MeasurementError, match="empty window"):
+        peak_percent(time, signal, 80e-9, 20e-9, 0.128)
+    with pytest.raises(MeasurementError, match="outside the record"):
+        peak_percent(time, signal, 20e-9, 120e-9, 0.128)
+    with pytest.raises(MeasurementError, match="points"):
+        peak_percent(time, signal[:-1], 20e-9, 80e-9, 0.128)
+    garbled = signal.copy()
+    garbled[5000] = math.nan
+    with pytest.raises(MeasurementError, match="NaN"):
+        peak_percent(time, garbled, 20e-9, 80e-9, 0.128)
+    with pytest.raises(MeasurementError, match="not numeric"):
+        peak_percent(time, ["high"] * time.size, 20e-9, 80e-9, 0.128)

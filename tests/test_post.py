@@ -244,3 +244,72 @@ def test_wake_with_a_garbled_output_fails():
     waves["outn"][len(waves["outn"]) // 2] = np.nan
     with pytest.raises(post.measure.MeasurementError):
         post.wake(waves)
+
+
+def overshoot(delay, height, centre=60e-9, width=5e-9):
+    """A recovery from below that settles, then a bump of height, in parts of the settled value."""
+    settle = delayed_exponential(delay, 3e-9)
+    return lambda since: settle(since) + height * np.exp(-(((since - centre) / width) ** 2))
+
+
+def overshoot_record(shapes):
+    """Wake record with a recovery of its own for each output after each release."""
+    plan = stimulus.schedule("wake")
+    entries = [t for t, level in plan.pd_times if level == 1]
+    releases = [t for t, level in plan.pd_times if level == 0]
+    time = np.arange(0.0, plan.stop, STEP)
+    waves = {"time": time}
+    for output, current, full in (("outp", "iload_p", 0.128), ("outn", "iload_n", 0.127)):
+        level = np.where(time < entries[0], 1.0, 0.0)
+        for release, entry, shape in zip(releases, (entries[1], plan.stop), shapes[output]):
+            after = (time >= release) & (time < entry)
+            level[after] = shape(time[after] - release)
+        waves[output] = full * level
+        waves[current] = np.full_like(time, full / 250)
+    return waves
+
+
+@pytest.mark.parametrize("high, low", [("outp", "outn"), ("outn", "outp")])
+def test_wake_peak_of_each_output_and_the_worst(high, low):
+    shapes = {high: (overshoot(10e-9, 0.66), overshoot(10e-9, 0.0)), low: (overshoot(10e-9, 0.3), overshoot(10e-9, 0.0))}
+    figures = post.wake(overshoot_record(shapes))
+    assert figures[f"wake_peak_{high}_pct"] == pytest.approx(166, abs=0.05)
+    assert figures[f"wake_peak_{low}_pct"] == pytest.approx(130, abs=0.05)
+    assert figures[f"wake_short_peak_{high}_pct"] == figures[f"wake_short_peak_{low}_pct"] == 100
+    assert figures["peak_pct"] == pytest.approx(166, abs=0.05)
+
+
+@pytest.mark.parametrize("long_height, short_height", [(0.2, 0.51), (0.51, 0.2)])
+def test_wake_peak_after_each_release(long_height, short_height):
+    shape = (overshoot(10e-9, long_height), overshoot(10e-9, short_height))
+    figures = post.wake(overshoot_record({"outp": shape, "outn": shape}))
+    assert figures["wake_peak_outp_pct"] == pytest.approx(100 * (1 + long_height), abs=0.05)
+    assert figures["wake_short_peak_outp_pct"] == pytest.approx(100 * (1 + short_height), abs=0.05)
+    assert figures["peak_pct"] == pytest.approx(151, abs=0.05)
+
+
+def test_wake_peak_from_below_is_100():
+    figures = post.wake(wake_record(delayed_exponential(40e-9, 10e-9)))
+    assert all(figures[f"{name}_peak_{output}_pct"] == 100 for name in ("wake", "wake_short") for output in ("outp", "outn"))
+    assert figures["peak_pct"] == 100
+
+
+def test_wake_peak_stops_at_the_next_power_down_and_the_probe():
+    plan = stimulus.schedule("wake")
+    waves = overshoot_record({"outp": (overshoot(10e-9, 0.0),) * 2, "outn": (overshoot(10e-9, 0.0),) * 2})
+    # spikes just after the power-down edge that ends the first window, and in the probe step
+    entry = [t for t, level in plan.pd_times if level == 1][1]
+    time = waves["time"]
+    waves["outp"] = np.where((time > entry + 0.2e-9) & (time < entry + 1e-9), 0.5, waves["outp"])
+    probe = stimulus.probe_start(plan)
+    end = stimulus.probe_end(plan)
+    extra = np.arange(time[-1] + STEP, end, STEP)
+    for name in waves:
+        waves[name] = np.concatenate((waves[name], np.full_like(extra, waves[name][-1])))
+    waves["time"] = np.concatenate((time, extra))
+    waves["outn"] = np.where(waves["time"] > probe, waves["outn"] + 260.0 * stimulus.PROBE_CURRENT, waves["outn"])
+    waves["outp"] = np.where(waves["time"] > probe, waves["outp"] + 250.0 * stimulus.PROBE_CURRENT, waves["outp"])
+    record, _ = post.with_load_currents(waves, "wake")
+    figures = post.wake(record)
+    assert figures["wake_peak_outp_pct"] == 100
+    assert figures["peak_pct"] == 100

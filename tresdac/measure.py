@@ -349,6 +349,23 @@ def excess_area(time, signal, t_edge, window, initial, final, fit):
     return float(np.sum(np.diff(window_time) * (difference[:-1] + difference[1:]) / 2))
 
 
+def peak_percent(time, signal, t_start, t_end, final):
+    """Highest value of the signal between t_start and t_end, in percent of final.
+
+    A signal that stays at or below final gives exactly 100, so an approach from
+    below reads as no overshoot and the figure is never under 100. The window ends
+    are interpolated and must lie within the record, and final must be positive.
+    """
+    time, signal = _record(time, signal=signal)
+    t_start = _scalar("t_start", t_start)
+    t_end = _scalar("t_end", t_end)
+    final = _scalar("final", final)
+    if final <= 0:
+        raise MeasurementError(f"the settled value {final:g} is not positive")
+    _, window_signal = _window(time, signal, t_start, t_end)
+    return float(100 * max(np.max(window_signal), final) / final)
+
+
 # spectrum and power
 
 def sfdr_dbc(samples, signal_bin):

@@ -123,12 +123,15 @@ def wake(waves) -> dict:
 
     The value after release cannot serve: with VBP stuck high the outputs sit at zero from release
     to the end of the record, which would read as an instant wake. The first wake must be over
-    before the short pulse starts, and the short pulse's wake before the record ends."""
+    before the short pulse starts, and the short pulse's wake before the record ends. The peak of
+    each wake is read up to the next power-down edge, and after the short pulse up to the probe
+    step, whose current would read as overshoot."""
     time = waves["time"]
     plan = stimulus.schedule("wake")
     entries = [t for t, level in plan.pd_times if level == 1]
     releases = [t + CLOCK_EDGE_HALF for t, level in plan.pd_times if level == 0]
     windows = {"wake": (releases[0], entries[1]), "wake_short": (releases[1], time[-1])}
+    peak_ends = {"wake": entries[1], "wake_short": min(stimulus.probe_start(plan), time[-1])}
     before = entries[0] - SETTLED_BEFORE_EDGE
     figures = {}
     for output, current in (("outp", "iload_p"), ("outn", "iload_n")):
@@ -138,8 +141,10 @@ def wake(waves) -> dict:
         for name, (release, end) in windows.items():
             held = time <= end
             figures[f"{name}_{output}_ns"] = measure.settling_time(time[held], waves[output][held], release, final, band) * 1e9
+            figures[f"{name}_peak_{output}_pct"] = measure.peak_percent(time, waves[output], release, peak_ends[name], final)
     for name in windows:
         figures[f"{name}_ns"] = max(figures[f"{name}_outp_ns"], figures[f"{name}_outn_ns"])
+    figures["peak_pct"] = max(figures[f"{name}_peak_{output}_pct"] for name in windows for output in ("outp", "outn"))
     return figures
 
 

@@ -14,12 +14,14 @@ T {shift with the total width, so one device of 64 fingers missed the array by 0
 T {power-down: IREF path opened, mirror gates to VSSA, VBP to VDDA} -40 320 0 0 0.2 0.2 {}
 T {release window, about 40 ns: 135 um of res_high_po on a 7 x 7 um gate, switched by PD so nothing flows in power-down} -40 420 0 0 0.2 0.2 {}
 T {three inverters square the RC ramp, and IREF is back on NG two gate delays before the copy switch opens, so the pin never floats} -40 440 0 0 0.2 0.2 {}
-T {window: IREF feeds a replica and a follower from VDDA lifts NG to it, bounded by voltage, so a short PD pulse cannot stack charge} -40 720 0 0 0.2 0.2 {}
+T {window: IREF's copy sets a replica and a follower from VDDA lifts NG to it, bounded by voltage, so a short PD pulse cannot stack charge} -40 720 0 0 0.2 0.2 {}
 T {replica L 0.75 W 30 stands within 2 mV of the L 2.5 stack at every corner with a sixth of its gate area per microamp} -40 740 0 0 0.2 0.2 {}
 T {LIFT sits 0.72 V above NG at ss_cold, so the PMOS copies are wide for a low saturation voltage at 0.17 V of headroom} -40 760 0 0 0.2 0.2 {}
+T {Mlift_shift is the follower's twin (W 40, drain at VDDA through its own switch), so both see one drain voltage and LIFT tracks the replica, not the supply;} -40 780 0 0 0.2 0.2 {}
+T {LIFT rises until Mlift_sense, a copy of the replica under a copy of the shifter, takes the copied current, so the replica carries exactly that current} -40 800 0 0 0.2 0.2 {}
 T {the follower opens at its drain, not its gate: pulling LIFT down would couple 13 mV out of NG through its gate} -40 880 0 0 0.2 0.2 {}
-T {VBP pull-down: four unit copies at VBP against a quarter sink on NG. The shortfall, mirrored 40 times, pulls VBP} -40 920 0 0 0.2 0.2 {}
-T {down until a unit at VBP carries a unit's current. A gain of 40 keeps the approach slower than the mirrors' delay} -40 940 0 0 0.2 0.2 {}
+T {VBP pull-down: five unit copies at VBP against a quarter sink on NG. The shortfall, mirrored 40 times, pulls VBP} -40 920 0 0 0.2 0.2 {}
+T {down until a unit at VBP carries 80 % of a unit's current, so it lets go ahead of the mirrors' delay. A gain of 40 keeps the approach slower than that delay} -40 940 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=IREF}
 C {ipin.sym} -400 -260 0 0 {name=p2 lab=PD}
 C {iopin.sym} -400 -220 0 0 {name=p3 lab=VBP}
@@ -246,7 +248,7 @@ C {lab_pin.sym} 620 800 0 1 {name=l174 lab=VDDA}
 C {lab_pin.sym} 620 830 0 1 {name=l175 lab=LIFT}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 800 0 0 {name=Mlift_shift W=40 L=0.35 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 680 800 0 0 {name=l176 lab=LIFT}
-C {lab_pin.sym} 720 770 0 1 {name=l177 lab=LIFT}
+C {lab_pin.sym} 720 770 0 1 {name=l177 lab=shift_top}
 C {lab_pin.sym} 720 800 0 1 {name=l178 lab=VSSA}
 C {lab_pin.sym} 720 830 0 1 {name=l179 lab=ng_replica}
 C {sky130_fd_pr/nfet_01v8.sym} 800 800 0 0 {name=Mng_replica W=30 L=0.75 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -264,7 +266,7 @@ C {lab_pin.sym} 980 700 0 0 {name=l188 lab=WAKE_B}
 C {lab_pin.sym} 1020 670 0 1 {name=l189 lab=VDDA}
 C {lab_pin.sym} 1020 700 0 1 {name=l190 lab=VDDA}
 C {lab_pin.sym} 1020 730 0 1 {name=l191 lab=lift_top}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 800 0 0 {name=Mlift W=38 L=0.35 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 800 0 0 {name=Mlift W=40 L=0.35 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 980 800 0 0 {name=l192 lab=LIFT}
 C {lab_pin.sym} 1020 770 0 1 {name=l193 lab=lift_top}
 C {lab_pin.sym} 1020 800 0 1 {name=l194 lab=VSSA}
@@ -284,12 +286,12 @@ C {lab_pin.sym} 80 1000 0 0 {name=l204 lab=WAKE}
 C {lab_pin.sym} 120 970 0 1 {name=l205 lab=clamp_p}
 C {lab_pin.sym} 120 1000 0 1 {name=l206 lab=VSSA}
 C {lab_pin.sym} 120 1030 0 1 {name=l207 lab=clamp_ref_top}
-C {sky130_fd_pr/pfet_01v8.sym} 200 1000 0 0 {name=Msense W=4 L=1.4 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1000 0 0 {name=Msense W=4 L=1.4 nf=1 mult=5 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 180 1000 0 0 {name=l208 lab=VBP}
 C {lab_pin.sym} 220 970 0 1 {name=l209 lab=VDDA}
 C {lab_pin.sym} 220 1000 0 1 {name=l210 lab=VDDA}
 C {lab_pin.sym} 220 1030 0 1 {name=l211 lab=sense_mid}
-C {sky130_fd_pr/pfet_01v8.sym} 200 1100 0 0 {name=Msense_cas W=8 L=0.5 nf=1 mult=4 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1100 0 0 {name=Msense_cas W=8 L=0.5 nf=1 mult=5 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 180 1100 0 0 {name=l212 lab=VSSA}
 C {lab_pin.sym} 220 1070 0 1 {name=l213 lab=sense_mid}
 C {lab_pin.sym} 220 1100 0 1 {name=l214 lab=VDDA}
@@ -324,3 +326,18 @@ C {lab_pin.sym} 780 1000 0 0 {name=l236 lab=clamp_n}
 C {lab_pin.sym} 820 970 0 1 {name=l237 lab=VBP}
 C {lab_pin.sym} 820 1000 0 1 {name=l238 lab=VSSA}
 C {lab_pin.sym} 820 1030 0 1 {name=l239 lab=VSSA}
+C {sky130_fd_pr/pfet_01v8.sym} 1100 700 0 0 {name=Mshift_on W=40 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1080 700 0 0 {name=l240 lab=WAKE_B}
+C {lab_pin.sym} 1120 670 0 1 {name=l241 lab=VDDA}
+C {lab_pin.sym} 1120 700 0 1 {name=l242 lab=VDDA}
+C {lab_pin.sym} 1120 730 0 1 {name=l243 lab=shift_top}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 800 0 0 {name=Mlift_sense_cas W=40 L=0.35 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 1180 800 0 0 {name=l244 lab=LIFT}
+C {lab_pin.sym} 1220 770 0 1 {name=l245 lab=LIFT}
+C {lab_pin.sym} 1220 800 0 1 {name=l246 lab=VSSA}
+C {lab_pin.sym} 1220 830 0 1 {name=l247 lab=lift_sense}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 800 0 0 {name=Mlift_sense W=30 L=0.75 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1280 800 0 0 {name=l248 lab=ng_replica}
+C {lab_pin.sym} 1320 770 0 1 {name=l249 lab=lift_sense}
+C {lab_pin.sym} 1320 800 0 1 {name=l250 lab=VSSA}
+C {lab_pin.sym} 1320 830 0 1 {name=l251 lab=VSSA}
