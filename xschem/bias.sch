@@ -20,8 +20,9 @@ T {LIFT sits 0.72 V above NG at ss_cold, so the PMOS copies are wide for a low s
 T {Mlift_shift is the follower's twin (W 40, drain at VDDA through its own switch), so both see one drain voltage and LIFT tracks the replica, not the supply;} -40 780 0 0 0.2 0.2 {}
 T {LIFT rises until Mlift_sense, a copy of the replica under a copy of the shifter, takes the copied current, so the replica carries exactly that current} -40 800 0 0 0.2 0.2 {}
 T {the follower opens at its drain, not its gate: pulling LIFT down would couple 13 mV out of NG through its gate} -40 880 0 0 0.2 0.2 {}
-T {VBP pull-down: five unit copies at VBP against a quarter sink on NG. The shortfall, mirrored 40 times, pulls VBP} -40 920 0 0 0.2 0.2 {}
-T {down until a unit at VBP carries 80 % of a unit's current, so it lets go ahead of the mirrors' delay. A gain of 40 keeps the approach slower than that delay} -40 940 0 0 0.2 0.2 {}
+T {VBP pull-down: seven unit copies at VBP against a quarter of IREF's copy, so it acts from the release on, before NG is up} -40 920 0 0 0.2 0.2 {}
+T {the shortfall, mirrored 20 times, pulls VBP until a unit carries 57 % of its current, 60 to 75 mV above its operating point, and the diode finishes} -40 940 0 0 0.2 0.2 {}
+T {sense mirror at L 0.5: at L 0.15 it leaked 2 uA at ff_hot, a standing 30 uA in Mpull, and its DIBL raised the ratio from 8 to 11} -40 960 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=IREF}
 C {ipin.sym} -400 -260 0 0 {name=p2 lab=PD}
 C {iopin.sym} -400 -220 0 0 {name=p3 lab=VBP}
@@ -271,14 +272,9 @@ C {lab_pin.sym} 980 800 0 0 {name=l192 lab=LIFT}
 C {lab_pin.sym} 1020 770 0 1 {name=l193 lab=lift_top}
 C {lab_pin.sym} 1020 800 0 1 {name=l194 lab=VSSA}
 C {lab_pin.sym} 1020 830 0 1 {name=l195 lab=NG}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1000 0 0 {name=Mclamp_ref_cas W=136 L=0.35 nf=17 mult=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} -20 1000 0 0 {name=l196 lab=NG}
-C {lab_pin.sym} 20 970 0 1 {name=l197 lab=clamp_ref_top}
-C {lab_pin.sym} 20 1000 0 1 {name=l198 lab=VSSA}
-C {lab_pin.sym} 20 1030 0 1 {name=l199 lab=clamp_ref_mid}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1100 0 0 {name=Mclamp_ref W=16 L=2.5 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} -20 1100 0 0 {name=l200 lab=NG}
-C {lab_pin.sym} 20 1070 0 1 {name=l201 lab=clamp_ref_mid}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1100 0 0 {name=Mclamp_ref W=8.5 L=0.75 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 1100 0 0 {name=l200 lab=copy_in}
+C {lab_pin.sym} 20 1070 0 1 {name=l201 lab=clamp_ref_top}
 C {lab_pin.sym} 20 1100 0 1 {name=l202 lab=VSSA}
 C {lab_pin.sym} 20 1130 0 1 {name=l203 lab=VSSA}
 C {sky130_fd_pr/nfet_01v8.sym} 100 1000 0 0 {name=Mclamp_on W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
@@ -286,17 +282,17 @@ C {lab_pin.sym} 80 1000 0 0 {name=l204 lab=WAKE}
 C {lab_pin.sym} 120 970 0 1 {name=l205 lab=clamp_p}
 C {lab_pin.sym} 120 1000 0 1 {name=l206 lab=VSSA}
 C {lab_pin.sym} 120 1030 0 1 {name=l207 lab=clamp_ref_top}
-C {sky130_fd_pr/pfet_01v8.sym} 200 1000 0 0 {name=Msense W=4 L=1.4 nf=1 mult=5 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1000 0 0 {name=Msense W=4 L=1.4 nf=1 mult=7 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 180 1000 0 0 {name=l208 lab=VBP}
 C {lab_pin.sym} 220 970 0 1 {name=l209 lab=VDDA}
 C {lab_pin.sym} 220 1000 0 1 {name=l210 lab=VDDA}
 C {lab_pin.sym} 220 1030 0 1 {name=l211 lab=sense_mid}
-C {sky130_fd_pr/pfet_01v8.sym} 200 1100 0 0 {name=Msense_cas W=8 L=0.5 nf=1 mult=5 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1100 0 0 {name=Msense_cas W=8 L=0.5 nf=1 mult=7 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 180 1100 0 0 {name=l212 lab=VSSA}
 C {lab_pin.sym} 220 1070 0 1 {name=l213 lab=sense_mid}
 C {lab_pin.sym} 220 1100 0 1 {name=l214 lab=VDDA}
 C {lab_pin.sym} 220 1130 0 1 {name=l215 lab=clamp_p}
-C {sky130_fd_pr/pfet_01v8.sym} 300 1000 0 0 {name=Mclamp_p W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 300 1000 0 0 {name=Mclamp_p W=1 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 1000 0 0 {name=l216 lab=clamp_p}
 C {lab_pin.sym} 320 970 0 1 {name=l217 lab=VDDA}
 C {lab_pin.sym} 320 1000 0 1 {name=l218 lab=VDDA}
@@ -306,7 +302,7 @@ C {lab_pin.sym} 380 1000 0 0 {name=l220 lab=WAKE}
 C {lab_pin.sym} 420 970 0 1 {name=l221 lab=VDDA}
 C {lab_pin.sym} 420 1000 0 1 {name=l222 lab=VDDA}
 C {lab_pin.sym} 420 1030 0 1 {name=l223 lab=clamp_p}
-C {sky130_fd_pr/pfet_01v8.sym} 500 1000 0 0 {name=Mclamp_mirror W=8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 500 1000 0 0 {name=Mclamp_mirror W=8 L=0.5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 480 1000 0 0 {name=l224 lab=clamp_p}
 C {lab_pin.sym} 520 970 0 1 {name=l225 lab=VDDA}
 C {lab_pin.sym} 520 1000 0 1 {name=l226 lab=VDDA}
@@ -321,7 +317,7 @@ C {lab_pin.sym} 680 1000 0 0 {name=l232 lab=WAKE_B}
 C {lab_pin.sym} 720 970 0 1 {name=l233 lab=clamp_n}
 C {lab_pin.sym} 720 1000 0 1 {name=l234 lab=VSSA}
 C {lab_pin.sym} 720 1030 0 1 {name=l235 lab=VSSA}
-C {sky130_fd_pr/nfet_01v8.sym} 800 1000 0 0 {name=Mpull W=10 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 1000 0 0 {name=Mpull W=5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 780 1000 0 0 {name=l236 lab=clamp_n}
 C {lab_pin.sym} 820 970 0 1 {name=l237 lab=VBP}
 C {lab_pin.sym} 820 1000 0 1 {name=l238 lab=VSSA}
