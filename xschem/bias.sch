@@ -20,7 +20,7 @@ T {LIFT sits 0.72 V above NG at ss_cold, so the PMOS copies are wide for a low s
 T {Mlift_shift is the follower's twin (W 40, drain at VDDA through its own switch), so both see one drain voltage and LIFT tracks the replica, not the supply;} -40 780 0 0 0.2 0.2 {}
 T {LIFT rises until Mlift_sense, a copy of the replica under a copy of the shifter, takes the copied current, so the replica carries exactly that current} -40 800 0 0 0.2 0.2 {}
 T {the follower opens at its drain, not its gate: pulling LIFT down would couple 13 mV out of NG through its gate} -40 880 0 0 0.2 0.2 {}
-T {VBP pull-down: seven unit copies at VBP against a quarter of IREF's copy, so it acts from the release on, before NG is up} -40 920 0 0 0.2 0.2 {}
+T {VBP pull-down: seven unit copies at VBP against a quarter of IREF's copy, so the bound follows IREF, not NG on its way up} -40 920 0 0 0.2 0.2 {}
 T {the shortfall, mirrored 20 times, pulls VBP until a unit carries 57 % of its current, 60 to 75 mV above its operating point, and the diode finishes} -40 940 0 0 0.2 0.2 {}
 T {sense mirror at L 0.5: at L 0.15 it leaked 2 uA at ff_hot, a standing 30 uA in Mpull, and its DIBL raised the ratio from 8 to 11} -40 960 0 0 0.2 0.2 {}
 C {iopin.sym} -400 -300 0 0 {name=p1 lab=IREF}

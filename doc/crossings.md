@@ -77,12 +77,12 @@ that the run writes. Every block does its job and meets every bound at every cro
 | full_scale (zunit.full_scale_ma, mA) |  | 1.019 | 1.018 | 1.003 | 1.016 | 1.03 |
 | iref (zunit.iref_ua, uA) |  | 63.95 | 63.94 | 63.16 | 63.82 | 64.55 |
 | vbp (zunit.vbp_v, V) |  | 0.6806 | 0.5648 | 0.3208 | 0.5369 | 0.9244 |
-| bias_gain_error (bias.gain_error_pct, %) | at least -2, at most 2 | -0.03231 | -0.07834 | -0.3315 | -0.1025 | 0.1231 |
+| bias_gain_error (bias.gain_error_pct, %) | at least -2, at most 2 | -0.03231 | -0.07823 | -0.3315 | -0.1026 | 0.1233 |
 | bias_margin_sink (bias.margin_sink1_v, V) | at least 0.05 | 0.06876 | 0.07218 | 0.06238 | 0.0523 | 0.07801 |
 | bias_margin_sink_cas (bias.margin_sink1_cas_v, V) | at least 0.05 | 0.4665 | 0.2543 | 0.113 | 0.2443 | 0.6079 |
 | bias_margin_ref (bias.margin_ref_v, V) | at least 0.05 | 0.06954 | 0.07347 | 0.06976 | 0.05463 | 0.07312 |
-| bias_pd (bias.pd_ua, uA) |  | 0.292 | 1.785 | 0.2917 | 0.4338 | 3.227 |
-| bias_wake (bias.wake_ns, ns) | at most 300 | 86.73 | 90.51 | 89.92 | 103.5 | 98.56 |
+| bias_pd (bias.pd_ua, uA) |  | 0.2909 | 1.091 | 0.2913 | 0.4211 | 1.749 |
+| bias_wake (bias.wake_ns, ns) | at most 300 | 64.67 | 91.42 | 87.94 | 100.9 | 82.94 |
 
 The driver, latch and decoder testbenches contain no kit resistor or capacitor, so their figures at
 the three passive crossings match those at ss_cold, ss_hot and ff_hot. In the zunit and bias decks
@@ -94,15 +94,17 @@ At ff_hot_1v62, ss_hot_rclow and ff_hot_rchigh the switch of a full cell runs in
 output impedance. The bottom sink and reference devices of the bias keep the least margin, 52 and
 55 mV at ss_hot_rclow, the same as at ss_hot.
 
-The bias rows come from the revision whose lift follower has a twin shifter and whose VBP pull-down
-lets go at 80 % of a unit's current (see the design note Bias), rerun with
-`make build/crossings/bias/CROSSING.csv`, two at a time. Its release window is an RC of res_high_po,
-so the passive corner moves the wake, which is longest at ss_hot_rclow, 103.5 ns. That is over the
-100 ns that the macro's wake rows hold at the four corners, and 4.9 ns longer than on the previous
-release path. The same runs print the wake after a 20 ns power-down pulse (wake_short_ns), 81.7 to
-98.7 ns. Full scale runs up to 605 uA over its final value at ff_hot_rchigh, 245 uA at ff_hot_1v62,
-223 uA at ss_cold_1v98 and none at ss_cold_rclow and ss_hot_rclow. The release devices leak at the
-fast corner, which raises the bias deck's power-down current to 3.2 uA at ff_hot_rchigh.
+The bias rows come from the revision whose VBP pull-down senses against a quarter of IREF's copy
+with seven unit copies and lets go at 57 % of a unit's current (see the design note Bias), rerun
+with `make build/crossings/bias/CROSSING.csv` for the five crossings, two at a time. Its release
+window is an RC of res_high_po, so the passive corner moves the wake, which is longest at
+ss_hot_rclow, 100.9 ns, against 78.1 ns at ss_hot. The shorter window closes the pull-down there
+with VBP further above its operating point, and the diode finishes the approach. That is over the
+100 ns that the macro's wake rows hold at the four corners, and 2.6 ns shorter than on the previous
+revision. The same runs print the wake after a 20 ns power-down pulse (wake_short_ns), 65.0 to
+84.0 ns. Full scale runs at most 106.2 % of its final value after a release (ff_hot_rchigh, 63 uA
+over), 103.2 % at ss_cold_1v98 and 100 % at the other three crossings. The release devices leak at
+the fast corner, which raises the bias deck's power-down current to 1.75 uA at ff_hot_rchigh.
 
 ## Failures
 

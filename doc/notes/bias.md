@@ -3,8 +3,8 @@
 The bias turns the 64 uA reference at IREF into VBP, the gate line of all 255 unit sources (and the
 one dummy ring) of the current array. It is a cascoded NMOS mirror of gain 4 into a PMOS diode of 64
 unit sources, so the diode carries 256 uA, 4 uA a unit, and the array copies it at 255/64. After a
-power-down a release path brings NG and VBP back to their operating points within the first 40 ns,
-so the outputs settle within 100 ns of the release at every corner.
+power-down a release path brings NG to its operating point and VBP close to its own within a window
+of about 40 ns, so the outputs settle within 100 ns of the release at every corner.
 
 ## Circuit
 
@@ -60,18 +60,24 @@ window IREF returns to NG two gate delays before the copy switch opens, so the p
 The follower and the shifter are then opened at their drains, because pulling LIFT down would couple
 about 13 mV out of NG through the follower's gate capacitance. LIFT is discharged in power-down.
 
-VBP is pulled down during the same window. Five copies of the unit source and cascode (Msense) have
-their gates on VBP and face a sink of a quarter of one sink stack (Mclamp_ref, gates on NG, 16 uA).
-While the five units carry less than the sink, the shortfall flows through the diode Mclamp_p.
-It is mirrored by 8 (Mclamp_mirror) into the diode Mclamp_n and by 5 into Mpull, which pulls VBP
-down with up to 0.6 mA. The pull-down lets go where a unit at VBP carries 80 % of a unit's current,
-20 to 30 mV above VBP's operating point, so the mirrors' delay of about 2 ns is spent before VBP
-reaches it and the diode takes VBP the rest of the way. The bound is the operating point of the
-array's own unit against the sinks' own density, so it follows NG.
-This closes a loop around VBP for the length of the window, with a loop gain of about 3 (40 times
-the transconductance of 5 of the diode's 64 units). The gain of 40 keeps the approach
-slower than the mirrors' delay of about 2 ns. A gain of 80 overshot VBP by 30 mV. The block bench
-shows the approach without ringing at the four corners.
+VBP is pulled down during the same window. Seven copies of the unit source and cascode (Msense)
+have their gates on VBP and face a quarter of IREF's copy (Mclamp_ref, W 8.5 L 0.75 with its gate
+on copy_in, 16 uA). The copy carries IREF from the release on, so the bound is set by the reference
+and not by NG on its way up, and the sink puts no gate or drain of its own on NG. While the seven
+units carry less than the sink, the shortfall flows through the diode Mclamp_p. It is
+mirrored by 8 (Mclamp_mirror) into the diode Mclamp_n and by 2.5 into Mpull, which pulls VBP down
+with up to about 0.35 mA. The pull-down lets go where a unit at VBP carries 57 % of a unit's
+current, 55 to 75 mV above VBP's operating point, and the mirrors' delay of about 2 ns takes it
+to 11 to 22 mV above. The diode and the sinks finish the approach from above with a time constant
+near 8 ns. The bound is the operating
+point of the array's own unit against IREF, so it needs no timing.
+
+The pull-down starts 16 to 18 ns after the release, once clamp_p has fallen through the threshold
+of the L 0.5 diode. After the long power-down it is still active when the window closes at tt,
+ss_hot and ff_hot, with VBP about 20, 20 and 80 to 95 mV above its operating point. After the 20 ns pulse VBP starts lower and the pull-down lets go by its own bound at every
+corner, 11 to 22 mV above. The mirror devices are L 0.5. At L 0.15 the sense mirror leaked 2 uA at
+ff_hot, which held a standing 30 uA in Mpull, 15 mV of VBP, until the window closed, and its
+drain-induced barrier lowering raised the ratio from 8 to 11.
 
 The coupling through the sink cascodes' gate-drain capacitance (four devices 536 um wide) takes NG
 down by about 20 mV while VBP falls 1.05 to 1.30 V. The window covers that fall, so the follower
@@ -82,8 +88,8 @@ restores NG before it lets go.
 Block bench benches/blocks/bias.sp (configuration benches/blocks/bias.toml): bias, array, switch
 pairs and loads, every cell on into OUTP, 1 pF on VBP for its wiring. PD is high from 20 to 500 ns
 and again for 20 ns from 700 ns. Schematic, no mismatch, run with `signoff sim
-benches/blocks/bias.toml bias --corner tt,ss_hot,ss_cold,ff_hot -j 2 --out build/scratch/bias` on
-revision 98920e3. Times run from the middle of the PD falling edge. NG is up when it first reaches
+benches/blocks/bias.toml bias --corner tt,ss_hot,ss_cold,ff_hot -j 2 --out build/scratch/bias2` on
+revision 0695c86. Times run from the middle of the PD falling edge. NG is up when it first reaches
 95 % of its final value and settled within 1 mV (about 2 % of the sink current). The full-scale
 band of 8 uA is the wake bench's 4 uA on one output at mid-code scaled to full scale. The release
 window is read from the WAKE node of the same runs.
@@ -98,26 +104,26 @@ window is read from the WAKE node of the same runs.
 | bottom sink saturation margin (mV) | 69 | 52 | 62 | 78 |
 | sink cascode saturation margin (mV) | 347 | 244 | 113 | 608 |
 | reference bottom margin (mV) | 71 | 55 | 70 | 73 |
-| power-down current, bias and array (uA) | 0.36 | 0.43 | 0.29 | 3.23 |
-| release window (ns) | 38.7 | 40.4 | 45.8 | 34.8 |
-| NG up after release (ns) | 12.5 | 15.4 | 13.0 | 14.4 |
-| NG within 1 mV (ns) | 73.6 | 84.4 | 78.0 | 73.1 |
-| VBP within 1 mV (ns) | 84.6 | 97.0 | 88.6 | 85.3 |
-| full scale within 8 uA (ns) | 87.4 | 97.8 | 92.4 | 86.5 |
-| full scale within 2 uA (ns) | 105.4 | 119.6 | 108.8 | 107.7 |
-| highest NG above final (mV) | 2.4 | 0.0 | 0.0 | 9.5 |
-| highest full scale above final (uA) | 112 | 54 | 0 | 613 |
-| after the 20 ns pulse: NG up (ns) | 12.0 | 14.8 | 13.0 | 13.0 |
-| after the 20 ns pulse: NG within 1 mV (ns) | 72.8 | 82.2 | 77.4 | 73.7 |
-| after the 20 ns pulse: VBP within 1 mV (ns) | 83.8 | 95.0 | 88.0 | 85.9 |
-| after the 20 ns pulse: full scale within 8 uA (ns) | 86.6 | 95.6 | 92.0 | 87.1 |
-| after the 20 ns pulse: highest NG above final (mV) | 4.0 | 3.3 | 0.0 | 9.6 |
-| after the 20 ns pulse: highest full scale above final (uA) | 108 | 29 | 0 | 409 |
+| power-down current, bias and array (uA) | 0.35 | 0.42 | 0.29 | 1.75 |
+| release window (ns) | 38.8 | 40.5 | 45.9 | 34.8 |
+| NG up after release (ns) | 12.4 | 15.2 | 12.9 | 13.2 |
+| NG within 1 mV (ns) | 59.0 | 64.3 | 60.2 | 69.4 |
+| VBP within 1 mV (ns) | 70.2 | 77.3 | 71.2 | 81.8 |
+| full scale within 8 uA (ns) | 73.0 | 78.1 | 75.0 | 83.0 |
+| full scale within 2 uA (ns) | 90.4 | 99.5 | 91.0 | 102.8 |
+| highest NG above final (mV) | 0.0 | 0.0 | 0.0 | 0.0 |
+| highest full scale above final (uA) | 0 | 0 | 0 | 0 |
+| after the 20 ns pulse: NG up (ns) | 11.8 | 14.0 | 13.0 | 11.8 |
+| after the 20 ns pulse: NG within 1 mV (ns) | 44.5 | 46.7 | 46.1 | 37.7 |
+| after the 20 ns pulse: VBP within 1 mV (ns) | 45.9 | 50.7 | 65.2 | 53.3 |
+| after the 20 ns pulse: full scale within 8 uA (ns) | 47.1 | 51.9 | 69.0 | 54.5 |
+| after the 20 ns pulse: highest NG above final (mV) | 3.2 | 3.2 | 0.0 | 2.6 |
+| after the 20 ns pulse: highest full scale above final (uA) | 2 | 0 | 0 | 0 |
 
 The macro's wake bench (benches/wake.sp) holds code 128, enters power-down at 135 ns, releases it
 at 255 ns, and runs a second power-down of 20 ns from 395 ns, once the outputs have settled. Its
 figures come from `signoff sim signoff/tresdac.toml wake --corner tt,ss_hot,ss_cold,ff_hot -j 2
---out build/scratch/wake` on revision 98920e3, with current_array, switch_row, driver_row and load
+--out build/scratch/wake2` on revision 0695c86, with current_array, switch_row, driver_row and load
 extracted and the bias and the other blocks as schematics. The peak is the highest value of each
 output after the release, in percent of its settled mid-code value, read up to the next power-down
 edge and after the 20 ns pulse up to the probe step. It is 100 % where the output approaches from
@@ -125,87 +131,135 @@ below.
 
 | Figure | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|
-| wake_ns, after the long power-down (ns) | 87.7 | 97.4 | 92.9 | 87.3 |
-| wake_short_ns, after the 20 ns pulse (ns) | 87.2 | 96.2 | 92.5 | 87.7 |
-| peak of OUTP after the long power-down (%) | 104.6 | 101.8 | 100 | 154.5 |
-| peak of OUTN after the long power-down (%) | 103.1 | 101.4 | 100 | 154.0 |
-| peak of OUTP after the 20 ns pulse (%) | 104.7 | 101.0 | 100 | 138.4 |
-| peak of OUTN after the 20 ns pulse (%) | 103.7 | 100.9 | 100 | 138.2 |
-| peak_pct, worst of the four (%) | 104.7 | 101.8 | 100 | 154.5 |
+| wake_ns, after the long power-down (ns) | 70.8 | 76.7 | 75.9 | 80.4 |
+| wake_short_ns, after the 20 ns pulse (ns) | 48.8 | 52.9 | 70.4 | 54.6 |
+| peak of OUTP after the long power-down (%) | 100 | 100 | 100 | 100 |
+| peak of OUTN after the long power-down (%) | 100 | 100 | 100 | 100 |
+| peak of OUTP after the 20 ns pulse (%) | 100.1 | 100 | 100 | 100 |
+| peak of OUTN after the 20 ns pulse (%) | 100.1 | 100 | 100 | 100 |
+| peak_pct, worst of the four (%) | 100.1 | 100 | 100 | 100 |
 
-The previous release path read 85.6, 95.6, 92.4 and 82.1 ns (wake_ns) and peaks of 111, 107, 100
-and 166 % on the same bench. The four runs took 1001 CPU seconds, two at a time, about 250 s a
-corner. The same revision gives a power-down current of 5.52 uA at ff_hot (`signoff sim
-signoff/tresdac.toml pd --corner ff_hot -j 1 --out build/scratch/pd`), as before.
+The previous revision (98920e3) read 87.7, 97.4, 92.9 and 87.3 ns (wake_ns) and peaks of 104.7,
+101.8, 100 and 154.5 % on the same bench. The four runs took 781 CPU seconds, two at a time, about
+195 s a corner. The same revision gives a power-down current of 4.03 uA at ff_hot (`signoff sim
+signoff/tresdac.toml pd --corner ff_hot -j 1 --out build/scratch/pd2`), against 5.52 uA before.
+
+![Release at ff_hot and ss_hot](../plots/bias_release.png)
+
+The plot shows OUTP and OUTN in percent of their settled values and VBP, NG, clamp_p (the
+pull-down's sense node) and WAKE at both releases at ff_hot and ss_hot. It comes from copies of the
+ff_hot and ss_hot decks of the wake2 runs above, with the same views, whose .save and wrdata lines
+also take those four nodes, run by plain ngspice (`ngspice -b run.sp` in each copy's folder,
+about 290 CPU seconds each). Without signoff's own .spiceinit the peaks read from it (99.9 to
+100.1 %) differ from the table in the last digit.
 
 ## Wake
 
-NG is up 12 to 15 ns after release and VBP reaches its operating point 20 to 40 ns after release.
-What remains is the error that NG carries when the window closes, a few millivolts from the
-replica's spread and from the sink coupling, which the reference stack alone then removes with a
-time constant near 15 ns. This tail sets the figures. The 20 ns pulse discharges NG only partway
-(to 0.05 V at ss_cold and 0.2 V at ss_hot) and lifts VBP to 1.1 to 1.8 V. The wake that follows is
-no slower, and NG rises no further above its final value than after the long power-down, so no
-charge is stacked.
+NG is up 12 to 15 ns after release. The pull-down on VBP starts 16 to 18 ns after release, once
+clamp_p has fallen through the sense diode's threshold, and VBP reaches its operating point from
+above. After the long power-down VBP first rises 30 to 38 mV above VDDA as NG comes up, through the
+sink cascodes' gate-drain capacitance. What remains after the window is VBP's last tens of
+millivolts, which the diode removes with a time constant near 8 ns, and the error that NG carries,
+a few millivolts from the replica's spread and from the sink coupling, which the reference stack
+alone then removes with a time constant near 15 ns. The 20 ns pulse discharges NG only partway (to
+0.05 V at ss_cold and 0.2 V at ss_hot) and lifts VBP to 1.1 to 1.8 V. The wake that follows is
+shorter, and NG rises no further above its final value than after the long power-down, so no charge
+is stacked.
 
-Each output's peak during the wake (wake_peak, at most 110 % of the settled mid-code value) is met
-at tt, ss_hot and ss_cold and missed at ff_hot, where each output reaches 154 % of its settled value
-about 25 ns after the release (138 % after the 20 ns pulse). Two causes add there. The replica stands
-about 7 mV above the reference stack's operating point at ff_hot (+2 mV at tt, +0.6 mV at ss_hot and
--3 mV at ss_cold), because the L 0.75 replica and the self-cascode reference differ over the corners
-and the copied current is 2 % high at ff_hot and 6 to 17 % low at the other corners. NG ends the
-window about 9 mV high, so the sinks run about 15 % high. The larger part is the VBP pull-down. At
-ff_hot VBP approaches its operating point at about 50 mV/ns, while the mirror node clamp_p (about
-0.15 pF, most of it the drain of the quarter sink's cascode) has to rise some 0.2 V on a few
-microamperes before Mpull lets go. Mpull still carries about 400 uA when VBP crosses its operating
-point, and VBP falls 60 to 70 mV below it.
+Each output's peak during the wake (wake_peak, at most 110 % of the settled mid-code value) is 100
+to 100.1 % at every corner, because the array's current rises from below while VBP comes down from
+above. The replica still stands about 7 mV above the reference stack's operating point at ff_hot
+(+2 mV at tt, +0.6 mV at ss_hot and -3 mV at ss_cold), because the L 0.75 replica and the
+self-cascode reference differ over the corners and the copied current is 2 % high at ff_hot and 6 to
+17 % low at the other corners. On the block bench NG stays under its final value after the long
+power-down and rises at most 3.2 mV above it after the 20 ns pulse, while VBP is still above its own.
 
-In the wake bench's waveforms (OUTP, OUTN, NG, LIFT, VBP and WAKE at both releases and every corner)
-the outputs at ss_cold approach from below, reaching 90 % of their settled value 40 ns after the
-release and their band about 50 ns later. After the long power-down VBP first rises 20 to 29 mV
-above VDDA at tt, ss_hot and ss_cold as NG comes up, through the sink cascodes' gate-drain
-capacitance, before the pull-down takes it down. After the 20 ns pulse it starts 0.16 to 0.46 V
-under VDDA. At ss_cold the power-down edge itself lifts both outputs to 101.4 % for a nanosecond, after
-the end of the first window.
+In the plot the outputs rise without a step or a ring at both releases. At ss_hot after the 20 ns
+pulse they stand at 89 % when the window closes, with VBP 13 mV above its operating point, and the
+rest follows the diode. At ff_hot after the long power-down the window closes with VBP 82 mV above
+and the outputs still at zero. Before the 20 ns pulse's release the outputs still carry the tail
+of the power-down entry, 5 to 7 % at 410 ns. clamp_p falls from VDDA to 0.7 V at ff_hot and 0.3 V at ss_hot while the
+shortfall flows and returns to VDDA within 4 to 6 ns of the window's end.
 
 The release devices leak at ff_hot, which raises the block's power-down current from 0.55 to
-3.2 uA and the macro's from 2.85 to 5.52 uA, against the specification's 20 uA. The bottom
-devices are no larger than the gain's mismatch needs (W/L 25.6 for a 0.12 V saturation voltage and
-about 0.45 % sigma of the gain).
+1.75 uA and the macro's to 4.03 uA, against the specification's 20 uA. The sense mirror at L 0.15
+leaked another 1.5 uA there. The bottom devices are no larger than the gain's mismatch needs (W/L 25.6 for a 0.12 V saturation voltage and about 0.45 % sigma of
+the gain).
 
 The window's length matters. At ss_hot a window of 90 um of resistor gave 103 ns, 120 um gave
-94 ns and 200 um gave 113 ns, because a short window closes before the sink coupling has been
-restored and a long one holds NG at the replica's level, which is a few millivolts off. The
-resistor moves with the passive corner, so 135 um was chosen to hold the wake under 100 ns at the
-crossings as well as at the corners (120 um gave 103 ns at ss_hot_rclow).
-With the five sense units of this revision the block bench's wake at ss_hot_rclow is 103.5 ns
-again (98.6 ns before). The likely cause is the earlier release of the pull-down, which leaves
-the diode to finish VBP's approach, but the twin shifter alone was not run at the crossings, so the
-cause is not confirmed and the crossing is open.
+94 ns and 200 um gave 113 ns on the first release path, because a short window closes before the
+sink coupling has been restored and a long one holds NG at the replica's level, which is a few
+millivolts off. The resistor moves with the passive corner, so 135 um was chosen to hold the wake
+under 100 ns at the crossings as well as at the corners (120 um gave 103 ns at ss_hot_rclow).
+On this revision the block bench's wake at ss_hot_rclow is 100.9 ns (103.5 ns before), against
+78.1 ns at ss_hot, because the shorter window closes the pull-down with VBP further above its
+operating point and the diode finishes the approach. The crossing stays open. The block bench's
+full-scale peak at the crossings is at most 106.2 % (ff_hot_rchigh), see the crossings table.
 
 ## Design failures
 
-### Wake overshoot at ff_hot (open)
+### Wake overshoot at ff_hot (mended)
 
 The first release path woke the macro in 82 to 96 ns, but each output rose to 166 % of its settled
 mid-code value at ff_hot about 20 ns after the release (151 % after the 20 ns pulse), 111 % at tt and
 107 % at ss_hot. The shifter that set LIFT was a diode with its drain at LIFT, while the follower's
 drain sat at VDDA, so drain-induced barrier lowering moved NG with the supply, 13 mV high at ff_hot.
-The pull-down on VBP also let go late at ff_hot (see Wake). A shorter window is no remedy, because at
-ff_hot the excess starts about 15 ns after the release, and a window of 90 um of resistor already gave
-a 103 ns wake at ss_hot.
+With the twin shifter and five sense units the macro still read 154.5 % at ff_hot (138.4 % after the
+20 ns pulse).
 
-Three changes were tried against the wake_peak row. The peaks of the first two are from the macro's
-wake bench for the kept design and from the block bench (full scale, every cell on) otherwise.
+The cause was the VBP pull-down. Its sink hung on NG, so it started only once NG was up, 15 to 17 ns
+after the release, and at ss_hot VBP reached its operating point barely 5 ns before the window
+closed. The pull-down therefore had to be strong (0.65 mA, a slew near 70 mV/ns at ff_hot), and it
+let go only 33 mV above the operating point at ff_hot, less than half a nanosecond of that slew,
+while the sense mirror's nodes need about 2 ns to turn Mpull off. Mpull still carried 350 to
+560 uA as VBP passed its operating point, and VBP fell 67 mV below it (0.86 V against 0.92 V), which
+alone gives (0.31/0.25)^2 = 1.54 at a unit's overdrive near 0.25 V. At ff_hot the sense mirror at
+L 0.15 also leaked 2 uA, which held Mpull at a standing 30 uA until the window closed.
 
-| Attempt | tt | ss_hot | ss_cold | ff_hot | Wake at ss_hot | Kept |
-|---|---|---|---|---|---|---|
-| shifter as a follower from VDDA with its own switch, LIFT set by the sense stack (block bench) | 114.5 % | 109.1 % | 100 % | 165.0 % | 96.6 ns | yes |
-| and five sense units against the quarter sink (macro wake bench) | 104.7 % | 101.8 % | 100 % | 154.5 % | 97.4 ns | yes |
-| and a replica of W 33, which centres its level 3 to 4 mV lower (block bench) | 105.9 % | 100.4 % | 100 % | 152.9 % | 101.4 ns | no |
+The quarter sink now mirrors IREF's copy instead of hanging on NG, the pull-down has half the
+strength (Mpull W 5) and a bound well above the operating point (seven sense units, 57 % of a
+unit's current), and the sense mirror is L 0.5. VBP now comes down from above at every corner and
+wake_peak reads 100 to 100.1 %. The wake is also 7 to 21 ns shorter, mostly because NG settles
+within 1 mV 9 to 20 ns sooner on the block bench and no longer rises above its final value after
+the long power-down. That was not isolated. The sink no longer loads NG, and VBP no longer swings
+back up through the sink cascodes' gate-drain capacitance after the window. The time gained is what
+pays for the weaker pull-down at ss_hot, where on the old sink VBP reached its operating point
+barely 5 ns before the window closed.
 
-Two more changes on the block bench did no better at ff_hot. A dead band in the pull-down, a sink of
-8 uA on clamp_n from NG, gave 144.5 % with a 99.4 ns wake at ss_hot, and switching the quarter sink
-through a device whose gate sits on LIFT, to keep its drain capacitance off clamp_p, gave 169.5 %.
-The row stays failing at ff_hot. A fix needs a pull-down that lets go without the lag of a
-high-impedance mirror node, or a replica whose current does not depend on the PMOS copy's headroom.
+The attempts below were made on the block bench at ff_hot first and then at the other corners. Its
+peak is the highest full-scale current after either release in percent of its settled value (100 %
+from below), the wake is the block bench's wake_ns. The starting point reads 159.5 % there.
+
+| Attempt | Peak at ff_hot | Wake at ff_hot | Wake at ss_hot | Kept |
+|---|---|---|---|---|
+| shifter as a follower from VDDA with its own switch, LIFT set by the sense stack | 165.0 % | | 96.6 ns | yes |
+| and five sense units against the quarter sink (macro wake bench, 154.5 %) | 159.5 % | 86.5 ns | 97.8 ns | yes |
+| and a replica of W 33, which centres its level 3 to 4 mV lower | 152.9 % | | 101.4 ns | no |
+| dead band, a sink of 8 uA on clamp_n from NG | 144.5 % | | 99.4 ns | no |
+| quarter sink switched by a device whose gate sits on LIFT | 169.5 % | | | no |
+| ten sense units, bound at 40 % of a unit's current | 137.7 % | 89.7 ns | | no |
+| Mpull W 5, gain 20 | 127.8 % | 89.8 ns | | no |
+| Mpull W 2.5 | 100 % | 101.1 ns | | no |
+| twenty sense units | 100 % | 104.6 ns | 121.7 ns | no |
+| ten sense units and Mpull W 5 | 113.7 % | 99.3 ns | 114.8 ns | no |
+| ten sense units and Mpull W 2.5 | 100 % | 108.7 ns | | no |
+| standing 4 uA (8 uA) in the sense diode, the mirrored 32 uA (64 uA) taken off clamp_n | 153.5 % (150.7 %) | 92.7 ns (98.4 ns) | | no |
+| sink of 4 uA on clamp_n from NG | 156.6 % | 87.9 ns | | no |
+| MIM capacitor of 20 by 20 um (30 by 30 um) from VBP to clamp_n | 181.8 % (185.2 %) | 86.5 ns (102.9 ns) | | no |
+| coarse stage of twenty units with Mpull W 10 beside the five-unit stage with Mpull W 2.5 (W 5) | 115.8 % (131.5 %) | 108.2 ns (104.7 ns) | 122.3 ns (117.3 ns) | no |
+| sense mirror at L 0.5 | 135.0 % | 94.9 ns | | no |
+| sense mirror at L 0.5 and a 4 uA sink on clamp_n | 131.5 % | 96.7 ns | | no |
+| quarter sink from IREF's copy, five units, Mpull W 10 | 179.8 % | 76.3 ns | 65.2 ns | no |
+| the same with Mpull W 5 | 134.3 % | 75.5 ns | 58.6 ns | no |
+| seven units, Mpull W 5 | 127.5 % | 73.7 ns | 74.6 ns | no |
+| ten units, Mpull W 5 | 119.7 % | 66.8 ns | 88.6 ns | no |
+| seven units, Mpull W 2.5 | 100.2 % | 79.3 ns | 97.2 ns | no |
+| ten units, Mpull W 2.5 | 100 % | 88.9 ns | 102.6 ns | no |
+| seven units, Mpull W 5, sense mirror at L 0.5 (100 to 100.2 % at the four corners, macro wake bench 100.1 %) | 100 % | 83.0 ns | 78.1 ns | yes |
+
+Raising the bound or weakening Mpull on the old sink traded the peak at ff_hot for the wake at
+ss_hot, where VBP had no time to spare. The standing bias, the dead bands and the Miller capacitor
+did not remove the mirror's delay, and the capacitor held charge from one release to the next. The
+sense mirror at L 0.5 alone met the peak after the long power-down only because the window closed
+first. A pull-down from a replica of VBP's own operating point through a PMOS follower was judged
+out by analysis, because its gate would have to sit about 0.6 V under ground at ss_cold.

@@ -173,6 +173,16 @@ With a current gain of 80 from the replica shortfall to the pull-down, VBP fell 
 point by 30 mV at tt, because the mirror nodes lag by about 2 ns while the approach took about
 1.4 ns. The gain is now 40.
 
+## Wake overshoot at ff_hot
+
+At ff_hot each output rose to 154.5 % of its settled mid-code value about 25 ns after the release,
+because the VBP pull-down let go only 33 mV above VBP's operating point while VBP fell at about
+70 mV/ns, and the sense mirror's nodes took about 2 ns to turn Mpull off. VBP fell 67 mV below its
+operating point. The sense mirror at L 0.15 also leaked 2 uA there, a standing 30 uA in Mpull. The
+quarter sink now mirrors IREF's copy instead of NG, seven sense units set the bound at 57 % of a
+unit's current, Mpull is half as wide and the sense mirror is L 0.5. VBP comes down from above and
+the peak is 100.1 % at worst (see the design note Bias).
+
 ## Driver row skew from the local clocks
 
 The first extraction of the drawn driver row (layout/driver_row.tcl) gave 26.6 ps of skew at tt, read at
