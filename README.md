@@ -286,19 +286,21 @@ bench (5 to 11 CPU minutes a corner) and the extracted rows in every macro run a
 
 ## Measurements
 
-Every bench drives CLK and the inputs through kit standard cells from sources with 100 ps edges,
-feeds IREF from a kit PMOS mirror on a separate bench supply, loads each output with 0.2 pF and
-starts with two cycles of reset at code 0. A code launched 2 ns after a rising edge is latched on
-the falling edge and reaches the output at the next rising edge (the update edge). A settled value
-is read 1 ns before the following rising edge. The figures are computed by `tresdac/post.py` from the
-waveforms that each deck writes, with the functions of `tresdac/measure.py`.
+The transient benches drive CLK and the inputs through kit standard cells from sources with 100 ps
+edges, feed IREF from a kit PMOS mirror on a separate bench supply, load each output with 0.2 pF and
+start with two cycles of reset at code 0. A code launched 2 ns after a rising edge is latched on the
+falling edge and reaches the output at the next rising edge (the update edge). A settled value is read
+1 ns before the following rising edge. The inl and walk benches are DC decks of bias, current_array,
+switch_row and load, with every switch gate driven by a kit inverter on VDDD (design note Testbenches).
+The figures are computed by `tresdac/post.py` from what each deck writes, with the functions of
+`tresdac/measure.py`.
 
 | Figure | Definition |
 |---|---|
 | LSB | the differential output step per code, from the endpoint line (inl) or the fitted line (function) |
-| function.error_lsb | worst settled sample of 36 samples of a 4.9 MHz full-scale sine against the least-squares line through them, in LSB of that line |
-| function.power_mw | VDDA times the mean of the VDDA, VDDD and IREF currents over the 36 samples |
-| inl.inl_lsb | worst untrimmed INL at the 21 segment codes against the line through codes 0 and 255 |
+| function.error_lsb | worst settled sample of 24 samples of a 4.9 MHz full-scale sine against the least-squares line through them, in LSB of that line |
+| function.power_mw | VDDA times the mean of the VDDA, VDDD and IREF currents over the 24 samples |
+| inl.inl_lsb | worst untrimmed INL at the 21 segment codes against the line through codes 0 and 255, at DC |
 | inl.full_scale_ma | current in the two loads at code 255 |
 | inl.gain_error_pct | 100 times the load current at code 255 over 255/16 times the measured IREF, less 1 |
 | step.settle_ns | time from the bench clock's mid-swing at the update edge until the differential output stays within 0.5 LSB of the value it settles to, worst of the 0 to 255 and 255 to 0 steps |
@@ -308,13 +310,17 @@ waveforms that each deck writes, with the functions of `tresdac/measure.py`.
 | step.cross_v | highest voltage at which gp and gn of cell 11 cross, over the three edges that switch it |
 | wake.wake_ns | time from PD release until each output stays within 4 uA times its own load (0.5 LSB of the differential output) of its settled mid-code value before power-down, worse of the two |
 | wake.wake_short_ns | the same time after a 20 ns power-down pulse that starts once the outputs have settled from the first release |
+| wake.peak_pct | highest value of either output after each release, up to the next power-down edge or the probe clock, in percent of its settled mid-code value (100 % when it approaches from below) |
 | agreement.inl_agreement_lsb | worst difference at the 21 segment codes between the model's INL and the transistor INL of one DC deck and one mismatch draw, the model fed with that draw's cells read at their lines (design note Real-number model) |
 | pd.idd_ua | mean of the VDDA, VDDD and IREF currents over the last 50 ns of power-down, with the decoder present as kit gates on VDDD |
-| load_p_ohm, load_n_ohm | each load's resistance, from the voltage that a 256 uA bench current stepped into its output adds in one extra clock at the end of the inl, wake and walk records; each load's current is its output voltage over it |
-| walk.error_lsb | worst difference between the OUTP current in cell-walk mode and the normal-mode step of the code pair that switches only that cell, in LSB of the mean unit step |
+| load_p_ohm, load_n_ohm | each load's resistance, from the voltage that a 256 uA bench current adds to its output (the last state of the inl and walk decks, one extra clock at the end of the wake and walk_mode records); each load's current is its output voltage over it |
+| walk.error_lsb | worst difference between the OUTP current in a cell-walk state and the step between the two codes that switch only that cell, in LSB of the mean unit step, at DC |
+| walk_mode.error_lsb | the same comparison with both readings clocked through the synchroniser, decoder and drivers |
 | zunit.zunit_mohm | 100 mV over the change in the one-unit cell's current when its common-source node is moved 50 mV either side of the others', with every cell on into OUTP |
 | zunit.margin_cascode_v | how far the line of the one-unit cell (cell 0, held at the common-source voltage of the others at full scale) can rise, in 20 mV steps up to 1.0 V and interpolated, before that cell loses 1 % of its current (the cascode's headroom) |
 | zunit.margin_source_v | how far the array's cascode-gate pin (VSSA of current_array) can rise from ground, in 20 mV steps up to 0.6 V and interpolated, before the one-unit cell loses 1 % of its current; this lifts every source's drain by as much, so it is the source's headroom under its cascode |
+| skew.skew_ps | spread of the 19 drivers' times from clk_int's mid-swing to their falling output's mid-swing, over both directions (driver_row's own bench) |
+| skew.cross_v | highest voltage at which any driver's gp and gn cross over those two edges |
 
 ## Building and testing
 
