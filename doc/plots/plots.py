@@ -171,7 +171,10 @@ def plot_wake(folder: Path, output: Path) -> str:
         bottom.axvline(wake, color=colour, linestyle=":")
         finals.append(final)
 
-    top.axvspan((entry - release) * 1e9, 0, color="0.9", label="PD high")
+    # both power-down intervals, the long one and the 20 ns pulse
+    edges = [t for t, _ in plan.pd_times]
+    for number, (start, end) in enumerate(zip(edges[0::2], edges[1::2])):
+        top.axvspan((start - release) * 1e9, (end - release) * 1e9, color="0.9", label="PD high" if number == 0 else None)
     top.set_ylabel("output (mV)")
     top.legend(loc="center right")
     top.grid(alpha=0.3)
@@ -184,7 +187,8 @@ def plot_wake(folder: Path, output: Path) -> str:
     top.set_title(f"Wake from power-down at code 128, {source} (wake bench)")
     figure.tight_layout()
     save(figure, output, folder / "wake.txt")
-    return f"{output}: wake OUTP {figures['wake_outp_ns']:.2f} ns, OUTN {figures['wake_outn_ns']:.2f} ns"
+    return (f"{output}: wake OUTP {figures['wake_outp_ns']:.2f} ns, OUTN {figures['wake_outn_ns']:.2f} ns, "
+            f"after the pulse {figures['wake_short_ns']:.2f} ns, peak {figures['peak_pct']:.1f} %")
 
 
 # model linearity
