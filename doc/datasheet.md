@@ -6,8 +6,8 @@ loads, one from each output to VSSA. The differential output spans about +-255 m
 2 mV. The four upper bits drive 15 unary cells of 16 units and the four lower bits drive binary
 cells of 1, 2, 4 and 8 units. Each cell steers its current through a PMOS pair whose latched driver
 makes both switches conduct for a moment at every code change, so the cell's common-source node
-stays put and the mid-code glitch is small. The macro has a power-down mode with a wake of about
-150 ns and a cell-walk test mode in which a tester reads each cell current at DC.
+stays put and the mid-code glitch is small. The macro has a power-down mode with a wake within
+81 ns and a cell-walk test mode in which a tester reads each cell current at DC.
 
 ## Pins
 
@@ -41,7 +41,9 @@ OUTP carries code times IREF/16 and OUTN carries (255 - code) times IREF/16, so 
 
 The bias mirrors IREF by 4 into a diode of 64 unit sources, which sets VBP, the gate line of all
 255 units. Each unit is a pfet_01v8 source under a pfet_01v8 cascode with its gate at VSSA. The
-current array is drawn in common-centroid order with a dummy ring, 84.05 by 186.8 um.
+current array is drawn in common-centroid order with a dummy ring, 84.05 by 186.8 um, and the switch
+row, the driver row and the load are drawn too. The bias, the input latches and the clock gate are
+still schematics.
 
 ## Operating conditions
 
@@ -73,8 +75,8 @@ adds in parallel with the internal 250 ohm and lowers the output voltage accordi
 ```
 
 D is sampled at the falling edge of CLK and the new code reaches OUTP and OUTN at the next rising
-edge, half a clock period later. The output settles within 0.5 LSB 3.51 ns after that rising
-edge at tt (extracted array). The testbenches change D 2 ns after a rising edge, which leaves
+edge, half a clock period later. The output settles within 0.5 LSB 3.97 ns after that rising
+edge at tt and 5.04 ns at ss_hot (Results). The testbenches change D 2 ns after a rising edge, which leaves
 8 ns before the sampling edge and 12 ns after the previous one.
 
 Set-up and hold are taken at the macro pins, CLK and D at half supply, through the clock gate and
@@ -99,16 +101,34 @@ corner on this revision.
 ## Power-down and wake
 
 PD high opens the IREF path inside the bias, pulls the mirror gates to VSSA and pulls VBP to VDDA,
-so the array carries no current and both outputs fall to VSSA. The clock gate acts only while
-CLK is low, so a PD edge at any phase neither cuts nor adds a clock pulse, and with PD high the
-internal clock stays low. The input latches and drivers keep the last code. CLK and the reference
-may keep running in power-down, and the supply current there, 2.85 uA at ff_hot including the IREF
-pin, was taken with CLK running.
+so the array carries no current and both outputs fall to VSSA. The clock gate acts only while CLK is
+low, so a PD edge at any phase neither cuts nor adds a clock pulse, and with PD high the internal
+clock stays low. The input latches and drivers keep the last code. CLK and the reference may keep
+running in power-down, and every current there is leakage (4.03 uA at ff_hot including the IREF
+pin, taken with CLK running).
 
-After PD falls the bias charges its mirror gates from IREF and VBP returns to its operating
-point. The outputs come back at the last code, and each output is within 0.5 LSB (4 uA in its own
-load) of its value before power-down 154 ns after the release at tt and at most 161 ns at ss_hot.
-The reference must be present at release, because it alone charges the bias.
+When PD falls, a release window of 35 to 46 ns opens inside the bias. During the window a follower
+lifts the NMOS mirror gates to the level of a replica stack that carries a copy of IREF, and a loop
+pulls VBP down until a unit copy carries about 57 % of its own current, measured against a quarter of
+the reference current. The loop lets go above VBP's operating point, and the 64-unit diode and the
+mirror finish the approach, so VBP comes down from above and the output current rises to its final
+value from below. Every release path is bounded by a voltage, not by a charge, so a power-down pulse
+shorter than the mirror's discharge stacks no charge and the wake after it is no slower. The
+reference must be present at release.
+
+The outputs come back at the last code. The wake time runs from the release until each output stays
+within 0.5 LSB (4 uA in its own load) of its settled mid-code value, and the peak is each output's
+highest value after the release in percent of that settled value (100 % when it approaches from
+below).
+
+| Figure | tt | ss_hot | ss_cold | ff_hot |
+|---|---|---|---|---|
+| wake after a long power-down (ns) | 70.8 | 76.7 | 75.9 | 80.4 |
+| wake after a 20 ns power-down pulse (ns) | 48.8 | 52.9 | 70.4 | 54.6 |
+| peak of either output after a release (%) | 100.1 | 100.0 | 100.0 | 100.0 |
+
+The wake figures come from the wake bench with current_array, switch_row, driver_row and load
+extracted and the bias as its schematic, in the sign-off run named under Results.
 
 ## Cell-walk mode
 
@@ -127,71 +147,79 @@ code on D at the next rising edge.
 
 A tester sets WALK high, steps WIDX from 0 to 18, waits at least two clock cycles and the output
 settling at each index, and reads OUTP at DC. Index 31 gives OUTP with no cell on. Each cell's
-OUTP current in walk mode matches the normal-mode step of its code pair within 0.004 LSB in
-simulation (walk row below), so the walk reading screens each cell for its own current. Because
+OUTP current in walk mode matches the normal-mode step of its code pair within 0.0013 LSB in
+simulation at tt through the decoder and drivers, and within 0.0008 LSB at every corner at DC (walk
+rows below), so the walk reading screens each cell for its own current. Because
 both readings go through the same internal load, the ratio of each cell to the sum of all cells
 does not depend on the load resistance.
 
 ## Results
 
-The figures come from two runs of this revision in ngspice 45. The first number in each cell is
-from `signoff run signoff/tresdac.toml`, in which current_array is its extracted layout (devices
-and wiring capacitance from Magic) and every other cell is its xschem schematic with estimated wire
-loads outside the array. The number in parentheses is from `signoff sim signoff/tresdac.toml
-function inl step wake pd walk zunit --schematic`, with current_array as its schematic too. Rows
-with samples give the worst of five fixed-seed mismatch samples (seeds 1 to 5), or the range for
-full_scale and gain_error. Every figure is from transistors.
+Every figure below comes from the sign-off run inside the clean clone's `.ci/run` of commit c7ceb51,
+in ngspice 45, which ended in SIGNOFF PASS for every configuration. current_array, switch_row,
+driver_row and load are their extracted layouts (devices and wiring capacitance from Magic); the
+bias, the input latches and the clock gate are their xschem schematics; the decoder runs in XSPICE;
+and the wiring between blocks is an estimate (VBP 50 fF, clk_int 100 fF, each gp and gn 10 fF, each
+output 20 fF). The inl and walk figures come from DC decks of bias, array, switch row and load, with
+every switch gate driven by a kit inverter on VDDD; every other transistor figure comes from a
+transient of the whole macro. Rows with samples give the range of five fixed-seed mismatch samples.
 
 | Row (figure, unit) | Limit | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| function (error_lsb, LSB) | at most 1.0 | 0.0040 (0.00004) | 0.012 (0.0002) | 0.0025 (0.00003) | 0.016 (0.0001) |
-| inl (inl_lsb, LSB, 5 samples) | at most 1.0 | 0.28 (0.31) | 0.23 (0.26) | 0.32 (0.35) | 0.23 (0.26) |
-| settle (settle_ns, ns) | at most 10 | 3.51 (3.31) | 4.41 (4.17) | 3.95 (3.81) | 3.87 (3.64) |
-| glitch (glitch_pvs, pV s) | at most 30 | 3.55 (3.44) | 5.13 (4.85) | 4.84 (4.45) | 2.91 (2.97) |
-| wake (wake_ns, ns) | at most 300 | 154 (150) | 161 (157) | 156 (151) | 157 (153) |
-| pd_current (idd_ua, uA) | at most 20, at ff_hot | | | | 2.85 (2.79) |
-| power (power_mw, mW) | at most 5, at tt | 2.59 (2.59) | | | |
-| walk (error_lsb, LSB) | at most 0.1 | 0.0010 (0.0002) | 0.0038 (0.0007) | 0.0006 (0.0004) | 0.0040 (0.0004) |
-| zunit (zunit_mohm, Mohm) | at least 16.4, at ss_hot | 1095 (1101) | 678 (681) | 517 (520) | 1835 (1844) |
+| function (error_lsb, LSB) | at most 1.0 | 0.0042 | 0.012 | 0.0026 | 0.017 |
+| inl (inl_lsb, LSB, 5 samples) | at most 1.0 | 0.16 to 0.39 | 0.14 to 0.33 | 0.19 to 0.45 | 0.14 to 0.34 |
+| settle (settle_ns, ns) | at most 10 | 3.97 | 5.04 | 4.45 | 4.34 |
+| glitch (glitch_pvs, pV s) | at most 30 | 3.18 | 4.60 | 4.26 | 2.84 |
+| wake (wake_ns, ns) | at most 300 | 70.8 | 76.7 | 75.9 | 80.4 |
+| pd_current (idd_ua, uA) | at most 20, at ff_hot | | | | 4.03 |
+| power (power_mw, mW) | at most 5, at tt | 2.71 | | | |
+| walk (error_lsb, LSB, DC) | at most 0.1 | 0.00024 | 0.00072 | 0.00032 | 0.00045 |
+| zunit (zunit_mohm, Mohm) | at least 16.4, at ss_hot | 1092 | 678 | 517 | 1825 |
+
+The zunit figures at tt, ss_cold and ff_hot come from the current array's own configuration in the same
+run; the row is judged at ss_hot, where the macro's configuration gives 677 Mohm.
 
 | Row (figure, unit) | Bound | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| full_scale (inl.full_scale_ma, mA, 5 samples) | 0.969 to 1.071 | 1.009 to 1.048 (1.004 to 1.046) | 1.009 to 1.041 (1.005 to 1.040) | 0.993 to 1.037 (0.987 to 1.036) | 1.023 to 1.055 (1.018 to 1.055) |
-| gain_error (inl.gain_error_pct, %, 5 samples) | -2 to 2 | -0.28 to 0.93 (-0.68 to 0.90) | -0.30 to 0.70 (-0.60 to 0.68) | -0.59 to 0.79 (-1.07 to 0.76) | -0.08 to 0.95 (-0.39 to 0.93) |
-| driver_crossing (step.cross_v, V) | at most 0.45 | 0.007 (0.010) | 0.007 (0.011) | 0.003 (0.005) | 0.014 (0.016) |
-| cs_excursion (step.cs_excursion_mv, mV) | at most 400 | 149 (286) | 118 (204) | 116 (221) | 172 (334) |
-| cs_rise (step.cs_rise_mv, mV) | at most 80 | 26 (49) | 21 (42) | 28 (42) | 28 (57) |
-| margin_source (zunit.margin_source_v, V) | at least 0.05 | 0.27 (0.27) | 0.23 (0.24) | 0.12 (0.12) | 0.41 (0.41) |
-| margin_cascode (zunit.margin_cascode_v, V) | at least 0.05 | 0.82 (0.82) | 0.65 (0.65) | 0.59 (0.59) | 0.98 (0.98) |
-
-The rows of the model, the decoder's logic and its flow come from `signoff sim
-signoff/tresdac.toml model --corner tt,ss_hot`, `signoff sim signoff/tresdac.toml logic` and
-`signoff sim signoff/tresdac.toml flow` on this revision.
+| full_scale (inl.full_scale_ma, mA, 5 samples) | 0.969 to 1.071 | 1.005 to 1.048 | 1.005 to 1.041 | 0.988 to 1.037 | 1.019 to 1.056 |
+| gain_error (inl.gain_error_pct, %, 5 samples) | -2 to 2 | -0.59 to 0.47 | -0.53 to 0.33 | -0.98 to 0.26 | -0.31 to 0.56 |
+| walk_mode (walk_mode.error_lsb, LSB) | at most 0.1, at tt | 0.0013 | | | |
+| wake_fast (wake.wake_ns, ns) | at most 100 | 70.8 | 76.7 | 75.9 | 80.4 |
+| wake_short (wake.wake_short_ns, ns) | at most 100 | 48.8 | 52.9 | 70.4 | 54.6 |
+| wake_peak (wake.peak_pct, %) | at most 110 | 100.1 | 100.0 | 100.0 | 100.0 |
+| driver_crossing (step.cross_v, V) | at most 0.45 | 0.0098 | 0.0096 | 0.0049 | 0.015 |
+| cs_excursion (step.cs_excursion_mv, mV) | at most 400 | 153 | 122 | 123 | 179 |
+| cs_rise (step.cs_rise_mv, mV) | at most 80 | 32 | 26 | 30 | 34 |
+| margin_source (zunit.margin_source_v, V) | at least 0.05 | 0.269 | 0.235 | 0.121 | 0.414 |
+| margin_cascode (zunit.margin_cascode_v, V) | at least 0.05 | 0.823 | 0.650 | 0.591 | 0.979 |
 
 | Row (figure, unit) | Limit | Corner | Figure | Source |
 |---|---|---|---|---|
-| model_agreement (model.inl_agreement_lsb, LSB) | at most 0.3 | tt | 0.0020 | model from block runs on the extracted array, against its own transistor run |
-| sfdr (model.sfdr_dbc, dBc), stretch | at least 50 | ss_hot | 67.6 (67.5 at tt) | model from block runs on the extracted array, no mismatch |
+| model_agreement (model.inl_agreement_lsb, LSB) | at most 0.3 | tt | 0.0023 | model from block runs on the drawn blocks, against its own transient of the whole macro |
+| agreement_mismatch (agreement.inl_agreement_lsb, LSB, 5 samples) | at most 0.1 | tt | 5.2e-5 to 8.0e-5 | model fed with each draw's cells, against the DC transistor INL of the same draw |
+| sfdr (model.sfdr_dbc, dBc), stretch | at least 50 | ss_hot | 67.6 | model from block runs, no mismatch |
 | logic_bench (logic.failures) | 0 | none | 0 | RTL decoder and model in Icarus |
 | logic_vectors (logic.vectors) | at least 288 | none | 289 | the same bench |
 | logic_reset (logic.reset_unknowns) | 0 | none | 0 | RTL and gate netlist in Icarus |
 | flow_violations (flow.route_violations) | 0 | none | 0 | routed decoder, sky130hd |
-| flow_slack_slow (flow.slack_slow_ns, ns) | at least 0 | ss_100C_1v60 | 0.573 | routed decoder, OpenSTA, 5 % derate |
-| flow_slack_fast (flow.slack_fast_ns, ns) | at least 0 | ff_n40C_1v95 | 0.105 | routed decoder, OpenSTA, 5 % derate |
+| flow_slack_slow (flow.slack_slow_ns, ns) | at least 0 | ss_100C_1v60 | 1.453 | routed decoder, OpenSTA, 5 % derate |
+| flow_slack_fast (flow.slack_fast_ns, ns) | at least 0 | ff_n40C_1v95 | 0.423 | routed decoder, OpenSTA, 5 % derate |
 | flow_derate (flow.derate_pct, %) | at least 5 | both | 5 | read back from OpenSTA |
 | decoder_power (flow.power_mw, mW) | at most 0.2 | tt_025C_1v80 | 0.076 | flow's power report, an estimate |
 
-Active power of the whole macro at tt is 2.59 mW from transistors plus 0.076 mW for the decoder from
-the flow, 2.67 mW against the specification's 5 mW.
+Active power of the whole macro at tt is 2.71 mW from transistors plus 0.076 mW for the decoder from
+the flow, 2.79 mW against the specification's 5 mW.
 
 Five mismatch samples stand behind each transistor INL figure. The model, fed with the cell
 currents of 200 fixed-seed samples of its DC block run on the extracted array, gives these
-statistics (`make mismatch`, the table in doc/mismatch.md).
+statistics (`make mismatch` at revision da74edf, with the switch pairs and loads as schematics, the
+table in doc/mismatch.md; not rerun on this revision).
 
-| Corner | Full-code INL, mean and worst (LSB) | DNL, mean and worst (LSB) | INL at the segment codes, worst (LSB) | Samples within 1.0 LSB |
-|---|---|---|---|---|
-| tt | 0.33, 0.70 | 0.24, 0.48 | 0.62 | 200 of 200 |
-| ss_cold | 0.38, 0.79 | 0.28, 0.54 | 0.70 | 200 of 200 |
+| Corner | Full-code INL, mean and worst (LSB) | DNL, mean and worst (LSB) | INL at the segment codes, worst (LSB) | SFDR, worst (dBc) | Samples within 1.0 LSB |
+|---|---|---|---|---|---|
+| tt | 0.33, 0.70 | 0.24, 0.48 | 0.62 | 54.1 | 200 of 200 |
+| ss_cold | 0.38, 0.79 | 0.28, 0.54 | 0.70 | 53.0 | 200 of 200 |
+| ss_hot | 0.28, 0.59 | 0.20, 0.40 | 0.52 | 55.7 | 200 of 200 |
 
 INL is untrimmed, against the line through codes 0 and 255, at the 21 segment codes (0, each binary
 weight, every multiple of 16 and 255). The settling time runs from the bench clock's mid-swing at
@@ -203,20 +231,23 @@ the measured IREF.
 
 ## Curves
 
+The step, glitch, wake and model curves were made by `make plots` on revision c7ceb51 (current_array,
+switch_row, driver_row and load extracted); the mismatch curve comes from the campaign at da74edf.
+
 ![Full-scale step](plots/step.png)
 
-Full-scale step from code 0 to 255 and back, extracted array at tt, from `signoff sim
+Full-scale step from code 0 to 255 and back at tt, from `signoff sim
 signoff/tresdac.toml step --corner tt` (`make plots`). The lower panel shows the error against
 the settled value with the 0.5 LSB band.
 
 ![Mid-code transition](plots/glitch.png)
 
-Transition from code 127 to 128 and its glitch area, extracted array at tt, from the same step
+Transition from code 127 to 128 and its glitch area at tt, from the same step
 run.
 
 ![Wake from power-down](plots/wake.png)
 
-OUTP and OUTN through power-down and wake at code 128, extracted array at tt, from `signoff sim
+OUTP and OUTN through the long power-down and the 20 ns pulse at code 128 at tt, from `signoff sim
 signoff/tresdac.toml wake --corner tt` (`make plots`). The lower panel shows each output's 0.5 LSB
 band about its value before power-down.
 
@@ -247,7 +278,8 @@ The drawn current array, from `make layout-plot`, with the cell pins at the bott
 The switch row, 136.8 by 41.8 um, from `make layout-plot-blocks`: 19 switch pairs in 7.2 um slots, each
 in an n-well of its own on its common-source node, in the order of the array's cell-line pins (cells 1,
 2, 13, 11, 10, 9, 17, 12, 6, 16, 5, 18, 14, 8, 4, 7, 15, 3, 0), with the fan-out from those pins at the
-top and the OUTP and OUTN buses across the row.
+top and the OUTP and OUTN buses across the row. Each binary pair has dummy gate beside it (nfet_01v8 on
+VSSA), so every driver sees about a unary pair's gate load.
 
 ![driver_row as drawn](plots/driver_row_layout.png)
 
@@ -262,7 +294,7 @@ dummy, OUTP, OUTN, OUTN, OUTP, dummy, each load two segments in series.
 
 ## Estimates and what is not simulated
 
-The power figure is VDDA times the mean of the VDDA, VDDD and IREF currents over 36 samples of a
+The power figure is VDDA times the mean of the VDDA, VDDD and IREF currents over 24 samples of a
 4.9 MHz full-scale sine. The decoder runs in XSPICE there and draws no current, so its power is
 taken from the power report of the decoder's flow (0.076 mW), an estimate from the typical Liberty
 with the input activity of that sine, and added to the transistor figure. The

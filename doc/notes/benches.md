@@ -52,13 +52,13 @@ of the array.
 | full_scale_ma (mA) | 1.0207 | 1.0208 |
 | gain_error_pct (%) | 0.223 | 0.228 |
 | load_p_ohm, load_n_ohm (ohm) | 249.74, 249.67 | 249.73, 249.74 |
-| CPU time of one run (s) | 308 | 41 |
+| CPU time of one run, machine shared with other runs (s) | 308 | 41 |
 
 | Figure at tt | walk_mode, transient | walk, DC deck |
 |---|---|---|
 | error_lsb (LSB) | 0.0012 | 0.00024 |
 | worst cell | 18 | 18 |
-| CPU time of one run (s) | 625 | 70 |
+| CPU time of one run, machine shared with other runs (s) | 625 | 70 |
 
 The transient's INL of 0.002 LSB is the settling that remains 1 ns before each clock edge, which the
 model does not carry either. With five mismatch samples at tt the DC deck gives 0.18 to 0.42 LSB of
@@ -78,3 +78,5 @@ The function record was cut from 36 to 24 sine samples, the shortest that still 
 The model bench's step deck runs at a 50 ps step limit instead of 20 ps. At tt the fitted delay moves
 from 0.970 and 0.994 ns (join, leave) to 0.974 and 0.999 ns, and the time constant from 0.265 and
 0.233 ns to 0.264 and 0.232 ns, while the run's CPU time falls from 242 to 126 s.
+
+The CPU time of every bench in a whole sign-off run is in the README (Run time).
