@@ -3,8 +3,8 @@ PLOT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 export PYTHONPATH := $(CURDIR)
 
 LEAVES := switch_pair switch_driver input_latch clock_gate bias load
-# drawn blocks one level above a leaf, whose file holds the leaf too
-ROWS := current_array switch_row driver_row
+# drawn blocks one level above their leaves, whose file holds the leaves too
+ROWS := current_array switch_row driver_row latch_row
 CELL_NETLISTS := $(LEAVES:%=build/cells/%.spice) $(ROWS:%=build/cells/%.spice)
 BENCHES := function inl step wake pd walk walk_mode segments
 STIMULI := $(BENCHES:%=build/stimulus/%.sp)
@@ -26,6 +26,7 @@ build/cells/%.spice: xschem/%.sch tresdac/netlist.py
 build/cells/current_array.spice: xschem/unit_source.sch
 build/cells/switch_row.spice: xschem/switch_pair.sch
 build/cells/driver_row.spice: xschem/switch_driver.sch
+build/cells/latch_row.spice: xschem/input_latch.sch xschem/clock_gate.sch
 
 $(ROWS:%=build/cells/%.spice): build/cells/%.spice: spice/%.spice tresdac/netlist.py
 	$(PYTHON) -m tresdac.netlist $(filter %.sch,$^) -o $@.leaf

@@ -2,18 +2,8 @@
 
 .subckt dac_core CLK D0 D1 D2 D3 D4 D5 D6 D7 PD RST_N WALK WIDX0 WIDX1 WIDX2 WIDX3 WIDX4 IREF OUTP OUTN VDDA VSSA VDDD VSSD
 
-* clock
-xclock_gate CLK PD clk_int VDDD VSSD clock_gate
-
-* input latches
-xlatch0 D0 clk_int code0 VDDD VSSD input_latch
-xlatch1 D1 clk_int code1 VDDD VSSD input_latch
-xlatch2 D2 clk_int code2 VDDD VSSD input_latch
-xlatch3 D3 clk_int code3 VDDD VSSD input_latch
-xlatch4 D4 clk_int code4 VDDD VSSD input_latch
-xlatch5 D5 clk_int code5 VDDD VSSD input_latch
-xlatch6 D6 clk_int code6 VDDD VSSD input_latch
-xlatch7 D7 clk_int code7 VDDD VSSD input_latch
+* clock gate and input latches, one drawn row
+xlatch_row CLK PD D0 D1 D2 D3 D4 D5 D6 D7 clk_int code0 code1 code2 code3 code4 code5 code6 code7 VDDD VSSD latch_row
 
 * decoder
 xdecoder clk_int RST_N WALK WIDX0 WIDX1 WIDX2 WIDX3 WIDX4 code0 code1 code2 code3 code4 code5 code6 code7 sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15 sel16 sel17 sel18 VDDD VSSD decoder

@@ -6,19 +6,11 @@ vddd vddd 0 {vdd}
 vbench vbench 0 {vdd}
 .include benches/reference.sp
 
-* clock through a kit buffer and the clock gate, loaded as in the core
+* clock through a kit buffer and the latch row (clock gate and eight latches), loaded as in the core
 vclk clk_src 0 pulse(0 {vdd} 10n 100p 100p 9.9n 20n)
 xclk_buf clk_src 0 0 vbench vbench clk sky130_fd_sc_hd__clkbuf_4
-xclock_gate clk 0 clk_int vddd 0 clock_gate
+xlatch_row clk 0 0 0 0 0 0 0 0 0 clk_int code0 code1 code2 code3 code4 code5 code6 code7 vddd 0 latch_row
 cw_clk clk_int 0 100f
-xlatch0 0 clk_int code0 vddd 0 input_latch
-xlatch1 0 clk_int code1 vddd 0 input_latch
-xlatch2 0 clk_int code2 vddd 0 input_latch
-xlatch3 0 clk_int code3 vddd 0 input_latch
-xlatch4 0 clk_int code4 vddd 0 input_latch
-xlatch5 0 clk_int code5 vddd 0 input_latch
-xlatch6 0 clk_int code6 vddd 0 input_latch
-xlatch7 0 clk_int code7 vddd 0 input_latch
 xdecoder_clk0 clk_int 0 0 vddd vddd decoder_clk0 sky130_fd_sc_hd__inv_1
 xdecoder_clk1 clk_int 0 0 vddd vddd decoder_clk1 sky130_fd_sc_hd__inv_1
 xdecoder_clk2 clk_int 0 0 vddd vddd decoder_clk2 sky130_fd_sc_hd__inv_1
