@@ -6,7 +6,7 @@ LEAVES := switch_pair switch_driver input_latch clock_gate bias load
 # drawn blocks one level above their leaves, whose file holds the leaves too
 ROWS := current_array switch_row driver_row latch_row
 CELL_NETLISTS := $(LEAVES:%=build/cells/%.spice) $(ROWS:%=build/cells/%.spice)
-BENCHES := function inl step wake pd walk walk_mode segments
+BENCHES := function inl step wake pd walk walk_mode segments latch_row
 STIMULI := $(BENCHES:%=build/stimulus/%.sp)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))

@@ -436,3 +436,43 @@ def test_wake_peak_stops_at_the_next_power_down_and_the_probe():
     figures = post.wake(record)
     assert figures["wake_peak_outp_pct"] == 100
     assert figures["peak_pct"] == 100
+
+
+def ideal_latch_row(aperture_setup, aperture_hold, clock_to_q=0.6e-9, supply=1.8):
+    """Waves of eight ideal falling-edge latches on the latch_row schedule: D taken when it is past
+    half supply at the falling edge plus the aperture of the test's kind."""
+    offsets = stimulus.timing_offsets()
+    stop = stimulus.fall(len(offsets)) + PERIOD - 1e-9
+    time = np.arange(0.0, stop, 5e-12)
+    phase = (time - stimulus.FIRST_RISE) % PERIOD
+    waves = {"time": time, "clk": np.where((time >= stimulus.FIRST_RISE) & (phase < PERIOD / 2), supply, 0.0)}
+    include = stimulus.timing_include().splitlines()
+    for latch in range(8):
+        body = include[2 + latch].split("pwl(")[1].rstrip(")").split()
+        times = [float(value.rstrip("n")) * 1e-9 for value in body[0::2]]
+        levels = [float(value.strip("{}").split("*")[0]) for value in body[1::2]]
+        d = np.interp(time, times, levels)
+        waves[f"d{latch}"] = d * supply
+        aperture = aperture_setup if stimulus.timing_kind(latch).startswith("setup") else aperture_hold
+        q = np.zeros_like(time)
+        level = d[0]
+        for edge in range(len(offsets) + 1):
+            at = stimulus.fall(edge)
+            level = float(np.interp(at + aperture, time, d) > 0.5)
+            q[time >= at + clock_to_q] = level
+        waves[f"q{latch}"] = q * supply
+    return waves
+
+
+@pytest.mark.parametrize("aperture", [0.22e-9, 0.41e-9])
+def test_latch_row_finds_the_aperture(aperture):
+    figures = post.latch_row(ideal_latch_row(aperture, aperture))
+    step = stimulus.TIMING_STEP * 1e9
+    assert -aperture * 1e9 - 0.01 <= figures["setup_ns"] <= -aperture * 1e9 + step
+    assert aperture * 1e9 - 0.01 <= figures["hold_ns"] <= aperture * 1e9 + step
+    assert figures["clk_q_ns"] == pytest.approx(0.6, abs=0.01)
+
+
+def test_latch_row_sweep_must_cross():
+    with pytest.raises(measure.MeasurementError):
+        post.latch_row(ideal_latch_row(2e-9, 2e-9))

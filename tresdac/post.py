@@ -1,5 +1,6 @@
 """Bench figures from the waveforms that each deck writes into its run folder."""
 
+import math
 import os
 import sys
 from pathlib import Path
@@ -230,8 +231,87 @@ def skew(waves) -> dict:
     return {"cross_v": max(crossings)}
 
 
+# latch row timing: a set-up test's Q may come at most 10 % later than at a 5 ns lead, and a hold
+# test's Q must stay within 10 % of the supply of its old level from before the edge to the next one
+CLOCK_TO_Q_MARGIN = 1.1
+LEVEL_BAND = 0.1
+SETUP_READ = 9e-9
+HOLD_WINDOW = (-2e-9, 19e-9)
+
+
+def timing_tests(waves, latch: int):
+    """Each test of one latch: D's offset from the clock source, the measured offset at the pins,
+    and whether it passed, with the CLK-to-Q delay of its reference test."""
+    time, supply = waves["time"], float(np.max(waves["clk"]))
+    half = supply / 2
+    kind = stimulus.timing_kind(latch)
+    old = 0.0 if kind.endswith("rise") else supply
+    new = supply - old
+    d, q = waves[f"d{latch}"], waves[f"q{latch}"]
+    tests, reference = [], None
+    for test, offset in enumerate(stimulus.timing_offsets()):
+        if not stimulus.timing_test(latch, test):
+            continue
+        edge = stimulus.fall(test + 1)
+        clock = measure.first_crossing(time, waves["clk"], edge - 0.5e-9, half)
+        data = measure.first_crossing(time, d, edge + offset - 0.5e-9, half)
+        if kind.startswith("setup"):
+            before = float(np.interp(edge - 0.2e-9, time, q))
+            after = float(np.interp(edge + SETUP_READ, time, q))
+            if abs(before - old) > LEVEL_BAND * supply:
+                raise measure.MeasurementError(f"latch {latch} lost its old level before the edge at {edge:g} s")
+            taken = abs(after - new) < LEVEL_BAND * supply
+            delay = measure.first_crossing(time, q, edge - 0.5e-9, half) - clock if taken else math.inf
+            if reference is None:
+                if not taken:
+                    raise measure.MeasurementError(f"latch {latch} missed D at a 5 ns lead")
+                reference = delay
+            passed = taken and delay <= CLOCK_TO_Q_MARGIN * reference
+        else:
+            inside = (time >= edge + HOLD_WINDOW[0]) & (time <= edge + HOLD_WINDOW[1])
+            passed = bool(np.max(np.abs(q[inside] - old)) < LEVEL_BAND * supply)
+            if reference is None:
+                if passed:
+                    raise measure.MeasurementError(f"latch {latch} kept its old level with D 5 ns ahead")
+                reference = 0.0
+                continue
+        if offset != stimulus.TIMING_REFERENCE:
+            tests.append((offset, data - clock, passed))
+    return tests, reference
+
+
+def timing_limit(tests, kind: str) -> float:
+    """Set-up: the lead of D at the latest offset that passes with every earlier one; hold: the delay
+    at the earliest offset that passes with every later one. The sweep must hold both outcomes."""
+    ordered = sorted(tests) if kind.startswith("setup") else sorted(tests, reverse=True)
+    if not ordered[0][2] or ordered[-1][2]:
+        raise measure.MeasurementError(f"the {kind} sweep does not cross from pass to fail")
+    last = None
+    for offset, measured, passed in ordered:
+        if not passed:
+            break
+        last = measured
+    return -last if kind.startswith("setup") else last
+
+
+def latch_row(waves) -> dict:
+    figures, by_kind, delays = {}, {kind: [] for kind in stimulus.TIMING_KINDS}, []
+    for latch in range(8):
+        tests, reference = timing_tests(waves, latch)
+        by_kind[stimulus.timing_kind(latch)] += tests
+        if stimulus.timing_kind(latch).startswith("setup"):
+            delays.append(reference)
+    for kind, tests in by_kind.items():
+        figures[f"{kind}_ns"] = timing_limit(tests, kind) * 1e9
+    figures["setup_ns"] = max(figures["setup_rise_ns"], figures["setup_fall_ns"])
+    figures["hold_ns"] = max(figures["hold_rise_ns"], figures["hold_fall_ns"])
+    figures["clk_q_ns"] = max(delays) * 1e9
+    figures["resolution_ps"] = stimulus.TIMING_STEP * 1e12
+    return figures
+
+
 BENCHES = {"function": function, "inl": inl, "step": step, "wake": wake, "pd": pd, "walk": walk, "walk_mode": walk_mode,
-           "skew": skew}
+           "skew": skew, "latch_row": latch_row}
 DC_COLUMNS = {"inl": ["iref"], "walk": []}
 
 
