@@ -105,7 +105,7 @@ check: test signoff
 
 CROSSINGS_CONFIG := benches/blocks/crossings.toml
 CROSSINGS := ss_cold_1v98 ff_hot_1v62 ss_cold_rclow ss_hot_rclow ff_hot_rchigh
-CROSSING_BENCHES := driver latch decoder zunit bias
+CROSSING_BENCHES := driver latch decoder zunit bias bias_wake
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(CROSSINGS:%=build/crossings/$(bench)/%.csv))
 CROSSING_RUN = signoff sim $(CROSSINGS_CONFIG) $(notdir $(@D)) --corner $* -j 1 --out $(@D)/$* && \
 	$(PYTHON) -m tresdac.crossings $(CROSSINGS_CONFIG) collect $(notdir $(@D)) $* $(@D)/$* -o $@
@@ -129,10 +129,13 @@ build/crossings/latch/%.csv: benches/blocks/latch.sp $(addprefix build/cells/,in
 build/crossings/decoder/%.csv: benches/blocks/decoder.sp spice/decoder.spice $(DECODER_DIR)/decoder_cosim.so $(CROSSINGS_CONFIG)
 	$(CROSSING_RUN)
 
-build/crossings/zunit/%.csv: benches/zunit.sp $(addprefix build/cells/,current_array.spice switch_pair.spice bias.spice load.spice) $(CROSSINGS_CONFIG)
+build/crossings/zunit/%.csv: benches/zunit.sp $(addprefix build/cells/,current_array.spice switch_row.spice bias.spice load.spice) $(CROSSINGS_CONFIG)
 	$(CROSSING_RUN)
 
-build/crossings/bias/%.csv: benches/blocks/bias.sp $(addprefix build/cells/,current_array.spice switch_pair.spice bias.spice load.spice) $(CROSSINGS_CONFIG)
+build/crossings/bias/%.csv: benches/blocks/bias.sp benches/reference.sp $(addprefix build/cells/,current_array.spice switch_row.spice bias.spice load.spice) $(CROSSINGS_CONFIG)
+	$(CROSSING_RUN)
+
+build/crossings/bias_wake/%.csv: benches/blocks/bias_wake.sp benches/reference.sp $(addprefix build/cells/,current_array.spice switch_row.spice bias.spice load.spice) $(CROSSINGS_CONFIG)
 	$(CROSSING_RUN)
 
 # model yield over mismatch samples, outside CI

@@ -1,4 +1,8 @@
-tresdac bias: mirror gain, stack drains, and the wake after a long and a short power-down, array at full scale
+tresdac bias: mirror gain and stack headroom at DC, array at full scale
+
+.include build/cells/current_array.spice
+.include build/cells/switch_row.spice
+.include build/cells/load.spice
 
 * bench supplies and reference mirror
 vbench vbench 0 {vdd}
@@ -6,45 +10,32 @@ vdda vdda 0 {vdd}
 vdda_bias vdda_bias 0 {vdd}
 .include benches/reference.sp
 
-* power-down from 20 ns to 500 ns, then a 20 ns pulse from 700 ns once the first wake is over
-vpd pd 0 pwl(0 0 20n 0 21n {vdd} 500n {vdd} 501n 0 700n 0 701n {vdd} 720n {vdd} 721n 0)
-
-* bias on its own supply pin, so its current is the diode's
-xbias iref pd vbp vdda_bias 0 bias
+* bias on supply pins of its own, so its currents are read at its terminals
+xbias iref 0 vbp vdda_bias vssa_bias bias
+vssa_bias vssa_bias 0 0
 cw_vbp vbp 0 1p
+
+* a second bias with VBP held by the bench, for the headroom sweep, fed by its own copy of the reference
+xmout_head iref_head_mirror pref vbench vbench sky130_fd_pr__pfet_01v8 w=64 l=1 nf=8 ad=9.28 as=11.6 pd=82.3 ps=102.9
+viref_head iref_head_mirror iref_head 0
+xhead iref_head 0 vbp_head vdda vssa_head bias
+vssa_head vssa_head 0 0
+vhead vbp_head 0 pwl(0 0 1m 0)
 
 * array with every cell on into OUTP
 xarray vbp cs0 cs1 cs2 cs3 cs4 cs5 cs6 cs7 cs8 cs9 cs10 cs11 cs12 cs13 cs14 cs15 cs16 cs17 cs18 vdda 0 current_array
-xsw0 0 vdda cs0 sw_outp outn switch_pair units=1
-xsw1 0 vdda cs1 sw_outp outn switch_pair units=2
-xsw2 0 vdda cs2 sw_outp outn switch_pair units=4
-xsw3 0 vdda cs3 sw_outp outn switch_pair units=8
-xsw4 0 vdda cs4 sw_outp outn switch_pair units=16
-xsw5 0 vdda cs5 sw_outp outn switch_pair units=16
-xsw6 0 vdda cs6 sw_outp outn switch_pair units=16
-xsw7 0 vdda cs7 sw_outp outn switch_pair units=16
-xsw8 0 vdda cs8 sw_outp outn switch_pair units=16
-xsw9 0 vdda cs9 sw_outp outn switch_pair units=16
-xsw10 0 vdda cs10 sw_outp outn switch_pair units=16
-xsw11 0 vdda cs11 sw_outp outn switch_pair units=16
-xsw12 0 vdda cs12 sw_outp outn switch_pair units=16
-xsw13 0 vdda cs13 sw_outp outn switch_pair units=16
-xsw14 0 vdda cs14 sw_outp outn switch_pair units=16
-xsw15 0 vdda cs15 sw_outp outn switch_pair units=16
-xsw16 0 vdda cs16 sw_outp outn switch_pair units=16
-xsw17 0 vdda cs17 sw_outp outn switch_pair units=16
-xsw18 0 vdda cs18 sw_outp outn switch_pair units=16
+xswitch_row cs0 cs1 cs2 cs3 cs4 cs5 cs6 cs7 cs8 cs9 cs10 cs11 cs12 cs13 cs14 cs15 cs16 cs17 cs18
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda vdda
++ sw_outp outn 0 switch_row
 vfs sw_outp outp 0
 xload outp outn 0 load
-cnext_p outp 0 0.2p
-cnext_n outn 0 0.2p
 
 .option num_threads=1
 .option klu
-* gear integration: trapezoidal ringing on the load current hides the last microamps of the wake
-.option method=gear
-.save v(vbp) v(pd) v(iref) v(outp) v(xbias.ng) v(xbias.wake) v(xbias.lift) v(xbias.ref_mid) v(xbias.sink1_mid) v(xbias.sink2_mid)
-+ v(xbias.sink3_mid) v(xbias.sink4_mid) i(vfs) i(vdda) i(vdda_bias) i(viref)
+.save v(vbp) v(iref) v(xbias.ng) v(xbias.ref_mid) v(xbias.sink1_mid) v(xbias.sink2_mid) v(xbias.sink3_mid)
++ v(xbias.sink4_mid) i(vfs) i(vdda_bias) i(viref) v(vbp_head) v(xhead.ref_mid) v(xhead.sink1_mid)
++ v(xhead.sink2_mid) v(xhead.sink3_mid) v(xhead.sink4_mid) i(vssa_head) i(viref_head)
 
 .control
 op
@@ -64,91 +55,61 @@ echo "mirror_error_pct = $&mirror_error_pct"
 echo "array_error_pct = $&array_error_pct"
 echo "vbp_v = $&v(vbp)"
 echo "iref_pin_v = $&v(iref)"
-
-* reference stack: top drain NG, bottom drain ref_mid
-let ng_v = v(xbias.ng)
-let ref_mid_v = v(xbias.ref_mid)
-let margin_ref_v = ref_mid_v - @m.xbias.xmref.msky130_fd_pr__nfet_01v8[vdsat]
-let margin_ref_cas_v = (ng_v - ref_mid_v) - @m.xbias.xmref_cas.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-echo "ng_v = $&ng_v"
-echo "ref_mid_v = $&ref_mid_v"
-echo "margin_ref_v = $&margin_ref_v"
-echo "margin_ref_cas_v = $&margin_ref_cas_v"
-
-* sink stacks: top drain VBP, bottom drains sink1_mid to sink4_mid
-foreach k 1 2 3 4
-  let mid = v(xbias.sink{$k}_mid)
-  let margin_bottom = mid - @m.xbias.xmsink{$k}.msky130_fd_pr__nfet_01v8[vdsat]
-  let margin_top = (v(vbp) - mid) - @m.xbias.xmsink_cas{$k}.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-  echo "sink{$k}_mid_v = $&mid"
-  echo "margin_sink{$k}_v = $&margin_bottom"
-  echo "margin_sink{$k}_cas_v = $&margin_top"
+echo "ng_v = $&v(xbias.ng)"
+echo "ref_mid_v = $&v(xbias.ref_mid)"
+foreach index 1 2 3 4
+  let mid = v(xbias.sink{$index}_mid)
+  echo "sink{$index}_mid_v = $&mid"
 end
 
-* operating point kept as variables, because the transient is a new plot
-set vbp_final = "$&v(vbp)"
-set ng_final = "$&v(xbias.ng)"
-set fs_final = "$&i(vfs)"
-
-tran 0.1n 1000n 0 0.2n
-
-* power-down current over its last 50 ns, bench mirror included through the pin
-let isupply = -i(vdda) - i(vdda_bias) + i(viref)
-meas tran pd_mean avg isupply from=450n to=500n
-let pd_ua = pd_mean * 1e6
-echo "pd_ua = $&pd_ua"
-
-set wr_singlescale
-set wr_vecnames
-wrdata bias_wake.txt v(pd) v(vbp) v(xbias.ng) v(xbias.lift) v(xbias.wake) i(vfs) isupply
-
-* wake from the middle of each PD falling edge, at 500.5 ns and after the short pulse at 720.5 ns
-* wake_ns takes 8 uA, the wake bench's 4 uA on one output at mid-code scaled to full scale
-* NG is up at 95 % of its final value and settled within 1 mV, about 2 % of the sink current
-* each time is the last sample outside its band before the next PD edge, so the step is held to 0.2 ns
-let ng_dev = abs(v(xbias.ng) - $ng_final)
-let vbp_dev = abs(v(vbp) - $vbp_final)
-let fs_dev = abs(i(vfs) - $fs_final)
-let fs_over = i(vfs) - $fs_final
-let ng_over = v(xbias.ng) - $ng_final
-let failed = 0
-foreach release 500.5e-9 720.5e-9
-  let start = $release
-  let stop = 1000n
-  set tag = "_short"
-  if start < 700n
-    let stop = 700n
-    set tag = ""
-  end
-  let span = (time ge start) and (time le stop)
-  let last = vector(4)
-  let last[0] = vecmax(time * span * (ng_dev gt 1m))
-  let last[1] = vecmax(time * span * (vbp_dev gt 1m))
-  let last[2] = vecmax(time * span * (fs_dev gt 8u))
-  let last[3] = vecmax(time * span * (fs_dev gt 2u))
-  if vecmax(last) ge stop - 1n
-    echo error: a node is still outside its band at {$&stop}
-    let failed = 1
-  end
-  let ng_wake_ns = (last[0] - start) * 1e9
-  let vbp_wake_ns = (last[1] - start) * 1e9
-  let wake_ns = (last[2] - start) * 1e9
-  let wake_fine_ns = (last[3] - start) * 1e9
-  let reached = span and (v(xbias.ng) ge 0.95 * $ng_final)
-  let ng_up_ns = (vecmin(time * reached + (1 - reached)) - start) * 1e9
-  let ng_peak_mv = vecmax(ng_over * span) * 1e3
-  let fs_peak_ua = vecmax(fs_over * span) * 1e6
-  echo "ng_up{$tag}_ns = $&ng_up_ns"
-  echo "ng_wake{$tag}_ns = $&ng_wake_ns"
-  echo "vbp_wake{$tag}_ns = $&vbp_wake_ns"
-  echo "wake{$tag}_ns = $&wake_ns"
-  echo "wake_fine{$tag}_ns = $&wake_fine_ns"
-  echo "ng_peak{$tag}_mv = $&ng_peak_mv"
-  echo "fs_peak{$tag}_ua = $&fs_peak_ua"
+* the second bias's VBP taken down from the first one's operating point, no lower than VSSA
+* The sweep is a ramp of 1 ms in a transient, because every point of a dc sweep of this deck fell back
+* to gmin stepping (0.4 s a point with the array). Its displacement currents are nanoamperes.
+set vbp_op = "$&v(vbp)"
+let low = v(vbp) - 0.9
+if low < 0
+  let low = 0
 end
-if failed = 1
+set vbp_low = "$&low"
+alter @vhead[pwl] = [ 0 $vbp_op 1m $vbp_low ]
+tran 2u 1m 0 2u
+
+* sinks' current: the VSSA pin's less IREF
+let sink = i(vssa_head) - i(viref_head)
+let points = length(sink)
+let k = 1
+let found = 0
+while k < points
+  if sink[k] < 0.99 * sink[0]
+    let fraction = (sink[k - 1] - 0.99 * sink[0]) / (sink[k - 1] - sink[k])
+    let found = 1
+    break
+  end
+  let k = k + 1
+end
+if found = 0
+  echo "error: the sinks keep 99 % of their current down to $vbp_low V on VBP"
   quit 1
 end
+
+* vbp_headroom_v: fall of VBP below its operating point at which the sinks have lost 1 % of their current
+let edge = v(vbp_head)[k - 1] + fraction * (v(vbp_head)[k] - v(vbp_head)[k - 1])
+let vbp_headroom_v = v(vbp_head)[0] - edge
+echo "vbp_headroom_v = $&vbp_headroom_v"
+
+* sink{k}_headroom_v: fall of sink{k}_mid below its operating point at that same edge
+let highest_edge = 0
+foreach index 1 2 3 4
+  let mid = v(xhead.sink{$index}_mid)
+  let edge = mid[k - 1] + fraction * (mid[k] - mid[k - 1])
+  let highest_edge = highest_edge + (edge - highest_edge) * (edge gt highest_edge)
+  let headroom = mid[0] - edge
+  echo "sink{$index}_headroom_v = $&headroom"
+end
+
+* ref_headroom_v: ref_mid above the highest sink bottom drain at that edge, each sink being a twin of Mref
+let ref_headroom_v = v(xhead.ref_mid)[0] - highest_edge
+echo "ref_headroom_v = $&ref_headroom_v"
 
 .endc
 .end
