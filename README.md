@@ -155,6 +155,12 @@ configuration, driver_crossing runs on the driver row's skew bench, the sine rec
 the model's step deck runs at a 50 ps step limit (design note Testbenches). On a 2-core machine the same
 CPU time comes to about an hour of wall time at best.
 
+signoff/bias.toml came after that run. Until the bias is drawn it simulates the bias's schematic,
+with its gain and VBP headroom rows on the DC testbench at the four corners, which took 20.8 CPU s in
+all (`signoff sim signoff/bias.toml bias --corner tt,ss_hot,ss_cold,ff_hot -j 1`, revision 0e26c4d).
+The bias's own wake transient, about 33 CPU s a corner, runs only in `make crossings`, and the
+macro's wake bench covers the wake in CI.
+
 ## Measurements
 
 The transient benches drive CLK and the inputs through kit standard cells from sources with 100 ps
@@ -190,6 +196,8 @@ The figures are computed by `tresdac/post.py` from what each deck writes, with t
 | zunit.zunit_mohm | 100 mV over the change in the one-unit cell's current when its common-source node is moved 50 mV either side of the others', with every cell on into OUTP |
 | zunit.margin_cascode_v | how far the line of the one-unit cell (cell 0, held at the common-source voltage of the others at full scale) can rise, in 20 mV steps up to 1.0 V and interpolated, before that cell loses 1 % of its current (the cascode's headroom) |
 | zunit.margin_source_v | how far the array's cascode-gate pin (VSSA of current_array) can rise from ground, in 20 mV steps up to 0.6 V and interpolated, before the one-unit cell loses 1 % of its current; this lifts every source's drain by as much, so it is the source's headroom under its cascode |
+| bias.gain_error_pct | 100 times the full-scale load current over 255/16 times the measured IREF, less 1, on the bias's own testbench (every cell on into OUTP, at DC) |
+| bias.vbp_headroom_v | how far VBP of a second bias in that testbench, ramped down from the operating point, falls before its four sinks (the VSSA pin's current less IREF) lose 1 % of their current |
 | skew.skew_ps | spread of the 19 drivers' times from clk_int's mid-swing to their falling output's mid-swing, over both directions (driver_row's own bench) |
 | skew.cross_v | highest voltage at which any driver's gp and gn cross over those two edges |
 

@@ -27,8 +27,9 @@ every other run still goes ahead.
 | clock_gate | driver and latch | gate_ok and hold_ok are 1, and no clock pulse of the PD sweep is a runt |
 | input_latch | driver and latch | hold_ok is 1, and no latch output of the D sweep is a runt |
 | decoder | decoder | no failure over the 29 vectors |
-| current_array, bias, switch_pair, load | zunit | unit output impedance of at least the specification's 16.4 Mohm, source and cascode margins of at least 50 mV, full scale within 2 % of 255/16 times the measured IREF (the bound of the gain_error row) |
-| bias | bias | gain within 2 %, both devices of the reference and sink stacks at least 50 mV in saturation, power-down current, and the full-scale current back within 8 uA of its final value within 300 ns of PD release |
+| current_array, bias, switch_row, load | zunit | unit output impedance of at least the specification's 16.4 Mohm, source and cascode margins of at least 50 mV, full scale within 2 % of 255/16 times the measured IREF (the bound of the gain_error row) |
+| bias | bias | gain within 2 %, at least 50 mV of VBP, sink bottom drain and reference bottom drain before the sinks lose 1 % of their current |
+| bias | bias_wake | power-down current, and the full-scale current back within 8 uA of its final value within 300 ns of PD release |
 
 ## Running
 
@@ -37,19 +38,21 @@ make build
 make crossings
 ```
 
-`make crossings` runs the five testbenches at the five crossings with `signoff sim`, one thread a
+`make crossings` runs the six testbenches at the five crossings with `signoff sim`, one thread a
 run and two runs at a time, and writes build/crossings/table.md with every row. It fails if a run
 fails or leaves a row without a figure. Each run keeps its figures in build/crossings/BENCH/CROSSING.csv
 and depends on its deck, its cells' netlists and the configuration, so a rerun after a change to one
-cell simulates only the testbenches that contain it. The whole set of 25 runs took 8 minutes on two
-cores, beside a sign-off run on six others.
+cell simulates only the testbenches that contain it. The whole set took 8 minutes on two cores, beside
+a sign-off run on six others, when it had five testbenches and 25 runs.
 
 ## Results
 
 Every figure comes from the schematic (leaf cells netlisted from xschem, no extracted layout) without
 mismatch, from `make crossings` on this revision, in which each run is `signoff sim
 benches/blocks/crossings.toml BENCH --corner CROSSING`. The table is the build/crossings/table.md
-that the run writes. Every block does its job and meets every bound at every crossing.
+that the run writes, with the bias rows rerun as said below. Every block does its job at every
+crossing. The bias rows of the sink and reference bottom headroom miss their bound at every crossing
+(see Failures).
 
 | Row (figure) | Bound | ss_cold_1v98 | ff_hot_1v62 | ss_cold_rclow | ss_hot_rclow | ff_hot_rchigh |
 |---|---|---|---|---|---|---|
@@ -78,11 +81,11 @@ that the run writes. Every block does its job and meets every bound at every cro
 | iref (zunit.iref_ua, uA) |  | 63.95 | 63.94 | 63.16 | 63.82 | 64.55 |
 | vbp (zunit.vbp_v, V) |  | 0.6806 | 0.5648 | 0.3208 | 0.5369 | 0.9244 |
 | bias_gain_error (bias.gain_error_pct, %) | at least -2, at most 2 | -0.03231 | -0.07823 | -0.3315 | -0.1026 | 0.1233 |
-| bias_margin_sink (bias.margin_sink1_v, V) | at least 0.05 | 0.06876 | 0.07218 | 0.06238 | 0.0523 | 0.07801 |
-| bias_margin_sink_cas (bias.margin_sink1_cas_v, V) | at least 0.05 | 0.4665 | 0.2543 | 0.113 | 0.2443 | 0.6079 |
-| bias_margin_ref (bias.margin_ref_v, V) | at least 0.05 | 0.06954 | 0.07347 | 0.06976 | 0.05463 | 0.07312 |
-| bias_pd (bias.pd_ua, uA) |  | 0.2909 | 1.091 | 0.2913 | 0.4211 | 1.749 |
-| bias_wake (bias.wake_ns, ns) | at most 300 | 64.67 | 91.42 | 87.94 | 100.9 | 82.94 |
+| bias_headroom_vbp (bias.vbp_headroom_v, V) | at least 0.05 | 0.4957 | 0.3064 | 0.1463 | 0.2815 | 0.6561 |
+| bias_headroom_sink (bias.sink1_headroom_v, V) | at least 0.05 | 0.02018 (missed) | 0.02541 (missed) | 0.01803 (missed) | 0.01897 (missed) | 0.02753 (missed) |
+| bias_headroom_ref (bias.ref_headroom_v, V) | at least 0.05 | 0.02096 (missed) | 0.0267 (missed) | 0.02542 (missed) | 0.02131 (missed) | 0.02265 (missed) |
+| bias_pd (bias_wake.pd_ua, uA) |  | 0.2909 | 1.091 | 0.2913 | 0.4211 | 1.749 |
+| bias_wake (bias_wake.wake_ns, ns) | at most 300 | 64.67 | 91.42 | 87.94 | 100.9 | 82.94 |
 
 The driver, latch and decoder testbenches contain no kit resistor or capacitor, so their figures at
 the three passive crossings match those at ss_cold, ss_hot and ff_hot. In the zunit and bias decks
@@ -91,12 +94,14 @@ ss_cold_rclow, while VBP, IREF and the full-scale current stay where they are at
 
 At ff_hot_1v62, ss_hot_rclow and ff_hot_rchigh the switch of a full cell runs in triode at full scale
 (negative margin_switch_v, a figure of the earlier zunit deck, which the crossings configuration now reads as switch_vds_v), as at ss_hot and ff_hot, which is harmless because the cascode sets the
-output impedance. The bottom sink and reference devices of the bias keep the least margin, 52 and
-55 mV at ss_hot_rclow, the same as at ss_hot.
+output impedance. The bias keeps the least VBP headroom at ss_cold_rclow, 146 mV, the same as at
+ss_cold.
 
-The bias rows come from the revision whose VBP pull-down senses against a quarter of IREF's copy
-with seven unit copies and lets go at 57 % of a unit's current (see the design note Bias), rerun
-with `make build/crossings/bias/CROSSING.csv` for the five crossings, two at a time. Its release
+The bias rows come from revision 0e26c4d, whose VBP pull-down senses against a quarter of IREF's
+copy with seven unit copies and lets go at 57 % of a unit's current (see the design note Bias), run
+with `make build/crossings/bias/CROSSING.csv build/crossings/bias_wake/CROSSING.csv` for the five
+crossings, two at a time. The power-down and wake figures equal those of the single bias deck that
+came before. The bias's release
 window is an RC of res_high_po, so the passive corner moves the wake, which is longest at
 ss_hot_rclow, 100.9 ns, against 78.1 ns at ss_hot. The shorter window closes the pull-down there
 with VBP further above its operating point, and the diode finishes the approach. That is over the
@@ -118,5 +123,15 @@ while the reference's drain sat at its gate (0.71 V), and channel-length modulat
 4.6 % of the sink current. The bias now has self-cascode sinks (see the design note Bias), and the
 rerun above gives -0.33 % there. The case stays as the gain_error rows of this table and of the
 macro's configuration, which hold the gain within 2 %.
+
+### Bias bottom headroom under 50 mV (open)
+
+The bias testbench reads the headroom of the sinks' and the reference's bottom devices from nets
+since the bias is to be drawn. Each figure is how far the bottom drain can fall before the sinks
+lose 1 % of their current. It reads 18.0 to 27.5 mV for the sinks and 21.0 to 26.7 mV for the
+reference at the crossings, against the 50 mV that the rows hold. The model's vdsat margins that
+the testbench read before were 52 to 78 mV. The bottom devices' current still rises with their
+drain at the operating point, so the first 1 % goes well before the model's vdsat (design note
+Bias). The rows stay as listed misses, and the bias is not changed.
 
 No other block stopped working or missed a bound at a crossing, and no digital cell was changed.

@@ -85,25 +85,78 @@ restores NG before it lets go.
 
 ## Figures
 
-Block bench benches/blocks/bias.sp (configuration benches/blocks/bias.toml): bias, array, switch
-pairs and loads, every cell on into OUTP, 1 pF on VBP for its wiring. PD is high from 20 to 500 ns
-and again for 20 ns from 700 ns. Schematic, no mismatch, run with `signoff sim
-benches/blocks/bias.toml bias --corner tt,ss_hot,ss_cold,ff_hot -j 2 --out build/scratch/bias2` on
-revision 0695c86. Times run from the middle of the PD falling edge. NG is up when it first reaches
-95 % of its final value and settled within 1 mV (about 2 % of the sink current). The full-scale
-band of 8 uA is the wake bench's 4 uA on one output at mid-code scaled to full scale. The release
-window is read from the WAKE node of the same runs.
+The bias has two block testbenches. Each holds the bias, the array, the switch row and the loads,
+every cell on into OUTP, with 1 pF on VBP for its wiring. They read nets and terminal currents only,
+so they run unchanged once the bias is extracted. signoff/bias.toml lists the bias alone, with no
+layout until the drawing is merged, so its two rows (bias_gain_error and bias_headroom, VBP's) are
+met on the schematic and stay in signoff/pending until then.
+
+| Testbench | Configuration | Contents |
+|---|---|---|
+| benches/blocks/bias.sp | signoff/bias.toml, crossings | operating point, gain and headroom at DC |
+| benches/blocks/bias_wake.sp | benches/blocks/bias.toml, crossings | power-down current and the wake after a long and a short power-down |
+
+### Operating point and headroom
+
+The headroom is read from a second bias in the same deck, fed by its own copy of the bench's
+reference mirror, with VBP held by a source and ramped down from the first bias's operating point.
+The sinks' current is the current of that bias's VSSA pin less its IREF. The ramp runs for 1 ms in a
+transient, because under signoff's ngspice settings every point of a dc sweep fell back to gmin
+stepping, about 0.4 s a point with the array in the deck. A dc sweep of a copy of the ss_hot deck
+in plain ngspice gave the same curve within 0.03 uA.
+
+| Figure | Definition |
+|---|---|
+| vbp_headroom_v | fall of VBP below its operating point at which the four sinks have lost 1 % of their current |
+| sink1_headroom_v to sink4_headroom_v | fall of each sink's bottom drain (sink1_mid to sink4_mid) at that point |
+| ref_headroom_v | ref_mid above the highest of the sinks' bottom drains at that point, each sink being a copy of Mref |
+
+The reference cascode has its gate on its drain, so it is saturated by construction and has no
+figure. Schematic, no mismatch, run with `signoff sim signoff/bias.toml bias --corner
+tt,ss_hot,ss_cold,ff_hot -j 1 --out build/scratch/bias4` on revision 0e26c4d. The saturation margins
+against the model's vdsat are those that the bench read from device probes on revision 0695c86.
 
 | Figure | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|
 | IREF (uA) | 63.90 | 63.82 | 63.16 | 64.55 |
 | full scale (mA) | 1.018 | 1.016 | 1.003 | 1.030 |
 | gain error against 255/16 IREF (%) | -0.05 | -0.10 | -0.33 | +0.12 |
-| VBP (V) | 0.60 | 0.54 | 0.32 | 0.92 |
+| diode current against 4 IREF (%) | -0.05 | -0.09 | -0.31 | +0.58 |
+| VBP (V) | 0.600 | 0.537 | 0.321 | 0.924 |
+| reference bottom drain, ref_mid (V) | 0.208 | 0.232 | 0.179 | 0.250 |
 | bottom sink drain, sink1_mid (V) | 0.207 | 0.230 | 0.171 | 0.255 |
-| bottom sink saturation margin (mV) | 69 | 52 | 62 | 78 |
-| sink cascode saturation margin (mV) | 347 | 244 | 113 | 608 |
-| reference bottom margin (mV) | 71 | 55 | 70 | 73 |
+| VBP headroom (mV) | 387 | 282 | 146 | 656 |
+| bottom sink headroom (mV) | 22.5 | 19.0 | 18.0 | 27.5 |
+| reference bottom headroom (mV) | 24.0 | 21.3 | 25.4 | 22.6 |
+| sink cascode saturation margin, vdsat, 0695c86 (mV) | 347 | 244 | 113 | 608 |
+| bottom sink saturation margin, vdsat, 0695c86 (mV) | 69 | 52 | 62 | 78 |
+| reference bottom saturation margin, vdsat, 0695c86 (mV) | 71 | 55 | 70 | 73 |
+
+The VBP headroom reads 33 to 48 mV more than the cascode's margin, because the sinks keep their
+current for a while after the cascodes leave saturation, until the bottom drains have fallen too.
+The bottom headroom reads about a third of the vdsat margin. The bottom devices' current still rises
+with their drain at the operating point, by about 0.5 % for 10 mV at ss_hot, so 1 % is lost after
+19 mV, while at the model's vdsat, 52 mV down, the sinks have lost 4 % (read from a copy of the
+ss_hot deck that writes the ramp's nodes). The same slope sets the diode's error against 4 IREF.
+The sinks' bottom drains sit 7.4 mV below ref_mid at ss_cold (-0.31 %) and 4.9 mV above it at ff_hot
+(+0.58 %). At ss_hot the old deck on revision 1b8ce3a (`signoff sim benches/blocks/bias.toml bias
+--corner ss_hot -j 1 --out build/scratch/bias_old_ss_hot`) read 244 mV for the sink cascode, 52.3 mV
+for the bottom sink and 54.6 mV for the reference bottom, as in the table.
+
+### Power-down and wake
+
+The wake figures below are from revision 0695c86, when one deck held the operating point and the
+wake, run with `signoff sim benches/blocks/bias.toml bias --corner tt,ss_hot,ss_cold,ff_hot -j 2
+--out build/scratch/bias2`. Schematic, no mismatch. The wake deck of revision 0e26c4d gives the same
+power-down current and wake figures at ss_hot (`signoff sim benches/blocks/bias.toml bias_wake
+--corner ss_hot -j 1 --out build/scratch/bias_wake_ss_hot`). PD is high from 20 to 500 ns and again
+for 20 ns from 700 ns. Times run from the middle of the PD falling edge. NG is up when it first
+reaches 95 % of its final value and settled within 1 mV (about 2 % of the sink current). The
+full-scale band of 8 uA is the wake bench's 4 uA on one output at mid-code scaled to full scale.
+The release window is read from the WAKE node of the same runs.
+
+| Figure | tt | ss_hot | ss_cold | ff_hot |
+|---|---|---|---|---|
 | power-down current, bias and array (uA) | 0.35 | 0.42 | 0.29 | 1.75 |
 | release window (ns) | 38.8 | 40.5 | 45.9 | 34.8 |
 | NG up after release (ns) | 12.4 | 15.2 | 12.9 | 13.2 |
@@ -263,3 +316,19 @@ did not remove the mirror's delay, and the capacitor held charge from one releas
 sense mirror at L 0.5 alone met the peak after the long power-down only because the window closed
 first. A pull-down from a replica of VBP's own operating point through a PMOS follower was judged
 out by analysis, because its gate would have to sit about 0.6 V under ground at ss_cold.
+
+### Bottom devices' headroom under 50 mV (open)
+
+The crossing rows hold the headroom of the sinks' and the reference's bottom devices at 50 mV or
+more. Read from the bottom drains as the fall that costs the sinks 1 % of their current, it is 18.0
+to 27.5 mV for the sinks and 21.3 to 25.4 mV for the reference at the four corners (table above),
+and 18.0 to 27.5 mV and 21.0 to 26.7 mV at the crossings, so both rows are missed everywhere. The
+vdsat margins that the bench read before from device probes were 52 to 78 mV and met them.
+
+The lvt cascodes hold the bottom drains at 0.17 to 0.25 V, where the L 2.5 devices' current still
+rises with their drain (about 0.5 % for 10 mV at ss_hot), so their first 1 % is lost long before the
+model's vdsat. The same slope turns the few
+millivolts between the sinks' bottom drains and ref_mid into the diode's error against 4 IREF
+(-0.31 % at ss_cold, +0.58 % at ff_hot). A fix must raise the bottom drains, with a cascode of
+smaller W/L or of regular threshold, and keep the VBP headroom at ss_cold (146 mV) above its 50 mV.
+No fix has been tried, and the rows stay as listed misses.
