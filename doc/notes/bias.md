@@ -88,7 +88,7 @@ restores NG before it lets go.
 The bias has two block testbenches. Each holds the bias, the array, the switch row and the loads,
 every cell on into OUTP, with 1 pF on VBP for its wiring. They read nets and terminal currents only,
 so they run unchanged once the bias is extracted. signoff/bias.toml lists the bias alone, with no
-layout until the drawing is merged, so its two rows (bias_gain_error and bias_headroom, VBP's) are
+layout until the drawing is merged, so its two rows (bias_gain_error and bias_headroom_vbp) are
 met on the schematic and stay in signoff/pending until then.
 
 | Testbench | Configuration | Contents |
@@ -142,6 +142,14 @@ The sinks' bottom drains sit 7.4 mV below ref_mid at ss_cold (-0.31 %) and 4.9 m
 (+0.58 %). At ss_hot the old deck on revision 1b8ce3a (`signoff sim benches/blocks/bias.toml bias
 --corner ss_hot -j 1 --out build/scratch/bias_old_ss_hot`) read 244 mV for the sink cascode, 52.3 mV
 for the bottom sink and 54.6 mV for the reference bottom, as in the table.
+
+![Headroom ramp at ss_hot](../plots/bias_headroom.png)
+
+The plot shows the sinks' current in percent of its operating-point value and the bottom drains
+against VBP of the second bias at ss_hot, with the 1 % edge (dotted) and the operating point
+(grey). It comes from a copy of the generated ss_hot deck of the bias4 run above that also writes
+the ramp's nodes, run by plain ngspice with signoff's .spiceinit, and gives the same figures. The
+current falls smoothly, with no step or kink, and ref_mid does not move.
 
 ### Power-down and wake
 
