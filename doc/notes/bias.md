@@ -147,8 +147,8 @@ for the bottom sink and 54.6 mV for the reference bottom, as in the table.
 
 The plot shows the sinks' current in percent of its operating-point value and the bottom drains
 against VBP of the second bias at ss_hot, with the 1 % edge (dotted) and the operating point
-(grey). It comes from a copy of the generated ss_hot deck of the bias4 run above that also writes
-the ramp's nodes, run by plain ngspice with signoff's .spiceinit, and gives the same figures. The
+(grey). It comes from a copy of the generated deck of an ss_hot run of this testbench that also
+writes the ramp's nodes, run by plain ngspice with signoff's .spiceinit, and gives the same figures. The
 current falls smoothly, with no step or kink, and ref_mid does not move.
 
 ### Power-down and wake
