@@ -63,8 +63,8 @@ foreach index 1 2 3 4
 end
 
 * the second bias's VBP taken down from the first one's operating point, no lower than VSSA
-* The sweep is a ramp of 1 ms in a transient, because every point of a dc sweep of this deck fell back
-* to gmin stepping (0.4 s a point with the array). Its displacement currents are nanoamperes.
+* a ramp of 1 ms stands in for a dc sweep, every point of which fell back to gmin stepping here
+* (0.4 s a point with the array), and its displacement currents are nanoamperes
 set vbp_op = "$&v(vbp)"
 let low = v(vbp) - 0.9
 if low < 0
