@@ -337,6 +337,9 @@ The lvt cascodes hold the bottom drains at 0.17 to 0.25 V, where the L 2.5 devic
 rises with their drain (about 0.5 % for 10 mV at ss_hot), so their first 1 % is lost long before the
 model's vdsat. The same slope turns the few
 millivolts between the sinks' bottom drains and ref_mid into the diode's error against 4 IREF
-(-0.31 % at ss_cold, +0.58 % at ff_hot). A fix must raise the bottom drains, with a cascode of
-smaller W/L or of regular threshold, and keep the VBP headroom at ss_cold (146 mV) above its 50 mV.
-No fix has been tried, and the rows stay as listed misses.
+(-0.31 % at ss_cold, +0.58 % at ff_hot). In the self-cascode the bottom drain sits at NG less the
+cascode's gate-source voltage, so a fix must lower that voltage or raise NG. The cascode is already
+the lowest-threshold 1.8 V device at W/L 1530, so the choices are a larger overdrive on the bottom
+devices or a cascode gate biased apart from NG (a low-voltage cascode), each keeping the VBP headroom
+at ss_cold (146 mV) above its 50 mV and the wake's replica in step. No fix has been tried, and the
+rows stay as listed misses in signoff/pending.
