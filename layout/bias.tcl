@@ -633,7 +633,7 @@ proc draw {} {
             set right_edge [expr {max($right_edge, [tcl::mathfunc::max {*}[dict get $bus $net]])}]
         }
     }
-    set right_edge [expr {$right_edge + 3.0}]
+    set right_edge [expr {max($right_edge + 3.0, $::rows_end)}]
     dict for {net xs} $bus {
         set y [dict get $track $net]
         set half [expr {max(0.2, [dict get $track_width $net] / 2.0)}]
