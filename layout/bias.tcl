@@ -136,15 +136,14 @@ proc mos {name model width length fingers x y top gate bottom {extent 2.4}} {
         rect metal1 $left [expr {$under - 0.115}] $right [expr {$under + 0.115}]
     }
 
-    # pin places keep 0.2 um clear of the ties below
+    # pin places stay clear of the ties below
     set diode [expr {$gate eq $top || $gate eq $bottom}]
     set start [expr {$low + ($diode ? 0.9 : ($staggered ? 0.6 : 0.2))}]
     set finish [expr {$high - ($top eq $bottom ? 0.9 : 0.2)}]
     set gate_ranges [list [list $start [expr {$left - 0.45}]] [list [expr {$right + 0.45}] [expr {$high - 0.2}]]]
     set bar_range [list [list [expr {$low + ($diode ? 0.9 : 0.2)}] $finish]]
-    set supply [expr {$kind eq "n" ? "VSSA" : "VDDA"}]
 
-    # drain and source tied, across the right end: the gate pin keeps clear of it
+    # drain and source tied at the right end, clear of the gate pins
     if {$top eq $bottom} {
         set tie [expr {$high - 0.2}]
         rect metal2 [expr {$tie - 0.13}] $bottom_y [expr {$tie + 0.13}] $top_y
@@ -486,7 +485,7 @@ proc draw {} {
         pin NG m1 $gaps [list $y]
     }
 
-    # replica stack over the reference
+    # replica stack over the reference, the lift sense copy beside it
     set ref_x [expr {$first + 2 * $stack_pitch}]
     set ::auto_pins 1
     set centre [row_begin n $row_c2 8.0]
@@ -589,7 +588,7 @@ proc draw {} {
 
     draw_resistor [expr {max($region_end, $n2_end) + 4.0}] [expr {$row_p1 + 17.0}]
 
-    # columns: pins nearest the channel first, then the ones with the fewest places
+    # columns, pins with the fewest places first
     set order {}
     foreach entry $pins {
         lassign $entry net layer ranges ys

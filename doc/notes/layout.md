@@ -612,3 +612,191 @@ a narrower stub, failed met1.2 in both DRC decks. Each such pad now overlaps its
 **Row end outside the well.** The n-tap strips reached the slot edges, so at both ends of the row the well
 enclosed them by nothing (diff/tap.10). The tap diffusion now stops 0.2 um inside each slot, and the strips
 of neighbouring slots are joined by their li and met1.
+
+# Bias layout
+
+The bias is drawn in Magic by layout/bias.tcl and holds the NMOS mirror, the PMOS diode and the release path
+of xschem/bias.sch, device for device. `make layout` writes build/layout/bias.gds. The block has no
+configuration of its own yet. Its figures below come from a configuration of kind analog that lists bias
+alone, with the four corners of signoff/driver_row.toml and no bench.
+
+![bias as drawn](../plots/bias_layout.png)
+
+The picture is made by `make layout-plot-blocks` (layout/plot_array.py). The mirror rows are at the bottom,
+the met4 channel across the middle, the diode block at the upper left and the release path in four rows to
+its right, with the resistor over the right part of the lower two. The five pins are at the right edge of the channel.
+
+## Floorplan
+
+| Part | Place (x, y in um, lower left to upper right) |
+|---|---|
+| mirror rows B, C1 and C2, the stacks and their dummies | 7.1, 0.7 to 164.9, 35.9 |
+| replica row | 64.8, 36.4 to 110.6, 47.7 |
+| met4 channel, 28 tracks | 3.4, 49.1 to 177.9, 74.9 |
+| diode block, n-well and n-tap ring included | 1.7, 77.1 to 48.3, 179.7 |
+| rows N1 (small nfets) and P1 (small pfets and Msense) | 53.0, 76.4 to 177.9, 91.5 |
+| rows N2 (copies, Mpull, Mdelay_cap) and P2 (copies and wide switches) | 53.0, 91.5 to 118.0, 118.1 |
+| Rdelay | 120.2, 92.9 to 123.8, 124.1 |
+
+Every device comes from the kit's generator with `guard 0` and gate contacts at both ends, centred on its
+row's centre line. The even diffusion strips rise in met2 to a bar above the device and the odd strips
+drop to a bar below it. The upper gate contacts are joined by a met1 bar that runs 2.4 um past both ends
+(1.5 um in the mirror rows), and the lower ones by a bar of their own. An nfet's VSSA side drops in met1
+to the p-tap strip under its row, and a pfet's VDDA side rises to the n-tap strip over its row, inside one
+n-well a row. Every other terminal is a pin. Each pin gets a met3 column, 0.4 um wide on a 0.8 um grid,
+that runs to its net's met4 track in the channel, the lower half upwards and the upper half downwards.
+The script places the columns itself, pins with the fewest free places first, so no two columns of
+different nets share a grid place where they overlap in height. VSSA and VDDA have 2 um tracks and VBP a
+1 um track. The mid nodes of the mirror and diode_mid have no track and are joined by their own columns.
+
+Devices wider than 8.5 um are drawn as fingers of equal width, with the schematic's total width and
+length. LVS merges the fingers and the parallel units.
+
+| Device | Schematic W / L (um) | Drawn |
+|---|---|---|
+| Mref, Msink1 to Msink4 | 64 / 2.5, nf 8 | 8 fingers of 8 um |
+| Mref_cas, Msink_cas1 to Msink_cas4 | 536 / 0.35, nf 67 | 34 and 33 fingers of 8 um, in rows C1 and C2 |
+| Mref_off, Mcopy_on | 32 / 0.15, nf 4 | 4 fingers of 8 um |
+| Mcopy_in, Mcopy | 34 / 0.75 | 4 fingers of 8.5 um |
+| Mng_replica, Mlift_sense | 30 / 0.75 | 4 fingers of 7.5 um |
+| Mlift, Mlift_shift, Mlift_sense_cas | 40 / 0.35 | 5 fingers of 8 um |
+| Mcopy_p, Mlift_src | 40 / 0.5 | 5 fingers of 8 um |
+| Mlift_on, Mshift_on | 40 / 0.15 | 5 fingers of 8 um |
+| Msense, mult 7 | 4 / 1.4 | 7 fingers of 4 um |
+| Msense_cas, mult 7 | 8 / 0.5 | 7 fingers of 8 um |
+| XMdiode and XMdiode_cas, mult 64 | 4 / 1.4 and 8 / 0.5 | 64 units of the diode block |
+
+## Mirror row
+
+The reference stack and the four sink stacks stand in one row, 28 um apart, in the order Msink1, Msink2,
+Mref, Msink3, Msink4 (x = 30, 58, 86, 114 and 142 um). The four sinks are symmetric about the reference,
+so the centroid of the sinks together is the reference's own in both directions, and each stack has its
+bottom device and its cascode in one column. The gain of 4 compares the four sinks together with the
+reference, so its matching depends on that sum and not on any one sink. A stack is three rows high:
+the bottom device in row B and the cascode's two halves in rows C1 and C2, each row with its p-tap strip
+below it.
+
+| Row | Devices | Upper bar | Lower bar |
+|---|---|---|---|
+| B | Mref, Msink1 to Msink4, 8 fingers of 8 um at L 2.5 | mid node | VSSA, to the tap strip |
+| C1 | first half of each cascode, 34 fingers | VBP (NG for Mref_cas) | mid node |
+| C2 | second half of each cascode, 33 fingers | mid node | VBP (NG for Mref_cas) |
+
+The mid node of each stack is one met3 column through the three bars that carry it. The two cascode halves
+share their drain through a met2 tie at the stack's right end. The drain bars of Msink1 and Msink2 are
+joined on met2, and so are those of Msink3 and Msink4, and each pair reaches the VBP track by one column.
+One met1 gate line runs through the five stacks in each row, and each line reaches the NG track by one
+column in a gap between stacks.
+
+Each row ends in a dummy on both sides, 18.5 um from the outer stack: 2 fingers at L 2.5 in row B and 4
+lvt fingers at L 0.35 in rows C1 and C2, all terminals on VSSA, so LVS drops them as shorted devices.
+
+## Replica row
+
+Mlift, Mlift_shift, Mng_replica, Mlift_sense and Mlift_sense_cas stand in one row directly over the
+mirror rows, centred on the reference stack, so the replica sees the reference's own surroundings.
+
+## Diode block
+
+XMdiode and XMdiode_cas are 64 copies of the array's unit: the cell bias_unit holds the two devices of
+unit_source, drawn by the same generator calls at the same places, with the same stubs, bridge, n-well and
+n-tap strip. The block is 10 by 10 sites of 4.0 by 9.6 um. The 8 by 8 sites in the middle are the diode,
+and the outer ring of 36 sites are dummies. The tracks and vias are drawn per site, because a dummy has
+every terminal on VDDA, which the array's unit cannot do with its VSSA track inside the cell.
+
+| Track (active rows) | Layer | Height in the site (um) | Via on |
+|---|---|---|---|
+| VSSA, cascode gates | met2 | 0.33 | cascode gate stub |
+| diode_mid | met2 | 2.65 | source to cascode bridge |
+| VBP, drains | met2 | 5.00 | drain stub |
+| VDDA | met2 | 7.50, every row, out to the ring | VDDA stub |
+| VBP, gates | met2 | 8.30 | gate stub |
+
+A dummy site has its gate stub on the VDDA track, and its bridge, drain stub and cascode gate on a met2 strap
+that rises to the VDDA track. The active tracks stop at the edges of the 8 by 8 sites, 0.23 um clear of
+the dummy straps. One column joins the eight diode_mid tracks, two columns join the 16 VBP tracks to the
+VBP track, one column takes the cascode gates to VSSA, and three columns join the n-tap ring's lower side
+to VDDA. The rows' tap rails and VDDA tracks end on the ring at both sides, as in the array.
+
+## Release path and Rdelay
+
+Rows N1 and P1 hold the inverters, the edge chain, the wake gate and the small switches, and rows N2 and P2
+hold the copies, Mpull, Mdelay_cap (one 7 by 7 um finger) and the wide pfet switches. Rdelay is five
+straight res_high_po segments of W 0.35 and L 27 um from the kit's generator, 0.83 um apart, in series by
+met1 joins at alternate ends.
+
+## Pins
+
+| Pin | Layer | Place |
+|---|---|---|
+| VSSA | met4, 2.0 um | right edge, y = 50.1 um |
+| VBP | met4, 1.0 um | right edge, y = 52.8 um |
+| IREF | met4, 0.4 um | right edge, y = 57.9 um |
+| PD | met4, 0.4 um | right edge, y = 65.1 um |
+| VDDA | met4, 2.0 um | right edge, y = 73.9 um |
+
+VBP leaves the block at that one pin. Its track gathers the diode block's two columns, the sink cascodes'
+two columns, Mpull, Mvbp_off and Msense.
+
+## Extracted figures
+
+From `signoff run build/scratch/bias_layout.toml --only drc,lvs,pex -j 1` on revision ed9965a, the scratch
+configuration described above: DRC clean in the kit's KLayout deck and in Magic's full rules, LVS matched
+and extraction done (capacitance only).
+
+| Figure | Value |
+|---|---|
+| area_um2 (176.2 by 179.0 um) | 31,548 |
+| wiring_fF, all nets | 2,734 |
+
+The wiring of the main nets was summed from the extracted netlist (`signoff extract
+build/scratch/bias_layout.toml bias`, build/extracted/bias.spice) and includes the coupling to every other
+net.
+
+| Net | Total (fF) | Largest parts (fF) |
+|---|---|---|
+| VBP | 807 | VDDA 218, diode_mid 107, NG 97, each sink mid node 70 |
+| NG | 526 | VSSA 177, ref_mid 102, VBP 97, each sink mid node 31 |
+| diode_mid | 197 | |
+| ref_mid | 112 | |
+
+NG's 0.53 pF adds about a tenth to the gate charge of the mirror, and the 97 fF from VBP couples a part
+of VBP's fall at release into NG. Both come from the gate lines running beside the drain bars over
+140 um. The wake bench on the extracted bias shows what they cost.
+
+With the extracted bias in place of its schematic (a scratch copy of signoff/tresdac.toml with
+`layout = "build/layout/bias.gds"` on the bias cell), `signoff sim CONFIG pd --corner ff_hot -j 1` on
+revision ed9965a gives pd_current = 3.889 uA against the limit of 20 uA, and 4.031 uA with the schematic
+bias (`signoff sim signoff/tresdac.toml pd --corner ff_hot -j 1`). The other blocks are their own
+extractions in both runs.
+
+## Design failures
+
+**Floating gate fingers.** The first LVS found extra nfet and pfet devices on IREF, because at L 0.15 the
+generator puts the gate contacts of neighbouring fingers at opposite ends, and only the upper ones were
+joined. The lower contacts now have a bar of their own, tied to the upper bar at the left end.
+
+**Finger pitch at L 0.15.** The same devices showed met1.2 errors at their strip vias. Staggered contacts
+put the fingers 0.48 um apart, not L + 0.29 um as at other lengths. The script uses L + 0.33 um there.
+
+**Half a cascode without its source.** LVS found five extra lvt devices. The mid column reached the bars of
+rows B and C2 but passed row C1 without a via. It now has a via on all three bars.
+
+**Short meander.** The generator's snake of five 27 um segments was extracted as L 131.36 um, 2.7 % short of
+135 um, and drew no li or met1 at its ends. Five straight segments joined by met1 extract as the full length.
+
+**Lone gate contacts.** KLayout found 396 m1.6 errors (minimum area) at the lower gate contacts, each a
+0.07 um² pad on its own. The lower contacts are now joined by a bar.
+
+**Notches in met2.** The via2 pads (0.4 um) stood 0.05 um past the 0.3 um bars next to the strip risers,
+and a supply-drop via sat 0.01 um from a tie, so both decks found m2.2. The bars are now 0.4 um, the drop
+sits 0.6 um past the diffusion and the tie 0.2 um inside the bar's end, and pins keep 0.2 um clear of ties.
+
+**No room for a column.** With all four release rows starting at one x, 1.2 um between devices and gate
+bars 2.0 um past the diffusion, the script stopped with no free column for a gate, and again once the pin
+places kept clear of the ties. The gate and drain bars now run 2.4 um past each end, and the small devices
+stand 2.0 um apart. A diode block of 16 by 4 units with the release path in six rows, tried for a smaller
+area, ran out of columns in the same way and was not kept.
+
+**Resistor over a row.** Placed by the end of the longer of N2 and P2 only, Rdelay overlapped N2 and LVS
+joined its ends to VSSA. It is now placed past both rows.
