@@ -385,7 +385,7 @@ proc draw {} {
     # mirror row: the four sinks symmetric about the reference (S1 S2 R S3 S4), each stack a column of its
     # bottom device and its cascode split in two, with shorted dummies at both ends
     set stack_pitch 28.0
-    set first 30.0
+    set first 74.0
     set order {sink1 sink2 ref sink3 sink4}
     set stacks {}
     set index 0
@@ -448,6 +448,7 @@ proc draw {} {
         mos xdummy_c2[expr {$x < $first ? "l" : "r"}] $lvt 8 0.35 4 $x $centre VSSA VSSA VSSA 1.5
     }
     set row_c2 [row_end $dummy_reach]
+    set ::rows_end [expr {[lindex $dummies 1] + 6.0}]
     set c2_gate [expr {$centre + 4.275}]
 
     # one gate line a row through the five stacks
@@ -519,9 +520,10 @@ proc draw {} {
     }
     set channel_top [expr {$y + $previous / 2.0 + 1.5}]
 
-    # upper half: the diode block on the left, then rows of the release path, the copies and the switches
+    # diode block at the left, from the bottom edge up past the channel, whose tracks run over it;
+    # above the channel, rows of the release path, the copies and the switches
     set diode_x 5.0
-    set diode_y [expr {$channel_top + 4.0}]
+    set diode_y 4.0
     draw_diode $diode_x $diode_y
     set pfet sky130_fd_pr__pfet_01v8
     set rows_x [expr {$diode_x + 48.0}]
@@ -603,12 +605,9 @@ proc draw {} {
         if {[dict get $track $net] eq "local"} {
             set low [lindex $ys 0]
             set high [lindex $ys end]
-        } elseif {[lindex $ys 0] > $channel_top} {
-            set low [dict get $track $net]
-            set high [lindex $ys end]
         } else {
-            set low [lindex $ys 0]
-            set high [dict get $track $net]
+            set low [expr {min([lindex $ys 0], [dict get $track $net])}]
+            set high [expr {max([lindex $ys end], [dict get $track $net])}]
         }
         set k [column_at $ranges $low $high]
         if {$k eq ""} {error "no column for $net at $ys in $ranges"}
