@@ -622,18 +622,19 @@ alone, with the four corners of signoff/driver_row.toml and no bench.
 
 ![bias as drawn](../plots/bias_layout.png)
 
-The picture is made by `make layout-plot-blocks` (layout/plot_array.py). The mirror rows are at the bottom,
-the met4 channel across the middle, the diode block at the upper left and the release path in four rows to
-its right, with the resistor over the right part of the lower two. The five pins are at the right edge of the channel.
+The picture is made by `make layout-plot-blocks` (layout/plot_array.py). The diode block stands at the left
+edge, with the mirror rows beside it at the bottom, the met4 channel across the middle and the release
+path in four rows above the channel, with the resistor over the right part of the lower two. The five pins
+are at the right edge of the channel.
 
 ## Floorplan
 
 | Part | Place (x, y in um, lower left to upper right) |
 |---|---|
-| mirror rows B, C1 and C2, the stacks and their dummies | 7.1, 0.7 to 164.9, 35.9 |
-| replica row | 64.8, 36.4 to 110.6, 47.7 |
-| met4 channel, 28 tracks | 3.4, 49.1 to 177.9, 74.9 |
-| diode block, n-well and n-tap ring included | 1.7, 77.1 to 48.3, 179.7 |
+| diode block, n-well and n-tap ring included | 1.7, 0.7 to 48.3, 103.3 |
+| mirror rows B, C1 and C2, the stacks and their dummies | 51.1, 0.7 to 208.9, 35.9 |
+| replica row | 108.8, 36.4 to 154.6, 47.7 |
+| met4 channel, 28 tracks, over the diode block at its left end | 3.4, 49.1 to 210.5, 74.9 |
 | rows N1 (small nfets) and P1 (small pfets and Msense) | 53.0, 76.4 to 177.9, 91.5 |
 | rows N2 (copies, Mpull, Mdelay_cap) and P2 (copies and wide switches) | 53.0, 91.5 to 118.0, 118.1 |
 | Rdelay | 120.2, 92.9 to 123.8, 124.1 |
@@ -644,7 +645,8 @@ drop to a bar below it. The upper gate contacts are joined by a met1 bar that ru
 (1.5 um in the mirror rows), and the lower ones by a bar of their own. An nfet's VSSA side drops in met1
 to the p-tap strip under its row, and a pfet's VDDA side rises to the n-tap strip over its row, inside one
 n-well a row. Every other terminal is a pin. Each pin gets a met3 column, 0.4 um wide on a 0.8 um grid,
-that runs to its net's met4 track in the channel, the lower half upwards and the upper half downwards.
+that runs to its net's met4 track in the channel, from below or above, and a column of the diode block
+runs through the channel's height. Only the VSSA, VBP and VDDA tracks reach over the diode block.
 The script places the columns itself, pins with the fewest free places first, so no two columns of
 different nets share a grid place where they overlap in height. VSSA and VDDA have 2 um tracks and VBP a
 1 um track. The mid nodes of the mirror and diode_mid have no track and are joined by their own columns.
@@ -669,7 +671,7 @@ length. LVS merges the fingers and the parallel units.
 ## Mirror row
 
 The reference stack and the four sink stacks stand in one row, 28 um apart, in the order Msink1, Msink2,
-Mref, Msink3, Msink4 (x = 30, 58, 86, 114 and 142 um). The four sinks are symmetric about the reference,
+Mref, Msink3, Msink4 (x = 74, 102, 130, 158 and 186 um). The four sinks are symmetric about the reference,
 so the centroid of the sinks together is the reference's own in both directions, and each stack has its
 bottom device and its cascode in one column. The gain of 4 compares the four sinks together with the
 reference, so its matching depends on that sum and not on any one sink. A stack is three rows high:
@@ -694,7 +696,7 @@ lvt fingers at L 0.35 in rows C1 and C2, all terminals on VSSA, so LVS drops the
 ## Replica row
 
 Mlift, Mlift_shift, Mng_replica, Mlift_sense and Mlift_sense_cas stand in one row directly over the
-mirror rows, centred on the reference stack, so the replica sees the reference's own surroundings.
+mirror rows, centred about the reference stack, so the replica sees the reference's own surroundings.
 
 ## Diode block
 
@@ -740,14 +742,14 @@ two columns, Mpull, Mvbp_off and Msense.
 
 ## Extracted figures
 
-From `signoff run build/scratch/bias_layout.toml --only drc,lvs,pex -j 1` on revision ed9965a, the scratch
+From `signoff run build/scratch/bias_layout.toml --only drc,lvs,pex -j 1` on revision 0b9dde9, the scratch
 configuration described above: DRC clean in the kit's KLayout deck and in Magic's full rules, LVS matched
 and extraction done (capacitance only).
 
 | Figure | Value |
 |---|---|
-| area_um2 (176.2 by 179.0 um) | 31,548 |
-| wiring_fF, all nets | 2,734 |
+| area_um2 (208.8 by 123.6 um) | 25,811 |
+| wiring_fF, all nets | 2,749 |
 
 The wiring of the main nets was summed from the extracted netlist (`signoff extract
 build/scratch/bias_layout.toml bias`, build/extracted/bias.spice) and includes the coupling to every other
@@ -755,20 +757,20 @@ net.
 
 | Net | Total (fF) | Largest parts (fF) |
 |---|---|---|
-| VBP | 807 | VDDA 218, diode_mid 107, NG 97, each sink mid node 70 |
-| NG | 526 | VSSA 177, ref_mid 102, VBP 97, each sink mid node 31 |
-| diode_mid | 197 | |
-| ref_mid | 112 | |
+| VBP | 808 | VDDA 218, diode_mid 107, NG 100, VSSA 76, each sink mid node 70 |
+| NG | 532 | VSSA 180, ref_mid 102, VBP 100, each sink mid node 31 |
+| diode_mid | 198 | VBP 107, VDDA 61, VSSA 30 |
+| ref_mid | 112 | NG 102 |
 
-NG's 0.53 pF adds about a tenth to the gate charge of the mirror, and the 97 fF from VBP couples a part
-of VBP's fall at release into NG. Both come from the gate lines running beside the drain bars over
-140 um. The wake bench on the extracted bias shows what they cost.
+NG's 0.53 pF adds about a tenth to the gate charge of the mirror, and the 0.1 pF from VBP couples a part
+of VBP's fall at release into NG. The wake bench on the extracted bias shows what they cost.
 
 With the extracted bias in place of its schematic (a scratch copy of signoff/tresdac.toml with
 `layout = "build/layout/bias.gds"` on the bias cell), `signoff sim CONFIG pd --corner ff_hot -j 1` on
-revision ed9965a gives pd_current = 3.889 uA against the limit of 20 uA, and 4.031 uA with the schematic
+revision 0b9dde9 gives pd_current = 3.889 uA against the limit of 20 uA, and 4.031 uA with the schematic
 bias (`signoff sim signoff/tresdac.toml pd --corner ff_hot -j 1`). The other blocks are their own
-extractions in both runs.
+extractions in both runs. Both runs give the same outputs and supply current through the power-down edge,
+and the extracted supply current settles about 0.5 uA lower in power-down.
 
 ## Design failures
 
