@@ -770,7 +770,7 @@ With the extracted bias in place of its schematic (a scratch copy of signoff/tre
 revision 0b9dde9 gives pd_current = 3.889 uA against the limit of 20 uA, and 4.031 uA with the schematic
 bias (`signoff sim signoff/tresdac.toml pd --corner ff_hot -j 1`). The other blocks are their own
 extractions in both runs. Both runs give the same outputs and supply current through the power-down edge,
-and the extracted supply current settles about 0.5 uA lower in power-down.
+and the extracted supply current decays a little faster after it and settles about 0.1 uA lower.
 
 ## Design failures
 
