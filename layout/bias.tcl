@@ -614,6 +614,11 @@ proc draw {} {
         lappend columns [list $k $low $high]
         set x [expr {0.4 + $k * $pitch}]
         rect metal3 [expr {$x - 0.2}] $low [expr {$x + 0.2}] $high
+        # the four sink stacks are alike, so the match cannot name their mid nodes; labels keep the names
+        if {[string match sink?_mid $net]} {
+            box values [um [expr {$x - 0.2}]] [um $low] [um [expr {$x + 0.2}]] [um [expr {$low + 0.4}]]
+            label $net center metal3
+        }
         foreach y $ys {
             if {$layer eq "m1"} {via1 $x $y}
             via2 $x $y
