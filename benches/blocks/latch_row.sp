@@ -59,7 +59,7 @@ cq7 q7 0 18f
 
 .option num_threads=1
 .save v(clk) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
-.tran 0.1n {tstop} 0 0.2n
+.tran 0.5n {tstop} 0 1n
 
 .control
 run
