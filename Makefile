@@ -36,7 +36,7 @@ $(ROWS:%=build/cells/%.spice): build/cells/%.spice: spice/%.spice tresdac/netlis
 build/stimulus/%.sp: tresdac/stimulus.py
 	$(PYTHON) -m tresdac.stimulus $* -o $@
 
-DRAWN := current_array switch_row driver_row load
+DRAWN := current_array switch_row driver_row latch_row load
 LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
 layout: $(LAYOUTS)
@@ -60,7 +60,8 @@ layout-plot: build/layout/current_array.gds
 	$(PLOT_PYTHON) layout/plot_array.py $< -o doc/plots/current_array_layout.png
 
 # the rows and the load, each at a height that keeps its picture small
-layout-plot-blocks: doc/plots/switch_row_layout.png doc/plots/driver_row_layout.png doc/plots/load_layout.png
+layout-plot-blocks: doc/plots/switch_row_layout.png doc/plots/driver_row_layout.png doc/plots/latch_row_layout.png \
+	doc/plots/load_layout.png
 
 doc/plots/switch_row_layout.png: build/layout/switch_row.gds layout/plot_array.py
 	$(PLOT_PYTHON) layout/plot_array.py $< -o $@ --height 600
@@ -70,6 +71,9 @@ doc/plots/load_layout.png: build/layout/load.gds layout/plot_array.py
 
 doc/plots/driver_row_layout.png: build/layout/driver_row.gds layout/plot_array.py
 	$(PLOT_PYTHON) layout/plot_array.py $< -o $@ --height 600
+
+doc/plots/latch_row_layout.png: build/layout/latch_row.gds layout/plot_array.py
+	$(PLOT_PYTHON) layout/plot_array.py $< -o $@ --height 400
 
 include rtl/rules.mk
 
