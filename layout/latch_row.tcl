@@ -64,8 +64,8 @@ proc rail {diffusion contact x1 x2 y} {
     }
 }
 
-# columns: an nfet below the channel and a pfet above it, each entry {name width gate left right};
-# the left and right strips sit 0.22 um either side of the gate and the gate's own line 0.65 um right
+# each column holds an nfet below the channel and a pfet above it, as {name width gate left right}
+# the strips sit 0.22 um either side of the gate, and the gate's line rises 0.65 um to its right
 set pitch 1.3
 set offsets {left -0.22 right 0.22 gate 0.65}
 set pmos sky130_fd_pr__pfet_01v8_hvt
@@ -87,7 +87,7 @@ set latch_columns {
     {M26 0.75 s1 VSSD Q}     {M25 1.5 s1 VDDD Q}
 }
 
-# the output stage's fingers are drawn as devices of their own, in parallel
+# output stage fingers drawn as parallel devices
 set gate_columns {
     {M2 0.42 CLK VSSD ck1}   {M1 0.84 CLK VDDD ck1}
     {M4 0.42 ck1 VSSD ck2}   {M3 0.84 ck1 VDDD ck2}
@@ -126,7 +126,7 @@ proc supply {net} {
     return [expr {$net eq "VDDD" || $net eq "VSSD"}]
 }
 
-# terminals {x side net} of a column list, side n (from below) or p (from above)
+# channel terminals {x side net}
 proc terminals {columns} {
     global offsets
     set result {}
@@ -146,8 +146,8 @@ proc terminals {columns} {
     return $result
 }
 
-# channel tracks by the constrained left edge: at one x a net from below must take a lower track than a
-# different net from above, because both arrive on met1 at that x
+# Tracks are packed by left edge. A net arriving from below at some x must get a lower track than a
+# different net arriving from above at that x, because both come in on met1 there.
 proc route {columns extra} {
     set spans [dict create]
     set at [dict create]
@@ -198,9 +198,8 @@ proc route {columns extra} {
     return [list $tracks $spans]
 }
 
-# pins and clock taps of each cell {x kind net}, kind bottom or top for a pin that leaves on met3 at that
-# edge of the cell, spine for a tap from the track up or down to the met4 spine (spinetop carries on up);
-# the upper latches are mirrored, so their D leaves at the cell's top and their Q at its bottom
+# pins and spine taps {x kind net}
+# The upper latches are mirrored, so in their own cell D leaves at the top edge and Q at the bottom.
 proc latch_extra {variant} {
     if {$variant eq "lower"} {
         return [list [list [expr {[column_x 2] + 0.65}] bottom D] [list [expr {[column_x 4] + 0.65}] spine CLK] \
@@ -222,7 +221,7 @@ proc pin_terminals {extra} {
     return [lmap entry $extra {list [lindex $entry 0] pin [lindex $entry 2]}]
 }
 
-# band geometry of one cell: the rail below, the channel-side edges of both rows and the rail above
+# band geometry
 proc layout_band {name n_width p_width count} {
     global geometry
     set base 0.8
@@ -250,7 +249,7 @@ proc track_y {index} {
     return [expr {[row first] + $index * 0.5}]
 }
 
-# one device, its channel-side diffusion edge on its row's edge, its gate contact facing the channel
+# one device, channel-side diffusion edge on the row edge, gate contact facing the channel
 proc device {name model width kind x} {
     if {$kind eq "n"} {
         set bottom [expr {[row n_edge] - $width}]
@@ -276,12 +275,12 @@ proc device {name model width kind x} {
     identify $name
 }
 
-# spine is the clock spine's height in the cell's own coordinates; keepout lists the x of met3 routes of
-# the level above that cross the cell's rails
+# The spine height is given in the cell's own coordinates. Keepout lists the met3 routes of the other row
+# that cross this cell's rails, where no supply stack may go.
 proc draw_cell {cellname columns extra tracks spans spine keepout} {
-    global offsets nmos pmos
+    global offsets nmos pmos pitch
     load $cellname
-    set width [expr {[llength $columns] / 2 * 1.3}]
+    set width [expr {[llength $columns] / 2 * $pitch}]
     set base [row base]
     set top_rail [row top_rail]
 
@@ -342,7 +341,7 @@ proc draw_cell {cellname columns extra tracks spans spine keepout} {
         }
     }
 
-    # two pads of one net closer than a pad and a space are filled solid, to avoid a notch between them
+    # same-net pads closer than 0.7 um are filled solid to avoid a notch
     dict for {net xs} $stops {
         set xs [lsort -real $xs]
         set y [track_y [dict get $tracks $net]]
@@ -388,7 +387,7 @@ proc draw_cell {cellname columns extra tracks spans spine keepout} {
         }
     }
 
-    # wells, taps, rails and supply stacks up to met4
+    # wells, taps, rails, supply stacks
     rect nwell 0 [expr {[row p_edge] - 0.6}] $width [expr {$top_rail + 0.6}]
     rail psubdiff psc 0 $width $base
     rail nsubdiff nsc 0 $width $top_rail
@@ -412,23 +411,22 @@ proc pin {layer name x y1 y2} {
     label_on $layer $name [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] $y2
 }
 
-# two rows of four latches on one shared VDDD rail, the lower row as drawn and the upper one mirrored
-# about that rail, and the clock gate beside them on the right
+# two latch rows mirrored about a shared VDDD rail, clock gate on the right
 proc draw_row {} {
-    global latch_columns gate_columns current
-    set latch_width [expr {[llength $latch_columns] / 2 * 1.3}]
-    set gate_width [expr {[llength $gate_columns] / 2 * 1.3}]
+    global latch_columns gate_columns pitch
+    set latch_width [expr {[llength $latch_columns] / 2 * $pitch}]
+    set gate_width [expr {[llength $gate_columns] / 2 * $pitch}]
     set middle [band latch top_rail]
     set latch_height [band latch height]
     set height [expr {2 * $middle}]
-    set gate_left [expr {4 * $latch_width + 1.3}]
+    set gate_left [expr {4 * $latch_width + $pitch}]
     set width [expr {$gate_left + $gate_width}]
     set spine [band gate spine]
 
     load latch_row
     box values 0 0 0 0
 
-    # latches, D and Q carried through the other row to the row's edges
+    # latches, D and Q carried through the other row
     for {set slot 0} {$slot < 4} {incr slot} {
         set left [expr {$slot * $latch_width}]
         set upper [expr {2 * $slot}]
@@ -475,11 +473,10 @@ proc draw_row {} {
         }
     }
 
-    # clk_int spine from the clock gate's output stage past every latch tap
+    # clk_int spine
     rect metal4 [expr {[column_x 4] + 0.25}] [expr {$spine - 0.4}] [expr {$width - 0.2}] [expr {$spine + 0.4}]
 
-    # supply buses: VSSD along the bottom and over the upper latches, joined by a strap at the left end;
-    # VDDD over the shared rail and the clock gate's top rail, joined by straps at both ends of the gate
+    # supply buses and straps
     set gate_top [band gate top_rail]
     rect metal4 0 0 $width 1.6
     rect metal4 0 [expr {$height - 1.6}] [expr {4 * $latch_width}] $height
@@ -513,7 +510,8 @@ proc draw {} {
     dict for {net level} $gate_tracks {set count [expr {max($count, $level + 1)}]}
     layout_band gate 3.5 4.0 $count
 
-    # the spine runs over the lower latches' pfet gate contacts, clear of their tracks and of the VDDD bus
+    # The spine runs over the lower latches' pfet gate contacts, clear of their tracks and of the VDDD
+    # bus, and must fall inside the clock gate's channel.
     set spine [expr {[band latch p_pad] + 0.2}]
     dict set geometry gate spine $spine
     if {$spine < [band gate first] || $spine > [band gate p_pad]} {error "spine at $spine is outside the clock gate's channel"}
