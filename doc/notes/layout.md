@@ -612,3 +612,191 @@ a narrower stub, failed met1.2 in both DRC decks. Each such pad now overlaps its
 **Row end outside the well.** The n-tap strips reached the slot edges, so at both ends of the row the well
 enclosed them by nothing (diff/tap.10). The tap diffusion now stops 0.2 um inside each slot, and the strips
 of neighbouring slots are joined by their li and met1.
+
+# Latch row layout
+
+The latch row is drawn in Magic by layout/latch_row.tcl. The script draws the clock gate once, as the cell
+latch_row_gate, and the input latch twice, as latch_row_lower and latch_row_upper, which differ only in
+where D, Q and the clock tap leave the cell. `make layout` writes build/layout/latch_row.gds. The row has no sign-off
+configuration in the repository yet, so its checks were run from an uncommitted configuration of kind
+analog that lists latch_row alone, with the four corners of signoff/driver_row.toml.
+
+![latch_row as drawn](../plots/latch_row_layout.png)
+
+The picture is made by `make layout-plot-blocks` (layout/plot_array.py) from the GDS. The D, CLK and PD
+pins are at the bottom edge, which faces the macro's pins, and the Q and CLKI pins are at the top edge,
+which faces the decoder.
+
+## Floorplan and pins
+
+The row is 102.86 by 17.45 um, with its origin at the lower left corner. The eight latches stand in two
+rows of four on the left, the lower row as drawn and the upper row mirrored about the VDDD rail that both
+share at y = 8.725 um, so the two rows' pfets sit in one n-well. The clock gate stands on the right, from
+x = 68.9 um, one column pitch (1.3 um) clear of the latches, because its n-well reaches up to the height
+of the upper latches' nfets. Slot s (0 to 3) spans x = 16.9 s to 16.9 (s + 1) and holds
+xlatch(2s) in the upper row and xlatch(2s+1) in the lower row, so the D and Q pins run in bit order along
+both edges.
+
+| Pin | Layer | Place |
+|---|---|---|
+| D(2s) | met3, 0.3 um wide | bottom edge, x = 16.9 s + 2.6 |
+| D(2s+1) | met3, 0.3 um wide | bottom edge, x = 16.9 s + 3.9 |
+| Q(2s) | met3, 0.3 um wide | top edge, x = 16.9 s + 15.6 |
+| Q(2s+1) | met3, 0.3 um wide | top edge, x = 16.9 s + 16.47 |
+| CLK | met3, 0.3 um wide | bottom edge, x = 70.2 |
+| PD | met3, 0.3 um wide | bottom edge, x = 75.4 |
+| CLKI | met3, 0.3 um wide | top edge, x = 95.77 |
+| VSSD | met4 bus, 1.6 um wide | y = 0 to 1.6 over the full width, and y = 15.85 to 17.45 over the latches, joined by a strap at x = 0.2 to 1.4 |
+| VDDD | met4 bus, 1.6 um wide | y = 7.925 to 9.525 from x = 1.8 to the right end, and y = 14.175 to 15.775 over the clock gate, joined by straps at both ends of the gate |
+
+The D of an upper latch and the Q of a lower latch cross the other row on met3, and the supply stacks of
+the other row keep 0.75 um clear of them.
+
+## Cells
+
+Each cell is one band: the VSSD rail over a p-tap strip at the bottom, a row of nfets, the routing channel,
+a row of pfets and the VDDD rail over an n-tap strip at the top. Every device comes from the kit's
+generators with `guard 0` and an li gate contact (`viagate 0`), its gate vertical, its contact facing the
+channel and its channel-side diffusion edge on the row's edge. The cell is a row of columns at a pitch of
+1.3 um, each with at most one nfet and one pfet. A device's strips lie 0.22 um either side of its gate, and
+its gate contact is taken on li 0.65 um to the right, to a met1 line of its own.
+
+| Cell | Columns | nfet / pfet row (um) | Tracks | Rails (y, um) |
+|---|---|---|---|---|
+| latch_row_lower, latch_row_upper | 13 | 0.75 / 1.5 | 7 | 0.8 and 8.725 |
+| latch_row_gate | 26 | 3.5 / 4.0 | 9 | 0.8 and 14.975 |
+
+Supply strips are strapped to their rail in met1. Every other strip and gate line comes into the channel
+on met1 and drops by via1 onto a met2 track (0.2 um wide, 0.5 um pitch). Where the nfet and the pfet of a
+column bring one net at one x (an inverter's output, a shared gate), the met1 runs straight across the
+channel. The script assigns the tracks itself, by left-edge packing with one constraint: at any x, the net
+that arrives from the nfet row takes a lower track than a different net that arrives from the pfet row,
+because both arrive on met1 there.
+
+| Latch column | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| nfet | M2 | M4 | M8 | M13 | M7 | M14 | M10 | M18 | M23 | M17 | M24 | M20 | M26 |
+| pfet | M1 | M3 | M5 | M6 | M12 | M11 | M9 | M15 | M16 | M22 | M21 | M19 | M25 |
+| gate | CLK | ckb | D | ckb | ckt | m2 | m1 | m2 | CLK | ckb | s2 | s1 | s1 |
+
+The clocked devices of the master, its keeper and the slave are paired by gate net, not by stack (M6 with
+M13, M12 with M7, M16 with M23, M22 with M17), so each column's two devices share one gate line. Paired by
+stack, ckb and ckt would each have to lie below the other in two columns, and no track order exists.
+
+| Gate column | 0 to 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 to 15 | 16 to 25 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| nfet | M2, M4, M6, M8 | M14 | M13 | M12 | M19 | M20 | M16 | M24 | M23 | M26 | M28 (2 fingers) | M30 (4 fingers) |
+| pfet | M1, M3, M5, M7 | M9 | M10 | M11 | M18 | M17 | M15 | M22 | M21 | M25 | M27 (3 fingers) | M29 (10 fingers) |
+
+The fingers of M27 to M30 are drawn as devices of their own, each of the schematic's W/nf (3.33, 2.5, 4.0
+and 3.5 um), and LVS merges them. M27's three fingers total 9.99 um against 10 um.
+
+Each rail carries a via stack up to met4 at every other column, except within 0.75 um of a met3 route that
+crosses it. The stacks join the met4 buses in the table above.
+
+## Clock spine
+
+clk_int runs on one met4 spine, 0.8 um wide, at y = 6.535 um from x = 6.1 to 102.5. It lies over the
+lower latches' pfet gate contacts, clear of their tracks and of the VDDD bus, and through the clock gate's
+channel. The clock gate's output stage feeds it through ten met3 taps, one on the drain line of each M29
+column, from the CLKI track, and the tap in column 20 carries on up to the CLKI pin. Each latch takes
+clk_int by one met3 tap from its own CLK track, at x = 16.9 s + 6.5 in the lower row and x = 16.9 s + 7.8
+in the upper row, where the tap crosses the shared VDDD rail.
+
+## Extracted figures
+
+Figures from `signoff run CONFIG --only drc,lvs,pex -j 1` on 0b816dc, where CONFIG is the configuration
+described at the top of this section. 5d50f23, which drew the row, gave the same figures. The row passed DRC (the kit's KLayout deck and Magic's full rules,
+0 errors), LVS (253 drawn devices, 238 after the fingers merge) and extraction. Extraction is capacitance
+only.
+
+| Figure | Value |
+|---|---|
+| area_um2 (102.86 by 17.45 um) | 1,794.9 |
+| wiring_fF, all nets | 459.2 |
+| CLKI, with the spine, its taps and the latches' CLK tracks | 91.0 fF |
+| D(2s) / D(2s+1) | 4.1 / 2.6 fF |
+| Q(2s) / Q(2s+1) | 2.6 / 3.9 fF |
+| CLK / PD | 5.2 / 3.6 fF |
+| y2, the clock gate's last inner stage | 23.6 fF |
+| ck1, ck2, en, y1 in the clock gate | 7.1 to 7.5 fF |
+
+The capacitance of each net was summed from the netlist that `signoff extract CONFIG latch_row` writes
+(build/extracted/latch_row.spice), with its coupling to every other net. The longer D and Q figures
+belong to the routes that cross the other latch row.
+
+## Step with the extracted row
+
+`signoff sim SCRATCH step --corner tt -j 1`, where SCRATCH is signoff/tresdac.toml with a `layout` key for
+latch_row, simulates the macro's step bench with the extracted latch row (and the other drawn blocks
+extracted as before). The same command on signoff/tresdac.toml itself gives the schematic latch row.
+Both ran on 5d50f23, whose drawing 0b816dc keeps.
+
+| Figure at tt | Schematic latch row | Extracted latch row | Limit |
+|---|---|---|---|
+| settle_ns | 3.974 | 4.322 | 10 |
+| glitch_pvs | 3.178 | 3.953 | 30 |
+| cross_v (V) | 0.0098 | 0.0101 | 0.45 |
+| cs_excursion_mv | 152.9 | 152.7 | 400 |
+| cs_rise_mv | 32.4 | 32.5 | 80 |
+
+OUTP, OUTN, gp11, gn11 and cs11 of both runs were plotted from step.txt and every edge was looked at. The
+edges keep their shape, and every one of them comes about 0.38 ns later with the extracted row (gp11 passes
+mid-swing at 110.915 ns on the schematic and 111.313 ns extracted), because clk_int reaches the drivers
+later. The wiring of the clock gate's inner stages and of clk_int itself (table above) slows the gate, and
+the settling time, read from the bench's clock, grows by the same amount.
+
+## Clock delay
+
+A short testbench outside the repository drove CLK and every D through sky130_fd_sc_hd__buf_2 from
+sources with 100 ps edges, held PD low and loaded clk_int with 365 fF, an estimate of the driver row's
+clock pins and spine, the decoder's clock pin and the wiring estimate of dac_core. It ran through
+`signoff sim` at tt on 0b816dc, once with the latch row as its schematic and once extracted (capacitance
+only), for 17 ns with a 1 ps step. clk, clk_int and Q0 were plotted from every run and both clock edges
+were looked at. The testbench clocks no known code before the edge it reads, so Q0 started high in one of
+the runs, which does not touch the clock figures. The same deck over 45 ns with the driver row's
+schematic as the load read 0.381 and 0.527 ns on the schematic latch row (8.5 CPU minutes), close to the
+lumped load's figures below, and with the row extracted with wire resistance it did not finish within
+signoff's 30 minute limit.
+
+| Delay at tt, CLK to clk_int at VDDD/2 | Schematic | Extracted, C | Extracted, RC |
+|---|---|---|---|
+| falling edge (latches sample) | 0.390 ns | 0.684 ns | 0.763 ns |
+| rising edge (drivers retime) | 0.537 ns | 0.906 ns | 0.993 ns |
+
+A third run extracted the row with wire resistance (`parasitics = "rc"` on its cell) and read clk_int at
+the gate of every latch's first clock inverter (M2). The falling edge reaches the eight latches within
+0.40 ps of each other, and the rising edge within 0.40 ps. The RC run took 1,094 CPU s against 42 s with
+capacitance only.
+
+The rising edge's extra 0.37 ns is the shift seen in the step bench. The nets of the clock path carry
+5 to 8 fF of wiring each (ck1, ck2, gate, y1), y2 carries 23.6 fF and clk_int 91 fF, against gate loads of
+a few fF on the first inverters. The setup and hold of D against CLK should therefore be read on the
+extracted row.
+
+## Design failures
+
+**Latches on the clock gate's band.** The first floorplan placed the clock gate and the eight latches in
+one row of nine slots on one band. The band's rows were as tall as the gate's output fingers (3.5 and 4.0
+um), so every latch slot carried 5.25 um of empty row height, and the row took 2,670 um². The latches now
+have a band of their own in two mirrored rows beside the gate, and the row takes 1,794.9 um².
+
+**Cell width lost to a device width.** The loop over a cell's devices read each device's width into the
+variable that held the cell's width, so the n-well, the rails and the taps were drawn 4 um wide. Every
+pfet outside them got a well of its own from the generator, and LVS found their bodies off VDDD. The loop
+now reads the device width under a name of its own.
+
+**Notch between pads of one net.** Where both strips of a column bring one net to one track (the nand
+output of the clock gate), the two via1 pads stood 0.12 um apart and failed met1.2 and met2.2. Pads of one
+net on one track closer than 0.7 um are now filled solid between them.
+
+**Small met3 pads.** The 0.4 um met3 pads of the supply stacks failed met3.6 (minimum area 0.24 um²).
+Each stack now has a 0.5 um met3 square.
+
+**VDDD shorted to VSSD.** The supply stack in the first latch column sat on the shared VDDD rail at
+x = 1.3 um, and its met4 pad touched the VSSD strap at the row's left end. The stacks moved to the odd
+columns, whose first is at x = 2.6 um.
+
+**CLKI shorted to VDDD.** After that move, a VDDD stack of each lower latch stood where the upper latch's
+clock tap crosses the shared rail. The lower latches now keep their stacks clear of every route of the
+upper row that crosses them, as the upper latches already did for the lower Q.
