@@ -74,7 +74,11 @@ set nmos sky130_fd_pr__nfet_01v8
 set latch_columns {
     {M2 0.42 CLK VSSD ckb}   {M1 0.84 CLK VDDD ckb}
     {M4 0.42 ckb VSSD ckt}   {M3 0.84 ckb VDDD ckt}
-    {M8 0.42 D VSSD min}     {M5 0.84 D VDDD mip}
+    {Md2 0.42 D VSSD d1}     {Md1 0.84 D VDDD d1}
+    {Md4 0.42 d1 VSSD d2}    {Md3 0.84 d1 VDDD d2}
+    {Md6 0.42 d2 VSSD d3}    {Md5 0.84 d2 VDDD d3}
+    {Md8 0.42 d3 VSSD dd}    {Md7 0.84 d3 VDDD dd}
+    {M8 0.42 dd VSSD min}    {M5 0.84 dd VDDD mip}
     {M13 0.42 ckb mfn m1}    {M6 0.84 ckb mip m1}
     {M7 0.42 ckt min m1}     {M12 0.84 ckt mfp m1}
     {M14 0.42 m2 VSSD mfn}   {M11 0.84 m2 VDDD mfp}
@@ -202,11 +206,11 @@ proc route {columns extra} {
 # The upper latches are mirrored, so in their own cell D leaves at the top edge and Q at the bottom.
 proc latch_extra {variant} {
     if {$variant eq "lower"} {
-        return [list [list [expr {[column_x 2] + 0.65}] bottom D] [list [expr {[column_x 4] + 0.65}] spine CLK] \
-            [list [expr {[column_x 12] + 0.22}] top Q]]
+        return [list [list [expr {[column_x 2] + 0.65}] bottom D] [list [expr {[column_x 8] + 0.65}] spine CLK] \
+            [list [expr {[column_x 16] + 0.22}] top Q]]
     }
-    return [list [list [expr {[column_x 1] + 0.65}] top D] [list [expr {[column_x 5] + 0.65}] spine CLK] \
-        [list [expr {[column_x 11] + 0.65}] bottom Q]]
+    return [list [list [expr {[column_x 1] + 0.65}] top D] [list [expr {[column_x 9] + 0.65}] spine CLK] \
+        [list [expr {[column_x 15] + 0.65}] bottom Q]]
 }
 
 proc gate_extra {} {
@@ -524,7 +528,7 @@ proc draw {} {
     set current latch
     draw_cell latch_row_lower $latch_columns [latch_extra lower] $lower_tracks $lower_spans $spine $crossing
     draw_cell latch_row_upper $latch_columns [latch_extra upper] $upper_tracks $upper_spans \
-        [expr {2 * $middle - $spine}] [list [expr {[column_x 12] + 0.22}]]
+        [expr {2 * $middle - $spine}] [list [expr {[column_x 16] + 0.22}]]
     set current gate
     draw_cell latch_row_gate $gate_columns [gate_extra] $gate_tracks $gate_spans $spine {}
     draw_row

@@ -36,7 +36,7 @@ C {lab_pin.sym} 520 100 0 1 {name=l16 lab=VSSD}
 T {minimum, drives two gates} 610 90 0 0 0.2 0.2 {}
 T {master, open while clk high} 920 -380 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 1000 -200 0 0 {name=M5 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
-C {lab_pin.sym} 980 -200 0 0 {name=l17 lab=D}
+C {lab_pin.sym} 980 -200 0 0 {name=l17 lab=dd}
 C {lab_pin.sym} 1020 -170 0 1 {name=l18 lab=mip}
 C {lab_pin.sym} 1020 -230 0 1 {name=l19 lab=VDDD}
 C {lab_pin.sym} 1020 -200 0 1 {name=l20 lab=VDDD}
@@ -54,7 +54,7 @@ C {lab_pin.sym} 1020 110 0 1 {name=l27 lab=min}
 C {lab_pin.sym} 1020 80 0 1 {name=l28 lab=VSSD}
 T {minimum} 1110 70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 200 0 0 {name=M8 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 980 200 0 0 {name=l29 lab=D}
+C {lab_pin.sym} 980 200 0 0 {name=l29 lab=dd}
 C {lab_pin.sym} 1020 170 0 1 {name=l30 lab=min}
 C {lab_pin.sym} 1020 230 0 1 {name=l31 lab=VSSD}
 C {lab_pin.sym} 1020 200 0 1 {name=l32 lab=VSSD}
@@ -169,3 +169,44 @@ C {lab_pin.sym} 4020 70 0 1 {name=l102 lab=Q}
 C {lab_pin.sym} 4020 130 0 1 {name=l103 lab=VSSD}
 C {lab_pin.sym} 4020 100 0 1 {name=l104 lab=VSSD}
 T {drives 20 ff of decoder input} 4110 90 0 0 0.2 0.2 {}
+T {input delay: four minimum inverters, so that hold at the pins stays inside its bound with the drawn clock path's insertion delay} -80 420 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 0 600 0 0 {name=Md1 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} -20 600 0 0 {name=l900 lab=D}
+C {lab_pin.sym} 20 630 0 1 {name=l901 lab=d1}
+C {lab_pin.sym} 20 570 0 1 {name=l902 lab=VDDD}
+C {lab_pin.sym} 20 600 0 1 {name=l903 lab=VDDD}
+C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=Md2 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} -20 800 0 0 {name=l904 lab=D}
+C {lab_pin.sym} 20 770 0 1 {name=l905 lab=d1}
+C {lab_pin.sym} 20 830 0 1 {name=l906 lab=VSSD}
+C {lab_pin.sym} 20 800 0 1 {name=l907 lab=VSSD}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 500 600 0 0 {name=Md3 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 480 600 0 0 {name=l908 lab=d1}
+C {lab_pin.sym} 520 630 0 1 {name=l909 lab=d2}
+C {lab_pin.sym} 520 570 0 1 {name=l910 lab=VDDD}
+C {lab_pin.sym} 520 600 0 1 {name=l911 lab=VDDD}
+C {sky130_fd_pr/nfet_01v8.sym} 500 800 0 0 {name=Md4 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 480 800 0 0 {name=l912 lab=d1}
+C {lab_pin.sym} 520 770 0 1 {name=l913 lab=d2}
+C {lab_pin.sym} 520 830 0 1 {name=l914 lab=VSSD}
+C {lab_pin.sym} 520 800 0 1 {name=l915 lab=VSSD}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1000 600 0 0 {name=Md5 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 980 600 0 0 {name=l916 lab=d2}
+C {lab_pin.sym} 1020 630 0 1 {name=l917 lab=d3}
+C {lab_pin.sym} 1020 570 0 1 {name=l918 lab=VDDD}
+C {lab_pin.sym} 1020 600 0 1 {name=l919 lab=VDDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1000 800 0 0 {name=Md6 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 980 800 0 0 {name=l920 lab=d2}
+C {lab_pin.sym} 1020 770 0 1 {name=l921 lab=d3}
+C {lab_pin.sym} 1020 830 0 1 {name=l922 lab=VSSD}
+C {lab_pin.sym} 1020 800 0 1 {name=l923 lab=VSSD}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1500 600 0 0 {name=Md7 W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8_hvt spiceprefix=X}
+C {lab_pin.sym} 1480 600 0 0 {name=l924 lab=d3}
+C {lab_pin.sym} 1520 630 0 1 {name=l925 lab=dd}
+C {lab_pin.sym} 1520 570 0 1 {name=l926 lab=VDDD}
+C {lab_pin.sym} 1520 600 0 1 {name=l927 lab=VDDD}
+C {sky130_fd_pr/nfet_01v8.sym} 1500 800 0 0 {name=Md8 W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1480 800 0 0 {name=l928 lab=d3}
+C {lab_pin.sym} 1520 770 0 1 {name=l929 lab=dd}
+C {lab_pin.sym} 1520 830 0 1 {name=l930 lab=VSSD}
+C {lab_pin.sym} 1520 800 0 1 {name=l931 lab=VSSD}
