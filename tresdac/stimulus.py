@@ -30,9 +30,9 @@ DC_BENCHES = ("inl", "walk")
 # first at a lead of 5 ns for the CLK-to-Q reference, then at offsets stepped across the edge
 TIMING_KINDS = ("setup_rise", "setup_fall", "hold_rise", "hold_fall")
 TIMING_REFERENCE = -5e-9
-TIMING_FIRST = -0.1e-9
+TIMING_FIRST = -0.3e-9
 TIMING_STEP = 50e-12
-TIMING_STEPS = 22
+TIMING_STEPS = 29
 
 
 def rise(cycle: int) -> float:
