@@ -397,7 +397,7 @@ extraction) and runs the clock skew testbench on the extracted row at the four c
 
 ![driver_row as drawn](../plots/driver_row_layout.png)
 
-The picture is made by `make layout-plot-driver-row` from the GDS, with the same script and layers as the
+The picture is made by `make layout-plot-blocks` from the GDS, with the same script and layers as the
 array's picture. The SEL pins are at the bottom edge and the GP and GN pins at the top.
 
 ## Slots and pins
@@ -616,9 +616,8 @@ of neighbouring slots are joined by their li and met1.
 # Bias layout
 
 The bias is drawn in Magic by layout/bias.tcl and holds the NMOS mirror, the PMOS diode and the release path
-of xschem/bias.sch, device for device. `make layout` writes build/layout/bias.gds. The block has no
-configuration of its own yet. Its figures below come from a configuration of kind analog that lists bias
-alone, with the four corners of signoff/driver_row.toml and no bench.
+of xschem/bias.sch, device for device. `make layout` writes build/layout/bias.gds. signoff/bias.toml
+runs its DRC, LVS and extraction with the bias's own rows (design note Bias).
 
 ![bias as drawn](../plots/bias_layout.png)
 
@@ -740,6 +739,10 @@ met1 joins at alternate ends.
 VBP leaves the block at that one pin. Its track gathers the diode block's two columns, the sink cascodes'
 two columns, Mpull, Mvbp_off and Msense.
 
+The four sink stacks are alike, so the match cannot tell their mid nodes apart and the extraction named
+them net_146_695_3 and the like, where the bias testbench reads sink1_mid to sink4_mid. Each mid node's
+met3 column carries a plain label (no port) with the schematic's name, and the extraction keeps it.
+
 ## Extracted figures
 
 From `signoff run build/scratch/bias_layout.toml --only drc,lvs,pex -j 1` on revision 0b9dde9, the scratch
@@ -763,7 +766,10 @@ net.
 | ref_mid | 112 | NG 102 |
 
 NG's 0.53 pF adds about a tenth to the gate charge of the mirror, and the 0.1 pF from VBP couples a part
-of VBP's fall at release into NG. The wake bench on the extracted bias shows what they cost.
+of VBP's fall at release into NG. With the extracted bias the wake bench of signoff/tresdac.toml woke in 54.2 ns at ss_hot and 87.7 ns at
+ff_hot, with peaks of 101.8 % and 100 % (`signoff sim signoff/tresdac.toml wake --corner ss_hot` and
+`--corner ff_hot` on f276326, the latch row still its schematic), against 76.7 ns and 80.4 ns with the
+schematic bias. The clean clone's sign-off run gives the figures with every block drawn (README).
 
 With the extracted bias in place of its schematic (a scratch copy of signoff/tresdac.toml with
 `layout = "build/layout/bias.gds"` on the bias cell), `signoff sim CONFIG pd --corner ff_hot -j 1` on
@@ -807,9 +813,8 @@ joined its ends to VSSA. It is now placed past both rows.
 
 The latch row is drawn in Magic by layout/latch_row.tcl. The script draws the clock gate once, as the cell
 latch_row_gate, and the input latch twice, as latch_row_lower and latch_row_upper, which differ only in
-where D, Q and the clock tap leave the cell. `make layout` writes build/layout/latch_row.gds. The row has no sign-off
-configuration in the repository yet, so its checks were run from an uncommitted configuration of kind
-analog that lists latch_row alone, with the four corners of signoff/driver_row.toml.
+where D, Q and the clock tap leave the cell. `make layout` writes build/layout/latch_row.gds.
+signoff/latch_row.toml runs its DRC, LVS and extraction and its own set-up and hold rows.
 
 ![latch_row as drawn](../plots/latch_row_layout.png)
 
@@ -819,23 +824,23 @@ which faces the decoder.
 
 ## Floorplan and pins
 
-The row is 102.86 by 17.45 um, with its origin at the lower left corner. The eight latches stand in two
+The row is 123.5 by 17.45 um, with its origin at the lower left corner. The eight latches stand in two
 rows of four on the left, the lower row as drawn and the upper row mirrored about the VDDD rail that both
 share at y = 8.725 um, so the two rows' pfets sit in one n-well. The clock gate stands on the right, from
-x = 68.9 um, one column pitch (1.3 um) clear of the latches, because its n-well reaches up to the height
-of the upper latches' nfets. Slot s (0 to 3) spans x = 16.9 s to 16.9 (s + 1) and holds
+x = 89.7 um, one column pitch (1.3 um) clear of the latches, because its n-well reaches up to the height
+of the upper latches' nfets. Slot s (0 to 3) spans x = 22.1 s to 22.1 (s + 1) and holds
 xlatch(2s) in the upper row and xlatch(2s+1) in the lower row, so the D and Q pins run in bit order along
 both edges.
 
 | Pin | Layer | Place |
 |---|---|---|
-| D(2s) | met3, 0.3 um wide | bottom edge, x = 16.9 s + 2.6 |
-| D(2s+1) | met3, 0.3 um wide | bottom edge, x = 16.9 s + 3.9 |
-| Q(2s) | met3, 0.3 um wide | top edge, x = 16.9 s + 15.6 |
-| Q(2s+1) | met3, 0.3 um wide | top edge, x = 16.9 s + 16.47 |
-| CLK | met3, 0.3 um wide | bottom edge, x = 70.2 |
-| PD | met3, 0.3 um wide | bottom edge, x = 75.4 |
-| CLKI | met3, 0.3 um wide | top edge, x = 95.77 |
+| D(2s) | met3, 0.3 um wide | bottom edge, x = 22.1 s + 2.6 |
+| D(2s+1) | met3, 0.3 um wide | bottom edge, x = 22.1 s + 3.9 |
+| Q(2s) | met3, 0.3 um wide | top edge, x = 22.1 s + 20.8 |
+| Q(2s+1) | met3, 0.3 um wide | top edge, x = 22.1 s + 21.67 |
+| CLK | met3, 0.3 um wide | bottom edge, x = 91.0 |
+| PD | met3, 0.3 um wide | bottom edge, x = 96.2 |
+| CLKI | met3, 0.3 um wide | top edge, x = 116.57 |
 | VSSD | met4 bus, 1.6 um wide | y = 0 to 1.6 over the full width, and y = 15.85 to 17.45 over the latches, joined by a strap at x = 0.2 to 1.4 |
 | VDDD | met4 bus, 1.6 um wide | y = 7.925 to 9.525 from x = 1.8 to the right end, and y = 14.175 to 15.775 over the clock gate, joined by straps at both ends of the gate |
 
@@ -853,7 +858,7 @@ its gate contact is taken on li 0.65 um to the right, to a met1 line of its own.
 
 | Cell | Columns | nfet / pfet row (um) | Tracks | Rails (y, um) |
 |---|---|---|---|---|
-| latch_row_lower, latch_row_upper | 13 | 0.75 / 1.5 | 7 | 0.8 and 8.725 |
+| latch_row_lower, latch_row_upper | 17 | 0.75 / 1.5 | 7 | 0.8 and 8.725 |
 | latch_row_gate | 26 | 3.5 / 4.0 | 9 | 0.8 and 14.975 |
 
 Supply strips are strapped to their rail in met1. Every other strip and gate line comes into the channel
@@ -863,11 +868,14 @@ channel. The script assigns the tracks itself, by left-edge packing with one con
 that arrives from the nfet row takes a lower track than a different net that arrives from the pfet row,
 because both arrive on met1 there.
 
-| Latch column | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| nfet | M2 | M4 | M8 | M13 | M7 | M14 | M10 | M18 | M23 | M17 | M24 | M20 | M26 |
-| pfet | M1 | M3 | M5 | M6 | M12 | M11 | M9 | M15 | M16 | M22 | M21 | M19 | M25 |
-| gate | CLK | ckb | D | ckb | ckt | m2 | m1 | m2 | CLK | ckb | s2 | s1 | s1 |
+| Latch column | 0 | 1 | 2 to 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 | 16 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| nfet | M2 | M4 | Md2, Md4, Md6, Md8 | M8 | M13 | M7 | M14 | M10 | M18 | M23 | M17 | M24 | M20 | M26 |
+| pfet | M1 | M3 | Md1, Md3, Md5, Md7 | M5 | M6 | M12 | M11 | M9 | M15 | M16 | M22 | M21 | M19 | M25 |
+| gate | CLK | ckb | D, d1, d2, d3 | dd | ckb | ckt | m2 | m1 | m2 | CLK | ckb | s2 | s1 | s1 |
+
+Columns 2 to 5 are the four inverters that delay D before the master (design failure "Hold over 1 ns"
+below).
 
 The clocked devices of the master, its keeper and the slave are paired by gate net, not by stack (M6 with
 M13, M12 with M7, M16 with M23, M22 with M17), so each column's two devices share one gate line. Paired by
@@ -886,34 +894,34 @@ crosses it. The stacks join the met4 buses in the table above.
 
 ## Clock spine
 
-clk_int runs on one met4 spine, 0.8 um wide, at y = 6.535 um from x = 6.1 to 102.5. It lies over the
+clk_int runs on one met4 spine, 0.8 um wide, at y = 6.535 um from x = 6.1 to 123.5. It lies over the
 lower latches' pfet gate contacts, clear of their tracks and of the VDDD bus, and through the clock gate's
 channel. The clock gate's output stage feeds it through ten met3 taps, one on the drain line of each M29
 column, from the CLKI track, and the tap in column 20 carries on up to the CLKI pin. Each latch takes
-clk_int by one met3 tap from its own CLK track, at x = 16.9 s + 6.5 in the lower row and x = 16.9 s + 7.8
+clk_int by one met3 tap from its own CLK track, at x = 22.1 s + 11.7 in the lower row and x = 22.1 s + 13.0
 in the upper row, where the tap crosses the shared VDDD rail.
 
 ## Extracted figures
 
-Figures from `signoff run CONFIG --only drc,lvs,pex -j 1` on 0b816dc, where CONFIG is the configuration
-described at the top of this section. 5d50f23, which drew the row, gave the same figures. The row passed DRC (the kit's KLayout deck and Magic's full rules,
-0 errors), LVS (253 drawn devices, 238 after the fingers merge) and extraction. Extraction is capacitance
-only.
+Figures from `signoff run signoff/latch_row.toml` on 055a1cc, with the D delay drawn. The row passed DRC
+(the kit's KLayout deck and Magic's full rules, 0 errors), LVS and extraction. Extraction is capacitance
+only. Before the D delay (0b816dc) the row took 1,794.9 um² and 459.2 fF of wiring.
 
 | Figure | Value |
 |---|---|
-| area_um2 (102.86 by 17.45 um) | 1,794.9 |
-| wiring_fF, all nets | 459.2 |
-| CLKI, with the spine, its taps and the latches' CLK tracks | 91.0 fF |
-| D(2s) / D(2s+1) | 4.1 / 2.6 fF |
+| area_um2 (123.5 by 17.45 um) | 2,157.9 |
+| wiring_fF, all nets | 556.8 |
+| CLKI, with the spine, its taps and the latches' CLK tracks | 102.9 fF |
+| D(2s) / D(2s+1) | 4.0 / 2.5 fF |
 | Q(2s) / Q(2s+1) | 2.6 / 3.9 fF |
 | CLK / PD | 5.2 / 3.6 fF |
 | y2, the clock gate's last inner stage | 23.6 fF |
 | ck1, ck2, en, y1 in the clock gate | 7.1 to 7.5 fF |
+| d1, d2, d3, dd in each latch | 3.1 to 3.4 fF |
 
-The capacitance of each net was summed from the netlist that `signoff extract CONFIG latch_row` writes
-(build/extracted/latch_row.spice), with its coupling to every other net. The longer D and Q figures
-belong to the routes that cross the other latch row.
+The capacitance of each net was summed from the netlist that `signoff extract signoff/latch_row.toml
+latch_row` writes (build/extracted/latch_row.spice), with its coupling to every other net. The longer D
+and Q figures belong to the routes that cross the other latch row.
 
 ## Step with the extracted row
 
@@ -964,6 +972,20 @@ The rising edge's extra 0.37 ns is the shift seen in the step bench. The nets of
 a few fF on the first inverters. The setup and hold of D against CLK should therefore be read on the
 extracted row.
 
+## Set-up and hold
+
+benches/blocks/latch_row.sp (design note Testbenches) reads the set-up and hold of D against CLK's
+falling edge at the row's pins. Figures from `signoff run signoff/latch_row.toml` on 055a1cc, extracted
+row, to 50 ps:
+
+| Figure (ns) | tt | ss_hot | ss_cold | ff_hot |
+|---|---|---|---|---|
+| set-up, rising D | -0.366 | -0.445 | -0.624 | -0.312 |
+| set-up, falling D | -0.040 | 0.014 | 0.041 | -0.133 |
+| hold, rising D | 0.465 | 0.594 | 0.824 | 0.411 |
+| hold, falling D | 0.183 | 0.246 | 0.180 | 0.227 |
+| CLK to Q at a 5 ns lead | 1.391 | 2.096 | 2.344 | 1.117 |
+
 ## Design failures
 
 **Latches on the clock gate's band.** The first floorplan placed the clock gate and the eight latches in
@@ -990,3 +1012,13 @@ columns, whose first is at x = 2.6 um.
 **CLKI shorted to VDDD.** After that move, a VDDD stack of each lower latch stood where the upper latch's
 clock tap crosses the shared rail. The lower latches now keep their stacks clear of every route of the
 upper row that crosses them, as the upper latches already did for the lower Q.
+
+**Hold over 1 ns.** With D straight into the master, the drawn row still took a D that rose 1.4 ns after
+CLK's falling edge at ss_cold, so its hold was about 1.5 ns against a bound of 1 ns, and CLK to Q grew
+from 1.26 ns (schematic) to 2.3 ns (a sweep to 1.85 ns, not committed, on b051658). The wiring of
+the clock gate's inner stages (table above) nearly doubles the clock's insertion delay at the slow
+corners, and D passes no such path. D now runs through four minimum inverters in each latch (Md1 to
+Md8, columns 2 to 5) before the master, in the schematic and the drawing, which delays it along with the
+clock path over the corners. Hold at ss_cold fell to 0.824 ns and the set-up, which was negative by up
+to 1.4 ns, is now within 0.05 ns of zero. Run with a wider sweep (-0.8 to 1.35 ns, not committed) on
+98b8bc0 at tt, ss_hot, ss_cold and ff_hot.
