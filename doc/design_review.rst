@@ -391,3 +391,17 @@ work.
      - The figure is the peak in percent of the settled value, 100 % when approached from below, read
        in each release's window up to the next power-down edge and before the probe step.
      - the overshoot row at every corner.
+   * - Q5
+     - Drawing the bias and the latch row breaks three things. The bias testbench read device probes
+       (@m) into xbias, which the extraction renumbers, so every figure of the run would be void. The
+       model bench's step deck instantiated clock_gate and eight input_latch cells, which are no longer
+       listed leaves once latch_row is, so the deck would lose them or hide the drawn row. Set-up at the
+       row's pins is negative where CLK passes the clock gate and D does not, so a row with a lone
+       maximum of 1 ns fails on a figure that meets it.
+     - serious
+     - The bias testbench reads nets and terminal behaviour only (a second bias with VBP ramped down
+       gives the headroom); the model decks and every cell list name latch_row; the set-up and hold rows
+       are bounded from -2 to 1 ns; the latch row's testbench loads clk_int with the driver row's clock
+       pins, its drawn spine's wiring and the decoder's clock pins.
+     - signoff/bias.toml (bias_gain_error, bias_headroom_vbp), signoff/latch_row.toml (setup, hold) and
+       the model bench of signoff/tresdac.toml, all on the drawn blocks.

@@ -79,4 +79,38 @@ The model bench's step deck runs at a 50 ps step limit instead of 20 ps. At tt t
 from 0.970 and 0.994 ns (join, leave) to 0.974 and 0.999 ns, and the time constant from 0.265 and
 0.233 ns to 0.264 and 0.232 ns, while the run's CPU time falls from 242 to 126 s.
 
+## Block testbenches
+
+Each drawn block has a configuration of its own with a short testbench at the four corners, on its own
+extraction. Each deck includes the other blocks it needs as schematics.
+
+| Configuration | Deck | What it holds |
+|---|---|---|
+| current_array | benches/zunit.sp, DC | the unit's output impedance and both headroom rows |
+| switch_row | benches/blocks/switch_row_pole.sp, transient | the output pole of the drawn buses with the load |
+| driver_row | benches/blocks/driver_row.sp, transient | the 19 drivers' crossing times and voltages after two clock edges, on the schematic switch row |
+| load | benches/blocks/load.sp, DC | each load's resistance at full-scale current |
+| bias | benches/blocks/bias.sp, operating point and a 1 ms ramp | the gain against 255/16 IREF with the schematic array at full scale, and the headroom of a second bias whose VBP a source ramps down |
+| latch_row | benches/blocks/latch_row.sp, transient, 659 ns | set-up and hold of D against CLK's falling edge at the row's pins |
+
+The latch row's testbench drives CLK through sky130_fd_sc_hd__clkbuf_4 and each D through
+sky130_fd_sc_hd__buf_2 from PWL sources with 100 ps edges, and loads clk_int as the core does: the
+driver row's schematic with its 19 clock pins, 115 fF for its drawn spine (the wiring of the extracted
+driver row's CLK net), the 100 fF estimate of dac_core and nine inv_1 inputs for the decoder's clock pin.
+Each Q carries one inv_1 input and 18 fF. Each latch tests one kind of D edge (set-up or hold, rising or
+falling) on every other falling edge, and rests at its kind's old level on the edges between, so every
+test starts from a known Q. Two latches share each kind, one on the odd edges and one on the even, so
+every falling edge holds one test of each kind. The first test of each latch has D 5 ns ahead and gives
+the CLK-to-Q reference; the rest step D's edge from 0.3 ns before the clock source's falling edge to
+1.1 ns after it, in 50 ps. tresdac/stimulus.py writes the D sources and tresdac/post.py reads the
+record.
+
+A set-up test passes when Q takes the new value with its CLK-to-Q delay at most 10 % over the reference.
+A hold test passes when Q stays within 10 % of the supply of its old level from 2 ns before the edge to
+1 ns before the next one. Set-up is the lead of D at the pins (half supply on both) in the latest test
+that passes with every earlier one, hold the delay of D in the earliest test that passes with every
+later one, each the worse of rising and falling D. A sweep that does not run from pass to fail for every
+kind is an error, not a figure. At tt the figures at a 1 ns step limit were within 7 ps of those at
+0.2 ns, at 64 against 95 CPU s (schematic latch row, 6d15767).
+
 The CPU time of every bench in a whole sign-off run is in the README (Run time).
