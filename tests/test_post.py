@@ -446,6 +446,7 @@ def ideal_latch_row(aperture_setup, aperture_hold, clock_to_q=0.6e-9, supply=1.8
     time = np.arange(0.0, stop, 5e-12)
     phase = (time - stimulus.FIRST_RISE) % PERIOD
     waves = {"time": time, "clk": np.where((time >= stimulus.FIRST_RISE) & (phase < PERIOD / 2), supply, 0.0)}
+    waves["clk_int"] = np.interp(time - 0.25e-9, time, waves["clk"])
     include = stimulus.timing_include().splitlines()
     for latch in range(8):
         body = include[2 + latch].split("pwl(")[1].rstrip(")").split()
@@ -471,6 +472,7 @@ def test_latch_row_finds_the_aperture(aperture):
     assert -aperture * 1e9 - 0.01 <= figures["setup_ns"] <= -aperture * 1e9 + step
     assert aperture * 1e9 - 0.01 <= figures["hold_ns"] <= aperture * 1e9 + step
     assert figures["clk_q_ns"] == pytest.approx(0.6, abs=0.01)
+    assert figures["clk_int_q_ns"] == pytest.approx(0.35, abs=0.01)
 
 
 def test_latch_row_sweep_must_cross():

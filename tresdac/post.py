@@ -241,14 +241,14 @@ HOLD_WINDOW = (-2e-9, 19e-9)
 
 def timing_tests(waves, latch: int):
     """Each test of one latch: D's offset from the clock source, the measured offset at the pins,
-    and whether it passed, with the CLK-to-Q delay of its reference test."""
+    and whether it passed, with the CLK-to-Q and clk_int-to-Q delays of its reference test."""
     time, supply = waves["time"], float(np.max(waves["clk"]))
     half = supply / 2
     kind = stimulus.timing_kind(latch)
     old = 0.0 if kind.endswith("rise") else supply
     new = supply - old
     d, q = waves[f"d{latch}"], waves[f"q{latch}"]
-    tests, reference = [], None
+    tests, reference, inner = [], None, None
     for test, offset in enumerate(stimulus.timing_offsets()):
         if not stimulus.timing_test(latch, test):
             continue
@@ -266,6 +266,7 @@ def timing_tests(waves, latch: int):
                 if not taken:
                     raise measure.MeasurementError(f"latch {latch} missed D at a 5 ns lead")
                 reference = delay
+                inner = delay + clock - measure.first_crossing(time, waves["clk_int"], edge - 0.5e-9, half)
             passed = taken and delay <= CLOCK_TO_Q_MARGIN * reference
         else:
             inside = (time >= edge + HOLD_WINDOW[0]) & (time <= edge + HOLD_WINDOW[1])
@@ -277,7 +278,7 @@ def timing_tests(waves, latch: int):
                 continue
         if offset != stimulus.TIMING_REFERENCE:
             tests.append((offset, data - clock, passed))
-    return tests, reference
+    return tests, reference, inner
 
 
 def timing_limit(tests, kind: str) -> float:
@@ -297,15 +298,16 @@ def timing_limit(tests, kind: str) -> float:
 def latch_row(waves) -> dict:
     figures, by_kind, delays = {}, {kind: [] for kind in stimulus.TIMING_KINDS}, []
     for latch in range(8):
-        tests, reference = timing_tests(waves, latch)
+        tests, reference, inner = timing_tests(waves, latch)
         by_kind[stimulus.timing_kind(latch)] += tests
         if stimulus.timing_kind(latch).startswith("setup"):
-            delays.append(reference)
+            delays.append((reference, inner))
     for kind, tests in by_kind.items():
         figures[f"{kind}_ns"] = timing_limit(tests, kind) * 1e9
     figures["setup_ns"] = max(figures["setup_rise_ns"], figures["setup_fall_ns"])
     figures["hold_ns"] = max(figures["hold_rise_ns"], figures["hold_fall_ns"])
-    figures["clk_q_ns"] = max(delays) * 1e9
+    figures["clk_q_ns"] = max(delay for delay, _ in delays) * 1e9
+    figures["clk_int_q_ns"] = max(inner for _, inner in delays) * 1e9
     figures["resolution_ps"] = stimulus.TIMING_STEP * 1e12
     return figures
 

@@ -58,13 +58,13 @@ cq6 q6 0 18f
 cq7 q7 0 18f
 
 .option num_threads=1
-.save v(clk) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
+.save v(clk) v(clk_int) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7)
 .tran 0.5n {tstop} 0 1n
 
 .control
 run
 set wr_singlescale
 set wr_vecnames
-wrdata latch_row.txt clk d0 d1 d2 d3 d4 d5 d6 d7 q0 q1 q2 q3 q4 q5 q6 q7
+wrdata latch_row.txt clk clk_int d0 d1 d2 d3 d4 d5 d6 d7 q0 q1 q2 q3 q4 q5 q6 q7
 .endc
 .end

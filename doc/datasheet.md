@@ -79,24 +79,27 @@ edge, half a clock period later. The output settles within 0.5 LSB 3.97 ns after
 edge at tt and 5.04 ns at ss_hot (Results). The testbenches change D 2 ns after a rising edge, which leaves
 8 ns before the sampling edge and 12 ns after the previous one.
 
-Set-up and hold are taken at the macro pins, CLK and D at half supply, through the clock gate and
-one input latch with the internal clock loaded as in the macro (240 fF besides the latches). Set-up
-is the least lead of D on the falling CLK edge for which Q takes the new value with its CLK-to-Q
-delay at most 10 % over that of a D edge 5 ns ahead. Hold is the least delay of D after the edge
-for which Q keeps the old value within 10 % of the supply. Both are found by bisection to better
-than 1 ps, for rising and falling D, and the table gives the worse of the two. A negative set-up
-means that D may change after the CLK pin falls, because the clock gate delays the internal
-clock by about 0.4 ns at tt.
+Set-up and hold are the macro's input timing, taken at the pins of the drawn latch row (CLK and D at
+half supply), with clk_int loaded as in the core by the driver row, its drawn spine and the decoder's
+clock pin. Set-up is the least lead of D on the falling CLK edge for which Q takes the new value with
+its CLK-to-Q delay at most 10 % over that of a D edge 5 ns ahead. Hold is the least delay of D after
+the edge for which Q keeps the old value within 10 % of the supply. Both are read in one transient in
+which D's edge steps across the falling edge in 50 ps steps, for rising and falling D, and the table
+gives the worse of the two. A negative figure means that D may change after the CLK pin falls (set-up)
+or before it (hold). Each latch delays D through four inverters before its master, so that the clock
+gate's insertion delay does not push hold out at the slow corners.
 
 | Figure (ns) | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|
-| set-up | -0.246 | -0.344 | -0.314 | -0.237 |
-| hold | 0.388 | 0.528 | 0.612 | 0.329 |
+| set-up | -0.040 | 0.014 | 0.041 | -0.133 |
+| hold | 0.465 | 0.594 | 0.824 | 0.411 |
+| CLK to Q | 1.391 | 2.096 | 2.344 | 1.117 |
 
-Over the four corners, D must therefore be stable from 0.24 ns to 0.61 ns after the falling CLK
-edge at the pins. The figures come from the schematic of clock_gate and input_latch without
-mismatch, from `signoff sim benches/blocks/latch_timing.toml latch_timing --corner CORNER` at each
-corner on this revision.
+Over the four corners D must therefore be stable from 0.041 ns before to 0.824 ns after the falling
+CLK edge at the row's pins, a window of 0.87 ns that sits inside the 10 ns low phase of the clock. The
+figures come from the latch row's extraction (capacitance only) without mismatch, from the sign-off run
+of signoff/latch_row.toml (rows setup and hold, each bounded from -2 to 1 ns) in the clean clone's
+`.ci/run` given under Results. The wiring between the latch row and the macro's pins is not drawn yet.
 
 ## Power-down and wake
 
@@ -286,6 +289,20 @@ VSSA), so every driver sees about a unary pair's gate load.
 The driver row, 136.8 by 49.7 um: the 19 switch drivers in the switch row's slots, SEL at the bottom
 edge, GP and GN leaving straight up at the x of their switch pair's gates, and clk_int fed at the centre
 through one spine.
+
+![bias as drawn](plots/bias_layout.png)
+
+The bias, 208.8 by 123.6 um: the 64-unit diode as copies of the array's unit in a 10 by 10 block with a
+ring of dummy units at the left, the mirror row at the bottom (four sink stacks about the reference in
+the order S1 S2 R S3 S4, dummies at both ends) with the replica stack above the reference, the release
+path in four rows at the top, and the five pins at the right edge of the met4 channel, VBP at one of
+them.
+
+![latch_row as drawn](plots/latch_row_layout.png)
+
+The latch row, 123.5 by 17.45 um: the eight input latches in two mirrored rows of four and the clock
+gate at the right, D, CLK and PD at the bottom edge, Q and CLKI at the top edge, and clk_int to every
+latch through one met4 spine from the gate's output stage.
 
 ![load as drawn](plots/load_layout.png)
 
