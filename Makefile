@@ -91,19 +91,26 @@ run: build
 test: build
 	$(PYTHON) -m pytest -q tests
 
-# The block configurations are short, so they run beside the macro's, each printing once it is done.
+# An ngspice run of the macro holds about 2.6 GB, most of it the kit's models, which ngspice copies into
+# every device instance, so the runs at once are bounded by the memory as well as the cores. The block
+# configurations run one after another beside the macro's, each printing once it is done. Below six
+# slots the macro keeps every slot and the blocks take one more, so no core idles on a small machine.
+SIGNOFF_SLOTS ?= $(shell awk -v cores=$$(nproc) '/^MemAvailable/ {slots = int($$2 / 2700000); \
+	if (slots > cores) slots = cores; if (slots < 1) slots = 1; print slots}' /proc/meminfo)
+SMALL_MACHINE := $(filter 1 2 3 4 5,$(SIGNOFF_SLOTS))
+BLOCK_JOBS := $(if $(SMALL_MACHINE),1,2)
+MACRO_JOBS := $(if $(SMALL_MACHINE),$(SIGNOFF_SLOTS),$(shell echo $$(($(SIGNOFF_SLOTS) - 2))))
 BLOCK_CONFIGS := $(filter-out signoff/tresdac.toml,$(CONFIGS))
 
 signoff: build
-	@mkdir -p build/signoff_logs; status=0; pids=""; \
-	for config in $(BLOCK_CONFIGS); do \
+	@mkdir -p build/signoff_logs; status=0; \
+	echo "signoff: the macro with $(MACRO_JOBS) simulations at once, the blocks one at a time with $(BLOCK_JOBS)"; \
+	( blocks=0; for config in $(BLOCK_CONFIGS); do \
 		log=build/signoff_logs/$$(basename $$config .toml).log; \
-		signoff run $$config > $$log 2>&1 & pids="$$pids $$!:$$log"; \
-	done; \
-	signoff run signoff/tresdac.toml || status=1; \
-	for entry in $$pids; do \
-		wait $${entry%%:*} || status=1; cat $${entry#*:}; \
-	done; \
+		signoff run $$config -j $(BLOCK_JOBS) > $$log 2>&1 || blocks=1; cat $$log; \
+	done; exit $$blocks ) & pid=$$!; \
+	signoff run signoff/tresdac.toml -j $(MACRO_JOBS) || status=1; \
+	wait $$pid || status=1; \
 	exit $$status
 
 check: test signoff
