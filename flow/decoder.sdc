@@ -13,10 +13,10 @@ foreach kind {-cell_delay -net_delay} {
 }
 
 # code from the input latches, launched at the falling edge
-# (clock to output 0.28 ns at ff_hot to 0.56 ns at ss_cold)
+# (clock to output 0.53 ns at ff_hot to 1.15 ns at ss_cold on the drawn latch row)
 set code [get_ports {code[*]}]
 set_driving_cell -lib_cell sky130_fd_sc_hd__inv_1 -pin Y $code
-set_input_delay -clock clk -clock_fall -max 0.6 $code
+set_input_delay -clock clk -clock_fall -max 1.2 $code
 set_input_delay -clock clk -clock_fall -min 0.25 $code
 
 # sel into the switch drivers, taken at the rising edge

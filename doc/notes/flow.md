@@ -24,7 +24,7 @@ The code inputs come from the input latches, which update at the falling edge of
 | Port | Constraint | Reason |
 |---|---|---|
 | clk | 20 ns period, 0.15 ns transition, 0.1 ns uncertainty | the clock gate's output edge is 90 to 183 ps, and the uncertainty covers skew between the decoder's clock pin and the drivers' |
-| code[7:0] | input delay against the falling edge, 0.6 ns max and 0.25 ns min, driven by inv_1 | latch clock to output of 0.28 ns (ff_hot) to 0.56 ns (ss_cold) from the driver testbench, and a latch output inverter of about inv_1 strength |
+| code[7:0] | input delay against the falling edge, 1.2 ns max and 0.25 ns min, driven by inv_1 | clk_int to Q of the drawn latch row, 0.53 ns (ff_hot) to 1.15 ns (ss_cold) from its own testbench (`signoff run signoff/latch_row.toml` on 2a99a91), and a latch output inverter of about inv_1 strength; the minimum keeps the schematic latch's 0.28 ns at ff_hot |
 | sel[18:0] | output delay against the rising edge, 0.3 ns max and -0.2 ns min, 20 fF load | driver set-up taken as 0.3 ns and the driver's hold of 0.2 ns, with 1.5 fF of driver pin and the wiring across the macro |
 | walk, widx[4:0] | input delay 0 against the rising edge (the synchroniser's first stage takes them at the falling edge), max delay 5 ns ignoring clock latency, no hold check, driven by buf_2 | both enter two-flop synchronisers, so only a bound on the wire to the first stage is kept |
 | rst_n | as walk and widx, so recovery has the 5 ns bound and removal is not checked | when the reset is released, each flop either has its reset value at D or is a synchroniser's first stage, so a release near the edge delays walk mode by one clock at most |
