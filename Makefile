@@ -6,7 +6,7 @@ LEAVES := switch_pair switch_driver input_latch clock_gate bias load
 # drawn blocks one level above their leaves, whose file holds the leaves too
 ROWS := current_array switch_row driver_row latch_row
 CELL_NETLISTS := $(LEAVES:%=build/cells/%.spice) $(ROWS:%=build/cells/%.spice)
-BENCHES := function inl step wake pd walk walk_mode segments latch_row
+BENCHES := function inl step wake pd walk walk_mode walk_mode_upper segments latch_row
 STIMULI := $(BENCHES:%=build/stimulus/%.sp)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
@@ -93,18 +93,19 @@ test: build
 
 # An ngspice run of the macro holds about 2.6 GB, most of it the kit's models, which ngspice copies into
 # every device instance, so the runs at once are bounded by the memory as well as the cores. The block
-# configurations run one after another beside the macro's, each printing once it is done. Below six
-# slots the macro keeps every slot and the blocks take one more, so no core idles on a small machine.
+# configurations run one after another on one slot beside the macro's, each printing once it is done.
+# Below six slots the macro keeps every slot and the blocks take one more, so no core idles on a small
+# machine.
 SIGNOFF_SLOTS ?= $(shell awk -v cores=$$(nproc) '/^MemAvailable/ {slots = int($$2 / 2700000); \
 	if (slots > cores) slots = cores; if (slots < 1) slots = 1; print slots}' /proc/meminfo)
 SMALL_MACHINE := $(filter 1 2 3 4 5,$(SIGNOFF_SLOTS))
-BLOCK_JOBS := $(if $(SMALL_MACHINE),1,2)
-MACRO_JOBS := $(if $(SMALL_MACHINE),$(SIGNOFF_SLOTS),$(shell echo $$(($(SIGNOFF_SLOTS) - 2))))
+BLOCK_JOBS := 1
+MACRO_JOBS := $(if $(SMALL_MACHINE),$(SIGNOFF_SLOTS),$(shell echo $$(($(SIGNOFF_SLOTS) - 1))))
 BLOCK_CONFIGS := $(filter-out signoff/tresdac.toml,$(CONFIGS))
 
 signoff: build
 	@mkdir -p build/signoff_logs; status=0; \
-	echo "signoff: the macro with $(MACRO_JOBS) simulations at once, the blocks one at a time with $(BLOCK_JOBS)"; \
+	echo "signoff: the macro with $(MACRO_JOBS) simulations at once, the blocks one after another with $(BLOCK_JOBS)"; \
 	( blocks=0; for config in $(BLOCK_CONFIGS); do \
 		log=build/signoff_logs/$$(basename $$config .toml).log; \
 		signoff run $$config -j $(BLOCK_JOBS) > $$log 2>&1 || blocks=1; cat $$log; \

@@ -1,4 +1,4 @@
-tresdac walk_mode: 19 cell-walk states through the decoder and drivers, then the 19 code pairs
+tresdac walk_mode: the walk states of the binary cells and unary cells 1 to 5 through the decoder and drivers, then their code pairs
 
 .include spice/tresdac.spice
 .include spice/dac_core.spice

@@ -154,8 +154,9 @@ def test_walk_states_match_the_sweep():
     assert len(walk_states()["iload_p"]) == len(stimulus.dc_states("walk"))
 
 
-def test_walk_mode_compares_the_right_codes():
-    plan = stimulus.schedule("walk_mode")
+@pytest.mark.parametrize("bench, odd", [("walk_mode", 7), ("walk_mode_upper", 12)])
+def test_walk_mode_compares_the_right_codes(bench, odd):
+    plan = stimulus.schedule(bench)
     time = np.arange(0.0, plan.stop, STEP)
     # a walk state reaches the output two clocks after its launch, a code one clock after
     levels = []
@@ -163,12 +164,12 @@ def test_walk_mode_compares_the_right_codes():
         launch = cycle - 2
         if launch >= 0 and plan.walk[launch] and plan.index[launch] < 19:
             low, high = stimulus.cell_pairs()[plan.index[launch]]
-            levels.append((high - low) * 4e-6 * (1.05 if plan.index[launch] == 7 else 1.0))
+            levels.append((high - low) * 4e-6 * (1.05 if plan.index[launch] == odd else 1.0))
         else:
             levels.append(plan.codes[cycle - 1] * 4e-6)
     _, current = staircase(levels, plan.stop)
-    figures = post.walk_mode({"time": time, "iload_p": current})
-    assert figures["worst_cell"] == 7
+    figures = post.walk_mode({"time": time, "iload_p": current}, bench)
+    assert figures["worst_cell"] == odd
     assert figures["error_lsb"] == pytest.approx(16 * 0.05, rel=0.01)
 
 
@@ -198,6 +199,7 @@ def test_step_settling_of_a_known_exponential():
     figures = post.step(waves)
     expected = delay + tau * math.log(255 / 0.5) + post.CLOCK_EDGE_HALF * -1
     assert figures["settle_ns"] == pytest.approx(expected * 1e9, rel=0.02)
+    assert figures["mid_step_lsb"] == pytest.approx(1.0, abs=0.01)
     # 1 LSB held for the delay, then the exponential tail of a 1 LSB step
     glitch = 2e-3 * (delay - post.CLOCK_EDGE_HALF) + 2e-3 * tau
     assert figures["glitch_pvs"] == pytest.approx(glitch * 1e12, rel=0.02)

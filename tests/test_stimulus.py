@@ -32,10 +32,21 @@ def test_pwl_edges_follow_the_launch():
     assert points[-1][1] == 0
 
 
-def test_walk_schedule_length():
-    plan = stimulus.schedule("walk_mode")
-    assert len(plan.codes) == len(plan.walk) == len(plan.index) == 50
-    assert plan.stop == pytest.approx(1.03e-6)
+@pytest.mark.parametrize("bench, cycles", [("walk_mode", 30), ("walk_mode_upper", 28)])
+def test_walk_schedule_length(bench, cycles):
+    plan = stimulus.schedule(bench)
+    assert len(plan.codes) == len(plan.walk) == len(plan.index) == cycles
+    assert plan.stop == pytest.approx(stimulus.rise(cycles + 1))
+
+
+def test_walk_groups_hold_every_cell_once():
+    cells = [cell for group in stimulus.WALK_GROUPS.values() for cell in group]
+    assert sorted(cells) == list(range(stimulus.WALK_CELLS))
+    for cells in stimulus.WALK_GROUPS.values():
+        codes = stimulus.pair_codes(cells)
+        for cell in cells:
+            low, high = stimulus.cell_pairs()[cell]
+            assert codes[codes.index(high) - 1] == low
 
 
 def test_unknown_bench_fails():

@@ -123,6 +123,7 @@ def step(waves) -> dict:
     mid_cycle = RESET_CYCLES + 10
     edge = clock_edge(mid_cycle)
     final = float(measure.settled_values(time, out, [rise(mid_cycle + 1) - SETTLED_BEFORE_EDGE])[0])
+    start = float(measure.settled_values(time, out, [edge - SETTLED_BEFORE_EDGE])[0])
     window = PERIOD - 2 * SETTLED_BEFORE_EDGE
     glitch = measure.glitch_area(time, out, edge, window, final)
     before = float(measure.settled_values(time, waves["cs"], [edge - SETTLED_BEFORE_EDGE])[0])
@@ -134,7 +135,7 @@ def step(waves) -> dict:
         inside = (time >= clock_edge(cycle)) & (time <= clock_edge(cycle) + window)
         crossings += measure.crossing_level(time[inside], waves["gp"][inside], waves["gn"][inside])
     return {"settle_ns": max(settle) * 1e9, "glitch_pvs": glitch * 1e12, "cs_excursion_mv": swing * 1e3, "cs_rise_mv": rise_above * 1e3,
-            "cross_v": max(crossings), "lsb_mv": lsb * 1e3}
+            "cross_v": max(crossings), "lsb_mv": lsb * 1e3, "mid_step_lsb": (final - start) / lsb}
 
 
 def wake(waves) -> dict:
@@ -175,7 +176,8 @@ def pd(waves) -> dict:
 
 
 def walk_errors(walk_current: dict, step_current: dict) -> dict:
-    lsb = sum(step_current.values()) / 255
+    units = sum(high - low for cell, (low, high) in enumerate(stimulus.cell_pairs()) if cell in step_current)
+    lsb = sum(step_current.values()) / units
     errors = {f"cell{cell}": (walk_current[cell] - step_current[cell]) / lsb for cell in walk_current}
     name, error = measure.worst(errors)
     return {"error_lsb": abs(error), "worst_cell": int(name[4:]), "walk_lsb_ua": lsb * 1e6}
@@ -195,18 +197,21 @@ def walk(states) -> dict:
     return walk_errors(walk_current, step_current)
 
 
-def walk_mode(waves) -> dict:
+def walk_mode(waves, bench: str = "walk_mode") -> dict:
     """The same comparison through the decoder and drivers, each state read before the clock that ends it."""
     first = RESET_CYCLES
-    plan = stimulus.schedule("walk_mode")
+    plan = stimulus.schedule(bench)
+    cells = stimulus.WALK_GROUPS[bench]
     walk_current, step_current = {}, {}
-    for cell in range(stimulus.WALK_CELLS):
-        launch = first + cell
+    for offset, cell in enumerate(cells):
+        launch = first + offset
         assert plan.walk[launch] and plan.index[launch] == cell
         walk_current[cell] = sample_end(waves, launch + WALK_LATENCY, "iload_p")
-    pairs_start = len(plan.codes) - len(stimulus.pair_codes())
-    launches = {code: pairs_start + offset for offset, code in enumerate(stimulus.pair_codes()) if code}
-    for cell, (low, high) in enumerate(stimulus.cell_pairs()):
+    pairs = stimulus.pair_codes(cells)
+    pairs_start = len(plan.codes) - len(pairs)
+    launches = {code: pairs_start + offset for offset, code in enumerate(pairs) if offset}
+    for cell in cells:
+        low, high = stimulus.cell_pairs()[cell]
         launch = launches[high]
         assert plan.codes[launch - 1] == low and plan.codes[launch] == high and not plan.walk[launch - 1]
         step_current[cell] = sample_end(waves, launch + 1, "iload_p") - sample_end(waves, launch, "iload_p")
@@ -313,7 +318,7 @@ def latch_row(waves) -> dict:
 
 
 BENCHES = {"function": function, "inl": inl, "step": step, "wake": wake, "pd": pd, "walk": walk, "walk_mode": walk_mode,
-           "skew": skew, "latch_row": latch_row}
+           "walk_mode_upper": lambda waves: walk_mode(waves, "walk_mode_upper"), "skew": skew, "latch_row": latch_row}
 DC_COLUMNS = {"inl": ["iref"], "walk": []}
 
 

@@ -17,10 +17,13 @@ SINE_FREQUENCY = 4.9e6
 SINE_SAMPLES = 24
 SEGMENT_CODES = [0, 1, 2, 4, 8] + [16 * k for k in range(1, 16)] + [255]
 WALK_CELLS = 19
+# cell-walk mode through the decoder in two records that run side by side, the binary cells with unary
+# cells 1 to 5, and unary cells 6 to 15
+WALK_GROUPS = {"walk_mode": list(range(0, 9)), "walk_mode_upper": list(range(9, WALK_CELLS))}
 
 # benches that read the load currents, which a drawn load no longer shows, so one more clock at the
 # end steps a bench current into each output and the loads are read from the voltage they add
-PROBED_BENCHES = ("wake", "walk_mode")
+PROBED_BENCHES = ("wake", "walk_mode", "walk_mode_upper")
 PROBE_CURRENT = 256e-6
 
 # benches of the analog path at DC, one switch state a sweep point
@@ -87,16 +90,17 @@ def schedule(bench: str) -> Schedule:
         times = [(rise(6) + 5e-9, 1), (rise(12) + 5e-9, 0), (rise(19) + 5e-9, 1), (rise(20) + 5e-9, 0)]
         codes = known + [128] * 26
         return Schedule(codes, pd_times=times, stop=rise(len(codes)))
-    if bench == "walk_mode":
+    if bench in WALK_GROUPS:
+        cells = WALK_GROUPS[bench]
         codes, walk, index = list(known), [0] * RESET_CYCLES, [31] * RESET_CYCLES
-        codes += [0] * WALK_CELLS
-        walk += [1] * WALK_CELLS
-        index += list(range(WALK_CELLS))
+        codes += [0] * len(cells)
+        walk += [1] * len(cells)
+        index += cells
         # a spare walk state, then four normal cycles while the synchroniser lets go
         codes += [0, 0, 0, 0, 0]
         walk += [1, 0, 0, 0, 0]
         index += [31, 31, 31, 31, 31]
-        pairs = pair_codes()
+        pairs = pair_codes(cells)
         codes += pairs
         walk += [0] * len(pairs)
         index += [31] * len(pairs)
@@ -111,13 +115,15 @@ def cell_pairs() -> list[tuple[int, int]]:
     return pairs
 
 
-def pair_codes() -> list[int]:
-    """Codes that hold every cell pair in turn: each binary weight after a 0, then the unary
-    multiples of 16 in a row, so each code and the one before it switch exactly one cell."""
+def pair_codes(cells=range(WALK_CELLS)) -> list[int]:
+    """Codes that hold the cell pairs of the given cells in turn: each binary weight after a 0, then
+    the unary multiples of 16 in a row, so each code and the one before it switch exactly one cell."""
     codes = []
-    for low, high in cell_pairs()[:4]:
-        codes += [low, high]
-    codes += [16 * j for j in range(16)]
+    for cell in cells:
+        low, high = cell_pairs()[cell]
+        if not codes or codes[-1] != low:
+            codes.append(low)
+        codes.append(high)
     return codes
 
 
