@@ -42,48 +42,50 @@ sends every cell to OUTN.
 
 ## Results
 
-Every figure below comes from the clean clone's `.ci/run` of commit c7ceb51 (empty HOME, ../shared
+Every figure below comes from the clean clone's `.ci/run` of commit 18843f2 (empty HOME, ../shared
 beside it, 8 cores and no other work on the machine), which ended with exit 0 and SIGNOFF PASS for all
-five configurations (tresdac 29 of 29 spec items, the goal and 2 of 2 faults; current_array,
-switch_row, driver_row and load each with DRC, LVS, extraction and their own rows). signoff/pending is
-empty. In signoff/tresdac.toml current_array, switch_row, driver_row and load run as their extracted
-layouts (devices and wiring capacitance from Magic), the bias, input latches and clock gate as their
-schematics, the decoder in XSPICE, and the wiring between blocks as the estimates in dac_core (VBP
-50 fF, clk_int 100 fF, each gp and gn 10 fF, each output 20 fF). Signoff labels these figures "on the
-schematic" because some blocks are not drawn yet. Rows with samples give the range of five fixed-seed
-mismatch samples (seeds 1 to 5). The datasheet gives the figures with their conditions, and the design
-notes in doc/notes/ give the block runs behind them.
+seven configurations (tresdac 31 of 31 spec items, the goal and 2 of 2 faults; current_array,
+switch_row, driver_row, latch_row, load and bias each with DRC, LVS, extraction and their own rows).
+In signoff/tresdac.toml every analog block runs as its extracted layout (devices and wiring
+capacitance from Magic): current_array, switch_row, driver_row, latch_row, load and bias. The decoder
+runs in XSPICE, and the wiring between blocks is the estimates in dac_core (VBP 50 fF, clk_int 100 fF,
+each gp and gn 10 fF, each output 20 fF). Signoff labels the macro's figures "on the schematic"
+because the decoder is no drawn block of that configuration. Rows with samples give the range of five
+fixed-seed mismatch samples (seeds 1 to 5). The datasheet gives the figures with their conditions, and
+the design notes in doc/notes/ give the block runs behind them. signoff/pending lists the two bottom
+headroom rows of the bias that `make crossings` misses (outside CI, design note Bias).
 
 | Row (figure, unit) | Bound | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| function, function_typical (function.error_lsb, LSB) | at most 1.0 | 0.0042 | 0.012 | 0.0026 | 0.017 |
-| power (function.power_mw, mW) | at most 5, at tt | 2.71 | | | |
-| inl (inl.inl_lsb, LSB, 5 samples, DC) | at most 1.0 | 0.16 to 0.39 | 0.14 to 0.33 | 0.19 to 0.45 | 0.14 to 0.34 |
-| full_scale (inl.full_scale_ma, mA, 5 samples, DC) | 0.969 to 1.071 | 1.005 to 1.048 | 1.005 to 1.041 | 0.988 to 1.037 | 1.019 to 1.056 |
-| gain_error (inl.gain_error_pct, %, 5 samples, DC) | -2 to 2 | -0.59 to 0.47 | -0.53 to 0.33 | -0.98 to 0.26 | -0.31 to 0.56 |
-| settle (step.settle_ns, ns) | at most 10 | 3.97 | 5.04 | 4.45 | 4.34 |
-| glitch (step.glitch_pvs, pV s) | at most 30 | 3.18 | 4.60 | 4.26 | 2.84 |
-| driver_crossing (step.cross_v, V) | at most 0.45 | 0.0098 | 0.0096 | 0.0049 | 0.015 |
-| cs_excursion (step.cs_excursion_mv, mV) | at most 400 | 153 | 122 | 123 | 179 |
-| cs_rise (step.cs_rise_mv, mV) | at most 80 | 32 | 26 | 30 | 34 |
-| wake, wake_fast (wake.wake_ns, ns) | at most 300, and 100 | 70.8 | 76.7 | 75.9 | 80.4 |
-| wake_short (wake.wake_short_ns, ns) | at most 100 | 48.8 | 52.9 | 70.4 | 54.6 |
-| wake_peak (wake.peak_pct, %) | at most 110 | 100.1 | 100.0 | 100.0 | 100.0 |
-| pd_current (pd.idd_ua, uA) | at most 20, at ff_hot | | | | 4.03 |
-| walk (walk.error_lsb, LSB, DC) | at most 0.1 | 0.00024 | 0.00072 | 0.00032 | 0.00045 |
-| walk_mode (walk_mode.error_lsb, LSB) | at most 0.1, at tt | 0.0013 | | | |
-| zunit (zunit.zunit_mohm, Mohm) | at least 16.4, at ss_hot | | 677 | | |
-| model_agreement (model.inl_agreement_lsb, LSB) | at most 0.3, at tt | 0.0023 | | | |
-| agreement_mismatch (agreement.inl_agreement_lsb, LSB, 5 samples) | at most 0.1, at tt | 5.2e-5 to 8.0e-5 | | | |
-| sfdr (model.sfdr_dbc, dBc), stretch | at least 50, at ss_hot | | 67.6 | | |
+| function, function_typical (function.error_lsb, LSB) | at most 1.0 | 0.0046 | 0.013 | 0.0029 | 0.019 |
+| power (function.power_mw, mW) | at most 5, at tt | 2.78 | | | |
+| inl (inl.inl_lsb, LSB, 5 samples, DC) | at most 1.0 | 0.19 to 0.31 | 0.16 to 0.26 | 0.21 to 0.36 | 0.16 to 0.27 |
+| full_scale (inl.full_scale_ma, mA, 5 samples, DC) | 0.969 to 1.071 | 1.007 to 1.046 | 1.007 to 1.040 | 0.991 to 1.036 | 1.021 to 1.054 |
+| gain_error (inl.gain_error_pct, %, 5 samples, DC) | -2 to 2 | -0.55 to 0.89 | -0.53 to 0.67 | -0.91 to 0.75 | -0.31 to 0.90 |
+| settle (step.settle_ns, ns) | at most 10 | 4.37 | 5.65 | 5.19 | 4.67 |
+| glitch (step.glitch_pvs, pV s) | at most 30 | 3.96 | 6.03 | 5.79 | 3.39 |
+| mid_step (step.mid_step_lsb, LSB) | 0.5 to 1.5, at tt | 1.000 | | | |
+| driver_crossing (step.cross_v, V) | at most 0.45 | 0.0099 | 0.0094 | 0.0049 | 0.015 |
+| cs_excursion (step.cs_excursion_mv, mV) | at most 400 | 153 | 122 | 123 | 180 |
+| cs_rise (step.cs_rise_mv, mV) | at most 80 | 32 | 25 | 30 | 34 |
+| wake, wake_fast (wake.wake_ns, ns) | at most 300, and 100 | 74.3 | 54.2 | 81.7 | 87.7 |
+| wake_short (wake.wake_short_ns, ns) | at most 100 | 68.3 | 75.8 | 79.1 | 63.6 |
+| wake_peak (wake.peak_pct, %) | at most 110 | 102.6 | 101.8 | 100.0 | 100.0 |
+| pd_current (pd.idd_ua, uA) | at most 20, at ff_hot | | | | 6.83 |
+| walk (walk.error_lsb, LSB, DC) | at most 0.1 | 0.00024 | 0.00071 | 0.00032 | 0.00045 |
+| walk_mode (walk_mode.error_lsb, LSB, cells 0 to 8) | at most 0.1, at tt | 0.00021 | | | |
+| walk_mode_upper (walk_mode_upper.error_lsb, LSB, cells 9 to 18) | at most 0.1, at tt | 0.0038 | | | |
+| zunit (zunit.zunit_mohm, Mohm) | at least 16.4, at ss_hot | | 679 | | |
+| model_agreement (model.inl_agreement_lsb, LSB) | at most 0.3, at tt | 0.0028 | | | |
+| agreement_mismatch (agreement.inl_agreement_lsb, LSB, 5 samples) | at most 0.1, at tt | 2.2e-4 to 7.3e-4 | | | |
+| sfdr (model.sfdr_dbc, dBc), stretch | at least 50, at ss_hot | | 67.7 | | |
 
-The decoder's rows read logic_bench 0 failures, logic_vectors
-289, logic_reset 0 unknowns (RTL and gates), flow_violations 0, flow_slack_slow 1.453 ns,
-flow_slack_fast 0.423 ns, flow_derate 5 %, decoder_power 0.076 mW, and the goal macro_power_mw
-2.71 + 0.076 = 2.79 mW against 5 mW. The model bench fitted a driver delay of 0.99 ns and a time
-constant of 0.248 ns at tt, 1.44 ns and 0.320 ns at ss_hot. The last is over the 0.30 ns output pole
-budget, and settling (5.04 ns at ss_hot) is over its 3.5 ns budget, both far inside the
-specification's limits.
+The decoder's rows read logic_bench 0 failures, logic_vectors 289, logic_reset 0 unknowns (RTL and
+gates), flow_violations 0, flow_slack_slow 1.453 ns, flow_slack_fast 0.423 ns, flow_derate 5 %,
+decoder_power 0.076 mW, and the goal macro_power_mw 2.78 + 0.076 = 2.86 mW against 5 mW.
+The model bench fitted a driver delay of 1.37 ns and a time constant of 0.248 ns at tt, 2.05 ns and
+0.319 ns at ss_hot. The delay now includes the drawn clock gate's insertion, and the time constant at
+ss_hot is over the 0.30 ns output pole budget, as before, far inside the specification's limits.
 
 The drawn blocks' own rows, from their configurations in the same run, on the extracted layouts:
 
@@ -96,64 +98,86 @@ The drawn blocks' own rows, from their configurations in the same run, on the ex
 | driver_row clock_skew (ps) | at most 20 | 5.96 | 6.59 | 6.76 | 5.89 |
 | driver_row driver_crossing (V) | at most 0.45 | 0.0088 | 0.0088 | 0.0074 | 0.016 |
 | load load_resistance (ohm) | 200 to 310 | 249.7 | 291.4 | 277.9 | 222.9 |
+| bias bias_gain_error (%) | -2 to 2 | -0.32 | -0.34 | -0.64 | -0.11 |
+| bias bias_headroom_vbp (V) | at least 0.05 | 0.387 | 0.282 | 0.147 | 0.656 |
+| latch_row setup (ns) | -2 to 1 | -0.040 | 0.014 | 0.041 | -0.133 |
+| latch_row hold (ns) | -2 to 1 | 0.465 | 0.594 | 0.824 | 0.411 |
 
-Every binary driver now drives about the load of a unary pair through dummy gate beside its pair in
-switch_row (nfet_01v8 fingers on VSSA, which load neither a cell line nor an output bus), so the skew
-row is met with 13 ps to spare (design note Switch row layout, Pole attempts). The wake's release path
-lets go above VBP's operating point, so the outputs rise to their settled value from below (design note
-Bias). The four planted faults are caught: driver_crossing by driver_row's own driver_crossing row
-(1.57 to 1.85 V patched), select_swap by model_agreement, walk_index by the logic bench and layout_strap
-by current_array's LVS.
+With the bias and the latch row drawn, the settling grows by 0.3 to 0.7 ns and the glitch by 0.6 to
+1.5 pV s against the run with both as schematics (c7ceb51), because the drawn clock gate's wiring
+delays clk_int at the drivers (design note Latch row layout). The drawn latch row first held D for
+about 1.5 ns after CLK's falling edge at ss_cold, past the hold row's 1 ns, so each input latch now
+delays D through four inverters before its master, in the schematic and the drawing. The power-down
+current rose from 4.03 to 6.83 uA at ff_hot with those 32 inverters' leakage and the drawn blocks.
+The bias's own gain row reads 0.24 to 0.70 % lower than with its schematic, all of it between the
+drawn diode's 64 units and the array's schematic in that bench (design note Bias). The four planted
+faults are caught: driver_crossing by driver_row's own driver_crossing row, select_swap by mid_step
+(the 127 to 128 step falls by 7 LSB), walk_index by the logic bench and layout_strap by current_array's
+LVS.
 
 ## Drawn blocks
 
-Four blocks are drawn in Magic and extracted (capacitance only). The bias, the input latches and the
-clock gate are still schematics.
+All six analog blocks are drawn in Magic and extracted (capacitance only). Each has its own
+configuration with DRC (the kit's KLayout deck and Magic's full rules), LVS, extraction and rows.
 
 | Block | Size (um) | Area (um^2) | Extracted wiring | Own rows |
 |---|---|---|---|---|
 | current_array | 84.05 by 186.8 | 15,701 | 4,532 fF: VBP 820 fF, unary cell lines 103 to 132 fF, binary 31 to 68 fF | zunit, margin_source, margin_cascode |
 | switch_row | 136.8 by 41.8 | 5,724 | 651 fF: OUTP 137.5 fF, OUTN 133.8 fF, 16.3 to 20.5 fF added to each unary cell line and 10.3 to 15.5 fF to each binary one (worst line, cell 16, 147.9 fF with the array's part) | output_pole |
 | driver_row | 136.8 by 49.7 | 6,796 | 1,590 fF: clk_int 114.5 fF, each gp and gn 4.7 to 4.9 fF | clock_skew, driver_crossing |
+| latch_row | 123.5 by 17.45 | 2,158 | 557 fF: clk_int 102.9 fF with its spine, D 2.5 to 4.0 fF, Q 2.6 to 3.9 fF, the clock gate's inner stages 7.1 to 23.6 fF | setup, hold |
 | load | 40.2 by 8.5 | 343 | 14.1 fF | load_resistance |
+| bias | 208.8 by 123.6 | 25,811 | 2,749 fF: VBP 808 fF, NG 532 fF, diode_mid 198 fF, each mirror mid node 110 to 112 fF | bias_gain_error, bias_headroom_vbp |
 
 The current array's VDDA grid drops 0.72 to 0.94 mV at full scale, which moves a unit by 0.87 % of an
-LSB. `make crossings` runs the block benches at the crossings of the supply, temperature and passive
-ranges, outside CI (doc/crossings.md).
+LSB. The extracted bias holds 707 devices (each finger of its wide mirror devices, the diode's 128 and
+92 dummies), as many as the array, and every macro bench simulates them. `make crossings` runs the
+block benches at the crossings of the supply, temperature and passive ranges, outside CI
+(doc/crossings.md).
 
 ## Run time
 
-The clean clone's `.ci/run` of c7ceb51 above took 1,544 s of wall time (25.7 minutes) and 6,759 CPU
-seconds (112.7 minutes, user and system of every process, from `/usr/bin/time`) on 8 cores, against
-the aims of 30 minutes and 150 CPU minutes. The macro's spec check took 1,172 s of wall time and its two
-faults 304 s. The block configurations ran beside it. The table gives each process's own CPU time,
-read from /proc twice a second during that run and summed by run folder. It accounts for 6,598 of the
-6,759 s. The 161 s it did not see are the decoder's flow (whose tools run in the flow's own folder),
-the simulators that pytest starts in temporary folders, and processes shorter than half a second.
+The clean clone's `.ci/run` of 18843f2 above took 1,459 s of wall time (24.3 minutes) and 8,389 CPU
+seconds (139.8 minutes, user and system of every process, from `/usr/bin/time`) on 8 cores, against
+the aims of 30 minutes and 150 CPU minutes. An ngspice run of the macro holds about 2.6 GB, most of it
+the kit's models, which ngspice copies into every device instance, so `make signoff` gives the macro's
+configuration as many simulations at once as the cores and the free memory allow (one slot of 2.7 GB
+each) less one, and runs the six block configurations one after another on that one slot beside it.
+On this 24 GB machine that is 7 and 1, and the least free memory during the run was 6.4 GB. A
+clean clone of the previous revision with the block configurations all beside the macro on every core
+ran out of memory. The macro's spec check took 1,199 s of wall time and its two faults 185 s. The table
+gives each process's own CPU time, read from /proc twice a second during that run and summed by run
+folder. It accounts for 8,206 of the 8,389 s. The 183 s it did not see are the decoder's flow (whose
+tools run in the flow's own folder), the simulators that pytest starts in temporary folders, and
+processes shorter than half a second.
 
 | Configuration, bench or fault | Runs | CPU time (s) |
 |---|---|---|
-| tresdac function | 4 | 1,321 (312 to 343 a run) |
-| tresdac wake | 4 | 945 (226 to 255) |
-| tresdac step | 4 | 581 (139 to 160) |
-| tresdac model | tt, ss_hot | 564 (429 at tt with its own transient of the segment codes, 135 at ss_hot) |
-| tresdac walk_mode | tt | 522 |
-| tresdac inl (DC) | 20 | 500 (13 to 35 a run) |
-| tresdac fault select_swap (model at tt) | 1 | 442 |
-| current_array zunit | 4 | 390 |
-| tresdac walk (DC) | 4 | 287 (50 to 100) |
-| driver_row skew | 4 | 237 |
-| driver_row fault driver_crossing (skew bench) | 4 | 208 |
-| tresdac pd | ff_hot | 183 |
-| tresdac agreement | 5 | 156 |
-| tresdac zunit | ss_hot | 143 |
-| DRC, LVS, extraction, the build, pytest's own process and the faults walk_index and layout_strap | | 119 |
+| tresdac function | 4 | 1,802 (435 to 471 a run) |
+| tresdac wake | 4 | 1,124 (263 to 312) |
+| tresdac inl (DC) | 20 | 824 (25 to 64) |
+| tresdac model | tt, ss_hot | 713 (block runs and, at tt, its own transient of the segment codes, 388) |
+| tresdac step | 4 | 698 (166 to 195) |
+| tresdac walk_mode, walk_mode_upper | tt, side by side | 402 and 395 |
+| tresdac walk (DC) | 4 | 318 (62 to 123) |
+| latch_row latch_row | 4 | 304 (66 to 81) |
+| current_array zunit | 4 | 267 |
+| tresdac agreement | 5 | 243 |
+| tresdac pd | ff_hot | 223 |
+| tresdac fault select_swap (step at tt) | 1 | 178 |
+| tresdac zunit | ss_hot | 176 |
+| driver_row skew | 4 | 171 |
+| driver_row fault driver_crossing (skew bench) | 4 | 140 |
+| bias bias (DC) | 4 | 73 (17 to 20) |
+| DRC, LVS, extraction, the build, pytest's own process, switch_row's pole, load and the faults walk_index and layout_strap | | 152 |
 
-Against the previous clean clone (353 CPU minutes), the inl and walk rows now read DC decks, the skew
-bench runs fine steps only around its two edges, the headroom rows run once in current_array's
-configuration, driver_crossing runs on the driver row's skew bench, the sine record is 24 samples and
-the model's step deck runs at a 50 ps step limit (design note Testbenches). On a 2-core machine the same
-CPU time comes to about an hour of wall time at best.
+Against the previous clean clone (c7ceb51, 112.7 CPU minutes and 25.7 minutes), the bias and the latch
+row now run extracted in every macro bench. The extracted bias alone holds 707 devices, as many as the
+array, so every macro run costs about a third more (function 1,321 to 1,802 s). Two configurations were
+added (bias 73 s and latch_row 304 s of simulation). The cell-walk transient was split into two records
+that run side by side, because as one record it started last and ran on alone for about 10 minutes, and the
+planted select_swap now fails the mid_step row of the step bench at tt (178 s) instead of the model
+bench (442 s). On a 2-core machine the same CPU time comes to about 70 minutes of wall time at best.
 
 ## Measurements
 

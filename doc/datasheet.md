@@ -7,7 +7,7 @@ loads, one from each output to VSSA. The differential output spans about +-255 m
 cells of 1, 2, 4 and 8 units. Each cell steers its current through a PMOS pair whose latched driver
 makes both switches conduct for a moment at every code change, so the cell's common-source node
 stays put and the mid-code glitch is small. The macro has a power-down mode with a wake within
-81 ns and a cell-walk test mode in which a tester reads each cell current at DC.
+88 ns and a cell-walk test mode in which a tester reads each cell current at DC.
 
 ## Pins
 
@@ -107,7 +107,7 @@ PD high opens the IREF path inside the bias, pulls the mirror gates to VSSA and 
 so the array carries no current and both outputs fall to VSSA. The clock gate acts only while CLK is
 low, so a PD edge at any phase neither cuts nor adds a clock pulse, and with PD high the internal
 clock stays low. The input latches and drivers keep the last code. CLK and the reference may keep
-running in power-down, and every current there is leakage (4.03 uA at ff_hot including the IREF
+running in power-down, and every current there is leakage (6.83 uA at ff_hot including the IREF
 pin, taken with CLK running).
 
 When PD falls, a release window of 35 to 46 ns opens inside the bias. During the window a follower
@@ -126,12 +126,12 @@ below).
 
 | Figure | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|
-| wake after a long power-down (ns) | 70.8 | 76.7 | 75.9 | 80.4 |
-| wake after a 20 ns power-down pulse (ns) | 48.8 | 52.9 | 70.4 | 54.6 |
-| peak of either output after a release (%) | 100.1 | 100.0 | 100.0 | 100.0 |
+| wake after a long power-down (ns) | 74.3 | 54.2 | 81.7 | 87.7 |
+| wake after a 20 ns power-down pulse (ns) | 68.3 | 75.8 | 79.1 | 63.6 |
+| peak of either output after a release (%) | 102.6 | 101.8 | 100.0 | 100.0 |
 
-The wake figures come from the wake bench with current_array, switch_row, driver_row and load
-extracted and the bias as its schematic, in the sign-off run named under Results.
+The wake figures come from the wake bench with every analog block extracted (current_array,
+switch_row, driver_row, load, bias and latch_row), in the sign-off run named under Results.
 
 ## Cell-walk mode
 
@@ -150,7 +150,7 @@ code on D at the next rising edge.
 
 A tester sets WALK high, steps WIDX from 0 to 18, waits at least two clock cycles and the output
 settling at each index, and reads OUTP at DC. Index 31 gives OUTP with no cell on. Each cell's
-OUTP current in walk mode matches the normal-mode step of its code pair within 0.0013 LSB in
+OUTP current in walk mode matches the normal-mode step of its code pair within 0.0038 LSB in
 simulation at tt through the decoder and drivers, and within 0.0008 LSB at every corner at DC (walk
 rows below), so the walk reading screens each cell for its own current. Because
 both readings go through the same internal load, the ratio of each cell to the sum of all cells
@@ -158,49 +158,55 @@ does not depend on the load resistance.
 
 ## Results
 
-Every figure below comes from the sign-off run inside the clean clone's `.ci/run` of commit c7ceb51,
-in ngspice 45, which ended in SIGNOFF PASS for every configuration. current_array, switch_row,
-driver_row and load are their extracted layouts (devices and wiring capacitance from Magic); the
-bias, the input latches and the clock gate are their xschem schematics; the decoder runs in XSPICE;
-and the wiring between blocks is an estimate (VBP 50 fF, clk_int 100 fF, each gp and gn 10 fF, each
-output 20 fF). The inl and walk figures come from DC decks of bias, array, switch row and load, with
-every switch gate driven by a kit inverter on VDDD; every other transistor figure comes from a
-transient of the whole macro. Rows with samples give the range of five fixed-seed mismatch samples.
+Every figure below comes from the sign-off run inside the clean clone's `.ci/run` of commit 18843f2,
+in ngspice 45, which ended in SIGNOFF PASS for every configuration. Every analog block is its
+extracted layout (devices and wiring capacitance from Magic): current_array, switch_row, driver_row,
+load, bias and latch_row. The decoder runs in XSPICE, and the wiring between blocks is an estimate
+(VBP 50 fF, clk_int 100 fF, each gp and gn 10 fF, each output 20 fF) until the macro is assembled.
+The inl and walk figures come from DC decks of bias, array, switch row and load, with every switch
+gate driven by a kit inverter on VDDD; every other transistor figure comes from a transient of the
+whole macro. Rows with samples give the range of five fixed-seed mismatch samples.
 
 | Row (figure, unit) | Limit | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| function (error_lsb, LSB) | at most 1.0 | 0.0042 | 0.012 | 0.0026 | 0.017 |
-| inl (inl_lsb, LSB, 5 samples) | at most 1.0 | 0.16 to 0.39 | 0.14 to 0.33 | 0.19 to 0.45 | 0.14 to 0.34 |
-| settle (settle_ns, ns) | at most 10 | 3.97 | 5.04 | 4.45 | 4.34 |
-| glitch (glitch_pvs, pV s) | at most 30 | 3.18 | 4.60 | 4.26 | 2.84 |
-| wake (wake_ns, ns) | at most 300 | 70.8 | 76.7 | 75.9 | 80.4 |
-| pd_current (idd_ua, uA) | at most 20, at ff_hot | | | | 4.03 |
-| power (power_mw, mW) | at most 5, at tt | 2.71 | | | |
-| walk (error_lsb, LSB, DC) | at most 0.1 | 0.00024 | 0.00072 | 0.00032 | 0.00045 |
+| function (error_lsb, LSB) | at most 1.0 | 0.0046 | 0.013 | 0.0029 | 0.019 |
+| inl (inl_lsb, LSB, 5 samples) | at most 1.0 | 0.19 to 0.31 | 0.16 to 0.26 | 0.21 to 0.36 | 0.16 to 0.27 |
+| settle (settle_ns, ns) | at most 10 | 4.37 | 5.65 | 5.19 | 4.67 |
+| glitch (glitch_pvs, pV s) | at most 30 | 3.96 | 6.03 | 5.79 | 3.39 |
+| wake (wake_ns, ns) | at most 300 | 74.3 | 54.2 | 81.7 | 87.7 |
+| pd_current (idd_ua, uA) | at most 20, at ff_hot | | | | 6.83 |
+| power (power_mw, mW) | at most 5, at tt | 2.78 | | | |
+| walk (error_lsb, LSB, DC) | at most 0.1 | 0.00024 | 0.00071 | 0.00032 | 0.00045 |
 | zunit (zunit_mohm, Mohm) | at least 16.4, at ss_hot | 1092 | 678 | 517 | 1825 |
 
 The zunit figures at tt, ss_cold and ff_hot come from the current array's own configuration in the same
-run; the row is judged at ss_hot, where the macro's configuration gives 677 Mohm.
+run; the row is judged at ss_hot, where the macro's configuration gives 679 Mohm.
 
 | Row (figure, unit) | Bound | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| full_scale (inl.full_scale_ma, mA, 5 samples) | 0.969 to 1.071 | 1.005 to 1.048 | 1.005 to 1.041 | 0.988 to 1.037 | 1.019 to 1.056 |
-| gain_error (inl.gain_error_pct, %, 5 samples) | -2 to 2 | -0.59 to 0.47 | -0.53 to 0.33 | -0.98 to 0.26 | -0.31 to 0.56 |
-| walk_mode (walk_mode.error_lsb, LSB) | at most 0.1, at tt | 0.0013 | | | |
-| wake_fast (wake.wake_ns, ns) | at most 100 | 70.8 | 76.7 | 75.9 | 80.4 |
-| wake_short (wake.wake_short_ns, ns) | at most 100 | 48.8 | 52.9 | 70.4 | 54.6 |
-| wake_peak (wake.peak_pct, %) | at most 110 | 100.1 | 100.0 | 100.0 | 100.0 |
-| driver_crossing (step.cross_v, V) | at most 0.45 | 0.0098 | 0.0096 | 0.0049 | 0.015 |
-| cs_excursion (step.cs_excursion_mv, mV) | at most 400 | 153 | 122 | 123 | 179 |
-| cs_rise (step.cs_rise_mv, mV) | at most 80 | 32 | 26 | 30 | 34 |
+| full_scale (inl.full_scale_ma, mA, 5 samples) | 0.969 to 1.071 | 1.007 to 1.046 | 1.007 to 1.040 | 0.991 to 1.036 | 1.021 to 1.054 |
+| gain_error (inl.gain_error_pct, %, 5 samples) | -2 to 2 | -0.55 to 0.89 | -0.53 to 0.67 | -0.91 to 0.75 | -0.31 to 0.90 |
+| walk_mode (walk_mode.error_lsb, LSB, cells 0 to 8) | at most 0.1, at tt | 0.00021 | | | |
+| walk_mode_upper (walk_mode_upper.error_lsb, LSB, cells 9 to 18) | at most 0.1, at tt | 0.0038 | | | |
+| mid_step (step.mid_step_lsb, LSB) | 0.5 to 1.5, at tt | 1.000 | | | |
+| wake_fast (wake.wake_ns, ns) | at most 100 | 74.3 | 54.2 | 81.7 | 87.7 |
+| wake_short (wake.wake_short_ns, ns) | at most 100 | 68.3 | 75.8 | 79.1 | 63.6 |
+| wake_peak (wake.peak_pct, %) | at most 110 | 102.6 | 101.8 | 100.0 | 100.0 |
+| driver_crossing (step.cross_v, V) | at most 0.45 | 0.0099 | 0.0094 | 0.0049 | 0.015 |
+| cs_excursion (step.cs_excursion_mv, mV) | at most 400 | 153 | 122 | 123 | 180 |
+| cs_rise (step.cs_rise_mv, mV) | at most 80 | 32 | 25 | 30 | 34 |
 | margin_source (zunit.margin_source_v, V) | at least 0.05 | 0.269 | 0.235 | 0.121 | 0.414 |
 | margin_cascode (zunit.margin_cascode_v, V) | at least 0.05 | 0.823 | 0.650 | 0.591 | 0.979 |
+| bias_gain_error (bias.gain_error_pct, %, bias's own bench) | -2 to 2 | -0.32 | -0.34 | -0.64 | -0.11 |
+| bias_headroom_vbp (bias.vbp_headroom_v, V) | at least 0.05 | 0.387 | 0.282 | 0.147 | 0.656 |
+| setup (latch_row.setup_ns, ns) | -2 to 1 | -0.040 | 0.014 | 0.041 | -0.133 |
+| hold (latch_row.hold_ns, ns) | -2 to 1 | 0.465 | 0.594 | 0.824 | 0.411 |
 
 | Row (figure, unit) | Limit | Corner | Figure | Source |
 |---|---|---|---|---|
-| model_agreement (model.inl_agreement_lsb, LSB) | at most 0.3 | tt | 0.0023 | model from block runs on the drawn blocks, against its own transient of the whole macro |
-| agreement_mismatch (agreement.inl_agreement_lsb, LSB, 5 samples) | at most 0.1 | tt | 5.2e-5 to 8.0e-5 | model fed with each draw's cells, against the DC transistor INL of the same draw |
-| sfdr (model.sfdr_dbc, dBc), stretch | at least 50 | ss_hot | 67.6 | model from block runs, no mismatch |
+| model_agreement (model.inl_agreement_lsb, LSB) | at most 0.3 | tt | 0.0028 | model from block runs on the drawn blocks, against its own transient of the whole macro |
+| agreement_mismatch (agreement.inl_agreement_lsb, LSB, 5 samples) | at most 0.1 | tt | 2.2e-4 to 7.3e-4 | model fed with each draw's cells, against the DC transistor INL of the same draw |
+| sfdr (model.sfdr_dbc, dBc), stretch | at least 50 | ss_hot | 67.7 | model from block runs, no mismatch |
 | logic_bench (logic.failures) | 0 | none | 0 | RTL decoder and model in Icarus |
 | logic_vectors (logic.vectors) | at least 288 | none | 289 | the same bench |
 | logic_reset (logic.reset_unknowns) | 0 | none | 0 | RTL and gate netlist in Icarus |
@@ -210,8 +216,8 @@ run; the row is judged at ss_hot, where the macro's configuration gives 677 Mohm
 | flow_derate (flow.derate_pct, %) | at least 5 | both | 5 | read back from OpenSTA |
 | decoder_power (flow.power_mw, mW) | at most 0.2 | tt_025C_1v80 | 0.076 | flow's power report, an estimate |
 
-Active power of the whole macro at tt is 2.71 mW from transistors plus 0.076 mW for the decoder from
-the flow, 2.79 mW against the specification's 5 mW.
+Active power of the whole macro at tt is 2.78 mW from transistors plus 0.076 mW for the decoder from
+the flow, 2.86 mW against the specification's 5 mW.
 
 Five mismatch samples stand behind each transistor INL figure. The model, fed with the cell
 currents of 200 fixed-seed samples of its DC block run on the extracted array, gives these
@@ -323,5 +329,7 @@ circuit can only be estimated from a .noise analysis.
 
 IREF comes in every testbench from a kit PMOS mirror (64 by 1 um in eight fingers) on its own
 supply. Its mismatch spreads IREF from 63.4 to 65.6 uA over the five samples at tt, which moves
-full scale by as much. The 0.2 pF external load and the wire loads outside the drawn array are
-estimates. No figure includes package or bond-wire effects.
+full scale by as much. The 0.2 pF external load and the wiring between the drawn blocks are
+estimates, and the extraction is capacitance only, so no wire resistance (of VBP, the supplies or the
+clock) is in any figure. The latch row's set-up and hold are taken at its own pins, without the
+wiring from the macro's pins to it. No figure includes package or bond-wire effects.

@@ -151,6 +151,29 @@ against VBP of the second bias at ss_hot, with the 1 % edge (dotted) and the ope
 writes the ramp's nodes, run by plain ngspice with signoff's .spiceinit, and gives the same figures. The
 current falls smoothly, with no step or kink, and ref_mid does not move.
 
+### The drawn bias
+
+With the bias drawn (layout/bias.tcl, design note Layout, Bias layout), `signoff run signoff/bias.toml`
+on f276326 runs the same testbench on the extracted bias, with the array, switch row and load still
+their schematics in that deck:
+
+| Figure | tt | ss_hot | ss_cold | ff_hot |
+|---|---|---|---|---|
+| gain error against 255/16 IREF (%) | -0.32 | -0.34 | -0.64 | -0.11 |
+| diode current against 4 IREF (%) | -0.05 | -0.09 | -0.31 | +0.58 |
+| full scale against 255/64 times the diode current (%) | -0.27 | -0.24 | -0.33 | -0.70 |
+| VBP (V) | 0.6004 | 0.5372 | 0.3211 | 0.9247 |
+| VBP headroom (mV) | 387 | 282 | 147 | 656 |
+| bottom sink headroom (mV) | 22.5 | 18.9 | 18.0 | 27.6 |
+| reference bottom headroom (mV) | 24.0 | 21.2 | 25.3 | 22.7 |
+
+The mirror's own ratio is that of the schematic to 0.01 % and every headroom within 1 mV. The whole
+shift in the gain lies between the diode's 64 drawn units and the schematic array, whose units the
+deck takes from build/cells: in the extraction the diode is 64 devices of each kind, in the schematic
+one device of mult 64. This was not traced further. In the macro's own
+testbenches both the array and the diode are drawn, and the gain error row reads -0.91 to +0.90 %
+with mismatch (README, Results).
+
 ### Power-down and wake
 
 The wake figures below are from revision 0695c86, when one deck held the operating point and the

@@ -64,7 +64,8 @@ carry. At other corners the bench runs the model alone and says so.
 
 With the planted fault select_swap (sel[3] and sel[4] crossed in dac_core), the transistor run reads
 8.0 LSB and the model, whose block runs never pass through dac_core, is unchanged, so the agreement
-is 8.0 LSB (a run of the bench at tt on a patched copy).
+is 8.0 LSB (a run of the bench at tt on a patched copy). The sign-off now aims that fault at the mid_step
+row of the step bench at tt, a shorter run in which the 127 to 128 step falls by 7 LSB.
 
 ## Agreement under mismatch
 
