@@ -236,7 +236,7 @@ def skew(waves) -> dict:
     return {"cross_v": max(crossings)}
 
 
-# latch row timing: a set-up test's Q may come at most 10 % later than at a 5 ns lead, and a hold
+# latch row timing: a set-up test's Q may come at most 10 % later than with D 5 ns ahead, and a hold
 # test's Q must stay within 10 % of the supply of its old level from before the edge to the next one
 CLOCK_TO_Q_MARGIN = 1.1
 LEVEL_BAND = 0.1
@@ -269,7 +269,7 @@ def timing_tests(waves, latch: int):
             delay = measure.first_crossing(time, q, edge - 0.5e-9, half) - clock if taken else math.inf
             if reference is None:
                 if not taken:
-                    raise measure.MeasurementError(f"latch {latch} missed D at a 5 ns lead")
+                    raise measure.MeasurementError(f"latch {latch} missed D that came 5 ns ahead")
                 reference = delay
                 inner = delay + clock - measure.first_crossing(time, waves["clk_int"], edge - 0.5e-9, half)
             passed = taken and delay <= CLOCK_TO_Q_MARGIN * reference
@@ -287,7 +287,7 @@ def timing_tests(waves, latch: int):
 
 
 def timing_limit(tests, kind: str) -> float:
-    """Set-up: the lead of D at the latest offset that passes with every earlier one; hold: the delay
+    """Set-up: how far D is ahead at the latest offset that passes with every earlier one; hold: the delay
     at the earliest offset that passes with every later one. The sweep must hold both outcomes."""
     ordered = sorted(tests) if kind.startswith("setup") else sorted(tests, reverse=True)
     if not ordered[0][2] or ordered[-1][2]:

@@ -30,7 +30,7 @@ PROBE_CURRENT = 256e-6
 DC_BENCHES = ("inl", "walk")
 
 # latch row timing: each latch tests one kind of D edge on alternate falling edges, two latches a kind,
-# first at a lead of 5 ns for the CLK-to-Q reference, then at offsets stepped across the edge
+# first with D 5 ns ahead for the CLK-to-Q reference, then at offsets stepped across the edge
 TIMING_KINDS = ("setup_rise", "setup_fall", "hold_rise", "hold_fall")
 TIMING_REFERENCE = -5e-9
 TIMING_FIRST = -0.3e-9

@@ -218,7 +218,7 @@ The figures are computed by `tresdac/post.py` from what each deck writes, with t
 | bias.vbp_headroom_v | how far VBP of a second bias in that testbench, ramped down from the operating point, falls before its four sinks (the VSSA pin's current less IREF) lose 1 % of their current |
 | skew.skew_ps | spread of the 19 drivers' times from clk_int's mid-swing to their falling output's mid-swing, over both directions (driver_row's own bench) |
 | skew.cross_v | highest voltage at which any driver's gp and gn cross over those two edges |
-| latch_row.setup_ns | least lead of D on CLK's falling edge at the latch row's pins (both at half supply) for which Q takes the new value with its CLK-to-Q delay at most 10 % over that of a 5 ns lead, worse of rising and falling D, with D's edge stepped across the clock edge in 50 ps steps in one transient (latch_row's own bench, clk_int loaded by the driver row and the decoder's clock pin) |
+| latch_row.setup_ns | least time by which D precedes CLK's falling edge at the latch row's pins (both at half supply) for which Q takes the new value with its CLK-to-Q delay at most 10 % over that with D 5 ns ahead, worse of rising and falling D, with D's edge stepped across the clock edge in 50 ps steps in one transient (latch_row's own bench, clk_int loaded by the driver row and the decoder's clock pin) |
 | latch_row.hold_ns | least delay of D after that edge for which Q keeps its old value within 10 % of the supply until the next edge, worse of rising and falling D, on the same transient |
 
 ## Building and testing

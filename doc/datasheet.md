@@ -81,7 +81,7 @@ edge at tt and 5.04 ns at ss_hot (Results). The testbenches change D 2 ns after 
 
 Set-up and hold are the macro's input timing, taken at the pins of the drawn latch row (CLK and D at
 half supply), with clk_int loaded as in the core by the driver row, its drawn spine and the decoder's
-clock pin. Set-up is the least lead of D on the falling CLK edge for which Q takes the new value with
+clock pin. Set-up is the least time by which D precedes the falling CLK edge for which Q takes the new value with
 its CLK-to-Q delay at most 10 % over that of a D edge 5 ns ahead. Hold is the least delay of D after
 the edge for which Q keeps the old value within 10 % of the supply. Both are read in one transient in
 which D's edge steps across the falling edge in 50 ps steps, for rising and falling D, and the table

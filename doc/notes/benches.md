@@ -107,7 +107,7 @@ record.
 
 A set-up test passes when Q takes the new value with its CLK-to-Q delay at most 10 % over the reference.
 A hold test passes when Q stays within 10 % of the supply of its old level from 2 ns before the edge to
-1 ns before the next one. Set-up is the lead of D at the pins (half supply on both) in the latest test
+1 ns before the next one. Set-up is how far D is ahead of CLK at the pins (half supply on both) in the latest test
 that passes with every earlier one, hold the delay of D in the earliest test that passes with every
 later one, each the worse of rising and falling D. A sweep that does not run from pass to fail for every
 kind is an error, not a figure. At tt the figures at a 1 ns step limit were within 7 ps of those at

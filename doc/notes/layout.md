@@ -984,7 +984,7 @@ row, to 50 ps:
 | set-up, falling D | -0.040 | 0.014 | 0.041 | -0.133 |
 | hold, rising D | 0.465 | 0.594 | 0.824 | 0.411 |
 | hold, falling D | 0.183 | 0.246 | 0.180 | 0.227 |
-| CLK to Q at a 5 ns lead | 1.391 | 2.096 | 2.344 | 1.117 |
+| CLK to Q with D 5 ns ahead | 1.391 | 2.096 | 2.344 | 1.117 |
 
 ## Design failures
 
