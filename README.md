@@ -145,7 +145,11 @@ configuration as many simulations at once as the cores and the free memory allow
 each) less one, and runs the six block configurations one after another on that one slot beside it.
 On this 24 GB machine that is 7 and 1, and the least free memory during the run was 6.4 GB. A
 clean clone of the previous revision with the block configurations all beside the macro on every core
-ran out of memory. The macro's spec check took 1,199 s of wall time and its two faults 185 s. The table
+ran out of memory. Two later clean clones of the same design (679d506 and 9145edc, which change only the docs and
+wording) took 1,513 s and 8,484 CPU s (141.4 minutes), and 1,598 s and 9,346 CPU s (155.8 minutes)
+with identical figures. The last is over the 150-minute aim. The machine is a virtual one whose CPU
+time for a fixed workload moved by 11 % between those runs, and the budget's margin is smaller than that.
+The macro's spec check took 1,199 s of wall time and its two faults 185 s. The table
 gives each process's own CPU time, read from /proc twice a second during that run and summed by run
 folder. It accounts for 8,206 of the 8,389 s. The 183 s it did not see are the decoder's flow (whose
 tools run in the flow's own folder), the simulators that pytest starts in temporary folders, and
