@@ -33,7 +33,7 @@ every code change and the common-source node of the cell stays put.
 | PD | input | Power-down, active high, asynchronous |
 | RST_N | input | Active-low reset of the decoder, which clears cell-walk mode |
 | WALK, WIDX[4:0] | input | Cell-walk mode and cell index, synchronised to CLK in the decoder |
-| IREF | input | 64 uA reference current into the pin |
+| IREF | input | 64 uA reference current into the pin. In power-down the pin rises to the supply of the reference source, which must not exceed VDDA |
 | OUTP, OUTN | output | Current outputs with their 250 ohm loads inside the macro |
 
 Cell k is 0 to 3 for the binary cells of 1, 2, 4 and 8 units and 4 to 18 for unary cells 1 to 15.
@@ -207,7 +207,7 @@ The figures are computed by `tresdac/post.py` from what each deck writes, with t
 | step.cs_excursion_mv | largest move of the common-source node of unary cell 8 (cell 11) in that window |
 | step.cs_rise_mv | highest rise of that node above its value before the edge, in the same window |
 | step.cross_v | highest voltage at which gp and gn of cell 11 cross, over the three edges that switch it |
-| wake.wake_ns | time from PD release until each output stays within 4 uA times its own load (0.5 LSB of the differential output) of its settled mid-code value before power-down, worse of the two |
+| wake.wake_ns | time from PD release, after PD has been high for 120 ns, until each output stays within 4 uA times its own load (0.5 LSB of the differential output) of its settled mid-code value before power-down, worse of the two |
 | wake.wake_short_ns | the same time after a 20 ns power-down pulse that starts once the outputs have settled from the first release |
 | wake.peak_pct | highest value of either output after each release, up to the next power-down edge or the probe clock, in percent of its settled mid-code value (100 % when it approaches from below) |
 | agreement.inl_agreement_lsb | worst difference at the 21 segment codes between the model's INL and the transistor INL of one DC deck and one mismatch draw, the model fed with that draw's cells read at their lines (design note Real-number model) |

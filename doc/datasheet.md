@@ -6,8 +6,8 @@ loads, one from each output to VSSA. The differential output spans about +-255 m
 2 mV. The four upper bits drive 15 unary cells of 16 units and the four lower bits drive binary
 cells of 1, 2, 4 and 8 units. Each cell steers its current through a PMOS pair whose latched driver
 makes both switches conduct for a moment at every code change, so the cell's common-source node
-stays put and the mid-code glitch is small. The macro has a power-down mode with a wake within
-88 ns and a cell-walk test mode in which a tester reads each cell current at DC.
+stays put and the mid-code glitch is small. The macro has a power-down mode, with a wake within
+88 ns after a 120 ns power-down, and a cell-walk test mode in which a tester reads each cell current at DC.
 
 ## Pins
 
@@ -21,7 +21,7 @@ stays put and the mid-code glitch is small. The macro has a power-down mode with
 | RST_N | input | Active-low reset of the decoder. It clears cell-walk mode |
 | WALK | input | Cell-walk mode, active high, synchronised to CLK |
 | WIDX[4:0] | input | Cell index in cell-walk mode, synchronised to CLK |
-| IREF | input | Reference current of 64 uA, sourced into the pin, which sits at about one NMOS gate-source voltage above VSSA |
+| IREF | input | Reference current of 64 uA, sourced into the pin, which sits at about one NMOS gate-source voltage above VSSA. In power-down the pin rises to the supply of the reference source, which must not exceed VDDA |
 | OUTP, OUTN | output | Current outputs, each with its 250 ohm load to VSSA inside the macro |
 
 OUTP carries code times IREF/16 and OUTN carries (255 - code) times IREF/16, so OUTP - OUTN is
@@ -41,9 +41,9 @@ OUTP carries code times IREF/16 and OUTN carries (255 - code) times IREF/16, so 
 
 The bias mirrors IREF by 4 into a diode of 64 unit sources, which sets VBP, the gate line of all
 255 units. Each unit is a pfet_01v8 source under a pfet_01v8 cascode with its gate at VSSA. The
-current array is drawn in common-centroid order with a dummy ring, 84.05 by 186.8 um, and the switch
-row, the driver row and the load are drawn too. The bias, the input latches and the clock gate are
-still schematics.
+current array is drawn in common-centroid order with a dummy ring, 84.05 by 186.8 um. All six analog
+blocks (current_array, switch_row, driver_row, load, bias and latch_row, which holds the input latches
+and the clock gate) are drawn, and every macro figure comes from their extraction.
 
 ## Operating conditions
 
@@ -75,8 +75,8 @@ adds in parallel with the internal 250 ohm and lowers the output voltage accordi
 ```
 
 D is sampled at the falling edge of CLK and the new code reaches OUTP and OUTN at the next rising
-edge, half a clock period later. The output settles within 0.5 LSB 3.97 ns after that rising
-edge at tt and 5.04 ns at ss_hot (Results). The testbenches change D 2 ns after a rising edge, which leaves
+edge, half a clock period later. The output settles within 0.5 LSB 4.37 ns after that rising
+edge at tt and 5.65 ns at ss_hot (Results). The testbenches change D 2 ns after a rising edge, which leaves
 8 ns before the sampling edge and 12 ns after the previous one.
 
 Set-up and hold are the macro's input timing, taken at the pins of the drawn latch row (CLK and D at
@@ -126,12 +126,14 @@ below).
 
 | Figure | tt | ss_hot | ss_cold | ff_hot |
 |---|---|---|---|---|
-| wake after a long power-down (ns) | 74.3 | 54.2 | 81.7 | 87.7 |
+| wake after a 120 ns power-down (ns) | 74.3 | 54.2 | 81.7 | 87.7 |
 | wake after a 20 ns power-down pulse (ns) | 68.3 | 75.8 | 79.1 | 63.6 |
 | peak of either output after a release (%) | 102.6 | 101.8 | 100.0 | 100.0 |
 
 The wake figures come from the wake bench with every analog block extracted (current_array,
-switch_row, driver_row, load, bias and latch_row), in the sign-off run named under Results.
+switch_row, driver_row, load, bias and latch_row), in the sign-off run named under Results. The bench
+holds PD high for 120 ns and feeds IREF from its own mirror (Operating conditions). A longer power-down,
+or another reference source than the testbench's mirror, can wake later.
 
 ## Cell-walk mode
 
@@ -256,7 +258,7 @@ run.
 
 ![Wake from power-down](plots/wake.png)
 
-OUTP and OUTN through the long power-down and the 20 ns pulse at code 128 at tt, from `signoff sim
+OUTP and OUTN through the 120 ns power-down and the 20 ns pulse at code 128 at tt, from `signoff sim
 signoff/tresdac.toml wake --corner tt` (`make plots`). The lower panel shows each output's 0.5 LSB
 band about its value before power-down.
 

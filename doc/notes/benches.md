@@ -9,7 +9,7 @@ from transients of the whole macro, each no longer than its figure needs.
 | function | benches/function.sp, transient, 590 ns | 4 corners | 24 samples of a 4.9 MHz full-scale sine, the shortest record of that sine that reaches both code 0 and code 255, and the supply current over them |
 | inl | benches/inl.sp, DC | 4 corners, 5 samples each | the 21 segment codes on bias, current_array, switch_row and load |
 | step | benches/step.sp, transient, 290 ns | 4 corners | the full-scale step both ways and the mid-code transition, with cell 11's common-source node and gate drive, and the settled 127 to 128 step for the mid_step row at tt |
-| wake | benches/wake.sp, transient, 590 ns | 4 corners | a long power-down, then a 20 ns pulse, at mid-code |
+| wake | benches/wake.sp, transient, 590 ns | 4 corners | a 120 ns power-down, then a 20 ns pulse, at mid-code |
 | pd | benches/pd.sp, transient, 410 ns | ff_hot | power-down current with the clock running |
 | walk | benches/walk.sp, DC | 4 corners | the 19 cell-walk states and the 24 codes of the 19 code pairs on the analog path |
 | walk_mode, walk_mode_upper | benches/walk_mode.sp and benches/walk_mode_upper.sp, transients of 0.63 and 0.59 us | tt, side by side | cell-walk mode through the synchroniser, decoder and drivers, then the code pairs, for cells 0 to 8 and 9 to 18 |
