@@ -75,8 +75,8 @@ adds in parallel with the internal 250 ohm and lowers the output voltage accordi
 ```
 
 D is sampled at the falling edge of CLK and the new code reaches OUTP and OUTN at the next rising
-edge, half a clock period later. The output settles within 0.5 LSB 4.37 ns after that rising
-edge at tt and 5.65 ns at ss_hot (Results). The testbenches change D 2 ns after a rising edge, which leaves
+edge, half a clock period later. The output settles within 0.5 LSB after that rising edge in the
+settle time that Results gives for each corner. The testbenches change D 2 ns after a rising edge, which leaves
 8 ns before the sampling edge and 12 ns after the previous one.
 
 Set-up and hold are the macro's input timing, taken at the pins of the drawn latch row (CLK and D at
@@ -131,9 +131,9 @@ below).
 | peak of either output after a release (%) | 102.6 | 101.8 | 100.0 | 100.0 |
 
 The wake figures come from the wake bench with every analog block extracted (current_array,
-switch_row, driver_row, load, bias and latch_row), in the sign-off run named under Results. The bench
-holds PD high for 120 ns and feeds IREF from its own mirror (Operating conditions). A longer power-down,
-or another reference source than the testbench's mirror, can wake later.
+switch_row, driver_row, load, bias and latch_row), in the sign-off run named under Results. A longer
+power-down, or another reference source than the testbench's mirror (Operating conditions), can wake
+later.
 
 ## Cell-walk mode
 
