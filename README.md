@@ -148,7 +148,8 @@ clean clone of the previous revision with the block configurations all beside th
 ran out of memory. Two later clean clones of the same design (679d506 and 9145edc, which change only the docs and
 wording) took 1,513 s and 8,484 CPU s (141.4 minutes), and 1,598 s and 9,346 CPU s (155.8 minutes)
 with identical figures, and a clean clone of 8b826fb (docs only again) took 1,664 s (27.7 minutes) and
-9,500 CPU s (158.3 minutes). The last two are over the 150-minute aim. The machine is a virtual one whose CPU
+9,500 CPU s (158.3 minutes), and one of d57e042 (docs only) 1,717 s (28.6 minutes) and 9,999 CPU s
+(166.6 minutes). The last three are over the 150-minute aim. The machine is a virtual one whose CPU
 time for a fixed workload moved by 11 % between those runs, and the budget's margin is smaller than that.
 The macro's spec check took 1,199 s of wall time and its two faults 185 s. The table
 gives each process's own CPU time, read from /proc twice a second during that run and summed by run
@@ -182,8 +183,8 @@ array, so every macro run costs about a third more (function 1,321 to 1,802 s). 
 added (bias 73 s and latch_row 304 s of simulation). The cell-walk transient was split into two records
 that run side by side, because as one record it started last and ran on alone for about 10 minutes, and the
 planted select_swap now fails the mid_step row of the step bench at tt (178 s) instead of the model
-bench (442 s). On a 2-core machine the same CPU time comes to about 70 minutes of wall time at best, and the 158.3 CPU
-minutes of the 8b826fb clone to about 80 minutes, both inside the 120 minutes that CI allows (estimates
+bench (442 s). On a 2-core machine the same CPU time comes to about 70 minutes of wall time at best, and the 166.6 CPU
+minutes of the d57e042 clone to about 83 minutes, both inside the 120 minutes that CI allows (estimates
 from CPU time over two cores, not a 2-core run).
 
 ## Measurements
